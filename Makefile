@@ -6,12 +6,20 @@ PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS    := ota cmfb caparray pairsw comparator refladder phasegen bias
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
+PYTHON   ?= python3
+CONFIG   := signoff/aticyc.toml
 
-.PHONY: all netlists clean
+.PHONY: all netlists rtl test test-measure test-rtl conversion signoff clean
 
-all: netlists
+all: netlists rtl
 
 netlists: $(NETLISTS)
+
+rtl: build/rtl/aticyc_seq.vvp
+
+# ----------------------------------------------------------------------------
+# Build
+# ----------------------------------------------------------------------------
 
 # xschem exits 1 without a netlist where HOME has no .xschem folder
 build/xschem/%.spice: xschem/%.sch
@@ -19,6 +27,37 @@ build/xschem/%.spice: xschem/%.sch
 	xschem --rcfile $(XSCHEMRC) -n -s -q -x \
 	  --tcl 'set undo_type memory; set top_is_subckt 1' -o build/xschem $<
 	@test -s $@
+
+build/rtl/aticyc_seq.vvp: rtl/aticyc_seq_cosim.sv rtl/aticyc_seq.sv
+	@mkdir -p build/rtl
+	iverilog -g2012 -o $@ $^
+
+build/rtl/seq_tb.vvp: tests/rtl/seq_tb.sv rtl/aticyc_seq.sv
+	@mkdir -p build/rtl
+	iverilog -g2012 -o $@ $^
+
+# ----------------------------------------------------------------------------
+# Tests
+# ----------------------------------------------------------------------------
+
+test: all test-measure test-rtl
+
+test-measure:
+	$(PYTHON) -m pytest -q tests
+
+test-rtl: build/rtl/seq_tb.vvp
+	vvp -n $< | tee build/rtl/seq_tb.log
+	@grep -q '^[0-9]* passed, 0 failed$$' build/rtl/seq_tb.log
+
+# ----------------------------------------------------------------------------
+# Runs
+# ----------------------------------------------------------------------------
+
+conversion: all
+	signoff sim $(CONFIG) conv_fast --corner tt
+
+signoff: all
+	signoff run $(CONFIG)
 
 clean:
 	rm -rf build
