@@ -4,6 +4,7 @@
 
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CELLS    := ota cmfb caparray pairsw otareset digitlatch comparator refladder phasegen bias
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 PYTHON   ?= python3
@@ -26,6 +27,12 @@ build/xschem/%.spice: xschem/%.sch
 	@mkdir -p build/xschem $(HOME)/.xschem
 	xschem --rcfile $(XSCHEMRC) -n -s -q -x \
 	  --tcl 'set undo_type memory; set top_is_subckt 1' -o build/xschem $<
+	@test -s $@
+
+# run inside build/layout, so that Magic's side files stay out of the tree
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p build/layout
+	cd build/layout && PDK_ROOT=$(PDK_ROOT) magic -dnull -noconsole -rcfile $(MAGICRC) ../../$< </dev/null
 	@test -s $@
 
 build/rtl/aticyc_seq.vvp: rtl/aticyc_seq_cosim.sv rtl/aticyc_seq.sv
