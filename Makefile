@@ -7,14 +7,18 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CELLS    := ota cmfb caparray pairsw otareset digitlatch comparator refladder phasegen bias
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
+DRAWN    := cmfb
+LAYOUTS  := $(DRAWN:%=build/layout/%.gds)
 PYTHON   ?= python3
 CONFIG   := signoff/aticyc.toml
 
-.PHONY: all netlists rtl test test-measure test-rtl conversion signoff clean
+.PHONY: all netlists layouts rtl test test-measure test-rtl conversion signoff clean
 
-all: netlists rtl
+all: netlists layouts rtl
 
 netlists: $(NETLISTS)
+
+layouts: $(LAYOUTS)
 
 rtl: build/rtl/aticyc_seq.vvp
 
