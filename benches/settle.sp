@@ -23,6 +23,17 @@
 .include $ROOT/spice/aticyc_core.spice
 .include $ROOT/benches/core_fixture.spice
 
+* leaf netlists, replaced by signoff for every cell that a configuration lists
+.include $ROOT/build/xschem/ota.spice
+.include $ROOT/build/xschem/cmfb.spice
+.include $ROOT/build/xschem/pairsw.spice
+.include $ROOT/build/xschem/otareset.spice
+.include $ROOT/build/xschem/digitlatch.spice
+.include $ROOT/build/xschem/comparator.spice
+.include $ROOT/build/xschem/refladder.spice
+.include $ROOT/build/xschem/phasegen.spice
+.include $ROOT/build/xschem/bias.spice
+
 * input just above +Vref/4, for the largest first residue step
 vinp  vinp_src 0 {vcm + vin / 2}
 vinn  vinn_src 0 {vcm - vin / 2}

@@ -108,43 +108,6 @@ C {lab_pin.sym} 240 1150 0 1 {name=l62 lab=FBN}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 360 1120 0 0 {name=C32 model=cap_mim_m3_1 W=4.85 L=4.85 MF=1 spiceprefix=X}
 C {lab_pin.sym} 360 1090 0 1 {name=l63 lab=TBN}
 C {lab_pin.sym} 360 1150 0 1 {name=l64 lab=FBN}
-T {wire estimates} 600 -60 0 0 0.25 0.25 {}
-C {capa.sym} 600 0 0 0 {name=Cw1 m=1 value=6f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 600 -30 0 1 {name=lw1 lab=TAP}
-C {lab_pin.sym} 600 30 0 1 {name=lw2 lab=VSSA}
-C {capa.sym} 700 0 0 0 {name=Cw2 m=1 value=6f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 700 -30 0 1 {name=lw3 lab=TAN}
-C {lab_pin.sym} 700 30 0 1 {name=lw4 lab=VSSA}
-C {capa.sym} 800 0 0 0 {name=Cw3 m=1 value=6f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 800 -30 0 1 {name=lw5 lab=TBP}
-C {lab_pin.sym} 800 30 0 1 {name=lw6 lab=VSSA}
-C {capa.sym} 900 0 0 0 {name=Cw4 m=1 value=6f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 900 -30 0 1 {name=lw7 lab=TBN}
-C {lab_pin.sym} 900 30 0 1 {name=lw8 lab=VSSA}
-C {capa.sym} 600 160 0 0 {name=Cw5 m=1 value=3f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 600 130 0 1 {name=lw9 lab=SAP}
-C {lab_pin.sym} 600 190 0 1 {name=lw10 lab=VSSA}
-C {capa.sym} 700 160 0 0 {name=Cw6 m=1 value=3f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 700 130 0 1 {name=lw11 lab=FAP}
-C {lab_pin.sym} 700 190 0 1 {name=lw12 lab=VSSA}
-C {capa.sym} 800 160 0 0 {name=Cw7 m=1 value=3f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 800 130 0 1 {name=lw13 lab=SAN}
-C {lab_pin.sym} 800 190 0 1 {name=lw14 lab=VSSA}
-C {capa.sym} 900 160 0 0 {name=Cw8 m=1 value=3f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 900 130 0 1 {name=lw15 lab=FAN}
-C {lab_pin.sym} 900 190 0 1 {name=lw16 lab=VSSA}
-C {capa.sym} 600 320 0 0 {name=Cw9 m=1 value=3f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 600 290 0 1 {name=lw17 lab=SBP}
-C {lab_pin.sym} 600 350 0 1 {name=lw18 lab=VSSA}
-C {capa.sym} 700 320 0 0 {name=Cw10 m=1 value=3f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 700 290 0 1 {name=lw19 lab=FBP}
-C {lab_pin.sym} 700 350 0 1 {name=lw20 lab=VSSA}
-C {capa.sym} 800 320 0 0 {name=Cw11 m=1 value=3f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 800 290 0 1 {name=lw21 lab=SBN}
-C {lab_pin.sym} 800 350 0 1 {name=lw22 lab=VSSA}
-C {capa.sym} 900 320 0 0 {name=Cw12 m=1 value=3f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 900 290 0 1 {name=lw23 lab=FBN}
-C {lab_pin.sym} 900 350 0 1 {name=lw24 lab=VSSA}
 C {iopin.sym} -700 -200 0 0 {name=p1 lab=VSSA}
 C {iopin.sym} -700 -170 0 0 {name=p2 lab=TAP}
 C {iopin.sym} -700 -140 0 0 {name=p3 lab=TAN}
