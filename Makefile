@@ -7,7 +7,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CELLS    := ota cmfb caparray pairsw otareset digitlatch comparator refladder phasegen bias
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
-DRAWN    := cmfb caparray
+DRAWN    := ota cmfb caparray
 LAYOUTS  := $(DRAWN:%=build/layout/%.gds)
 PYTHON   ?= python3
 CONFIG   := signoff/aticyc.toml

@@ -1,0 +1,184 @@
+.. ----------------------------------------------------------------------------
+.. ota_layout.rst : layout of the residue amplifier
+.. ----------------------------------------------------------------------------
+
+===================================
+Residue amplifier layout
+===================================
+
+1 Floor plan
+============
+
+The OTA is drawn as horizontal rows of devices, with the pMOS rows in one
+n-well at the top and the nMOS rows below it. Every device keeps the W, L and
+finger count of the schematic. Each row is a strip of diffusion with shared
+source and drain contacts, so the fingers of one device, or of a matched
+pair, sit in one diffusion. The block measures 275.8 um by 85.5 um, and the
+signal devices are placed mirror-symmetric about the vertical centre line.
+
+The rows are listed from top to bottom in the following table.
+
+===  ==================================  ==============  ======================
+Row  Devices                             Gates           Arrangement
+===  ==================================  ==============  ======================
+1    n-well taps                         ..              VDDA
+2    MP1, MP2 (12 + 12 fingers)          VBP             MP1 left, MP2 right
+3    MP1, MP2 (12 + 12 fingers)          VBP             MP2 left, MP1 right
+4    n-well taps                         ..              VDDA
+5    MP1, MP2 (12 + 12 fingers)          VBP             MP2 left, MP1 right
+6    MP1, MP2 (12 + 12 fingers)          VBP             MP1 left, MP2 right
+7    MB5, MR1, MB7                       VBP             L = 10 bias devices
+8    MPC1, MPC2, MB6, MR4, MB13, MB12    VBPC            MPC1 and MPC2 mirrored
+9    n-well taps                         ..              VDDA
+10   substrate taps                      ..              VSSA
+11   MNC1, MNC2, MB2, MR3, MB8, MB9,     VBNC, VDDA      MNC1 and MNC2 mirrored
+     MR5, MB4
+12   M1, M2                              INP, INN        ABBA ABBA
+13   substrate taps                      ..              VSSA
+14   MN1, MN2 | MN3, MN4 | MN1, MN2      VBCM, CMC       ABBA, ABBAAB, ABBA
+15   MR2 | MT, MB1, MB3, MB10 | MR6      IBIAS, VBCM     tail row, common source
+16   MR2 | MT, MB1, MB3, MB10            IBIAS           tail row, common source
+17   substrate taps                      ..              VSSA
+===  ==================================  ==============  ======================
+
+The folding sources are split into four rows of 24 fingers, with one
+device on each half of a row. MP1 takes the left half of the two outer rows
+and the right half of the two inner rows, so MP1 and MP2 have the same
+centroid in both directions. Interleaving them finger by
+finger would double the length of the FP and FN tracks (see section 5).
+The input pair is one row of eight two-finger units. The sinks MN1 and MN2
+are two ABBA groups on either side of the CMFB control sinks MN3 and MN4,
+which sit on the centre line. MN3 and MN4 have three fingers each and share
+one diffusion with their drains at the ends. The tail MT shares two rows with
+the IBIAS mirror devices MB1, MB3 and MB10, interleaved in two-finger units
+about the row centre.
+
+2 Dummies
+=========
+
+Each matched row ends in one dummy finger on either side. A dummy has its
+gate, source and drain on one net, so LVS drops it. The nets are given in the
+following table.
+
+=======================  ==================
+Row                      Dummy net
+=======================  ==================
+MP1, MP2                 VDDA
+M1, M2                   TAIL
+MN1, MN2                 VSSA
+MN3, MN4                 SP (left), SN (right)
+MT and the IBIAS mirror  VSSA
+=======================  ==================
+
+The MN3 and MN4 dummies sit on the sink nodes, because the drains of that
+group are at its ends. The two dummies load SP and SN equally.
+
+3 Wiring
+========
+
+Each gate row is contacted on one side of the diffusion by a poly contact
+per finger, strapped in local interconnect and metal 1. The input pair has
+INP above the row and INN below it. Source and drain contacts are strapped
+in local interconnect, and metal 1 is placed only where the via to the
+net's metal 2 track lands, which keeps it off the gate edges. The metal 2
+tracks run along the row over the diffusion or just below it, one per net
+and row. Nets that join rows run in vertical metal 3 trunks. The trunks of
+the P side lie to the left of the centre line and those of the N side mirror
+them to the right. In the cascode rows the P and N halves share one track
+height, and in the folding-source rows the FP and FN tracks swap places from
+row to row, so OUTP and OUTN, FP and FN, and SP and SN have nearly the same
+wiring.
+
+The ports are labelled on their metal 3 trunks. VDDA and VSSA have trunks
+at both edges of the block, which join the tap rows and the supply tracks.
+
+The extracted wiring capacitance of the signal nodes is listed in the
+following table.
+
+========  ============  ========  ============
+Node      Total (fF)    Node      Total (fF)
+========  ============  ========  ============
+OUTP      6.8           OUTN      6.8
+FP        88            FN        88
+SP        42            SN        36
+INP       20            INN       18
+TAIL      103           VBP       548
+========  ============  ========  ============
+
+The folding nodes carry most of the new capacitance, from the metal 2
+tracks over the source rows. It is about half the drain capacitance of MP1
+(0.18 pF in fast mode at ss_cold) and lowers the folding-node pole, which
+sets the phase margin of the hold in cycle 0 (section 4.3).
+
+4 Verification
+==============
+
+4.1 Sign-off
+-------------
+
+The layout is written by ``make build/layout/ota.gds`` and checked by
+``signoff run signoff/ota.toml``. It has no DRC error in the KLayout deck
+or in Magic's full rules, and LVS matches the schematic. The area is
+23055 um2 and the total wiring capacitance 2532 fF.
+
+4.2 DC gain
+-----------
+
+The testbench ota_alone holds the OTA with its CMFB, the capacitor array and
+both pair switches in the amplify of cycle 1, as ota_loop does. Inductors of
+1 TH close the loop at DC, and the gain is read at 10 Hz between the OTA's
+own inputs and outputs, with the output common mode within 20 mV of VCM.
+The DC gain is listed in the following table, on the extracted netlist and
+on the schematic.
+
+=========  ==========  ==========  ==========  ==========  ========
+Corner     Fast,       Fast,       Slow,       Slow,       Limit
+           extracted   schematic   extracted   schematic
+=========  ==========  ==========  ==========  ==========  ========
+tt         81.27       81.29       71.11       71.13       >= 66
+ss_cold    80.55       80.65       71.42       71.89       >= 66
+ff_hot     81.92       81.82       70.83       70.38       >= 66
+=========  ==========  ==========  ==========  ==========  ========
+
+The gain on the schematic agrees with gain_fast_db and gain_slow_db of
+ota_loop within 0.1 dB. The extracted netlist differs by up to 0.5 dB in
+slow mode, because its junction areas are those drawn rather than those of
+the schematic's formula.
+
+4.3 Loop figures with the drawn OTA
+-----------------------------------
+
+ota_loop was also run with the extracted OTA in place of its schematic, the
+other blocks still schematics. The figures that move are listed in the
+following table.
+
+==============  =========  ===========  ===========  ========
+Figure          Corner     Schematic    Extracted    Limit
+==============  =========  ===========  ===========  ========
+pm_fast_deg     ss_cold    64.6         62.3         >= 60
+pm_slow_deg     ss_cold    62.8         60.8         >= 60
+fcl_fast_mhz    ff_hot     5.43         5.27         >= 5.3
+==============  =========  ===========  ===========  ========
+
+The closed-loop bandwidth at ff_hot falls below its limit. The wiring adds
+6.8 fF to each output and 20 fF to each input, against a margin of 2.4 %
+on the schematic, so the bandwidth row needs margin in the design itself.
+
+5 Design failures
+=================
+
+The failures met on the way are listed in the following table.
+
+===  ===========================================  ===========================================
+No.  Failure and cause                            Fix
+===  ===========================================  ===========================================
+1    FP carried 215 fF against 153 fF on FN.      FP and FN tracks swap places from row to
+     The FP track was next to the VBP gate        row, and the tracks are centred over the
+     track in every source row.                   diffusion away from the gate track.
+2    Block 329 um wide. The replica sink MR6      MR6 moved to the end of a tail row.
+     made the sink row the widest.
+3    pm_slow_deg 59.3 at ss_cold with the         MP1 and MP2 on cross-coupled half rows,
+     extracted OTA. MP1 and MP2 interleaved       metal 1 only at the vias. FP fell from
+     in ABBA units ran FP and FN over every       157 fF to 88 fF and the margin rose to
+     source row at full length.                   60.8 degrees.
+===  ===========================================  ===========================================
