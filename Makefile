@@ -12,7 +12,7 @@ LAYOUTS  := $(DRAWN:%=build/layout/%.gds)
 PYTHON   ?= python3
 CONFIG   := signoff/aticyc.toml
 
-.PHONY: all netlists layouts rtl test test-measure test-rtl conversion signoff clean
+.PHONY: all netlists layouts rtl logic test test-measure test-rtl conversion signoff clean
 
 all: netlists layouts rtl
 
@@ -55,6 +55,9 @@ test: all test-measure test-rtl
 
 test-measure:
 	$(PYTHON) -m pytest -q tests
+
+logic:
+	sh tests/logic/run_logic.sh
 
 test-rtl: build/rtl/seq_tb.vvp
 	vvp -n $< | tee build/rtl/seq_tb.log
