@@ -12,7 +12,7 @@ LAYOUTS  := $(DRAWN:%=build/layout/%.gds)
 PYTHON   ?= python3
 CONFIG   := signoff/aticyc.toml
 
-.PHONY: all netlists layouts rtl logic test test-measure test-rtl conversion signoff clean
+.PHONY: all netlists layouts plots rtl logic test test-measure test-rtl conversion signoff clean
 
 all: netlists layouts rtl
 
@@ -58,6 +58,9 @@ test-measure:
 
 logic:
 	sh tests/logic/run_logic.sh
+
+plots: layouts
+	$(PYTHON) doc/plots/layout_plots.py
 
 test-rtl: build/rtl/seq_tb.vvp
 	vvp -n $< | tee build/rtl/seq_tb.log

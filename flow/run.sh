@@ -20,13 +20,23 @@ fail() {
     exit 1
 }
 
-# flow from source
-rm -rf "$work"
-mkdir -p "$work"
-if ! make -C "$flow_home" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" \
-        finish > "$work/flow.log" 2>&1; then
-    tail -n 20 "$work/flow.log" >&2
-    fail "ORFS stopped, see $work/flow.log"
+# With --parse-only DIR, the reports of an earlier run are read from DIR
+# and the flow is not started.
+if [[ ${1:-} == --parse-only ]]; then
+    [[ $# -eq 2 && -d $2 ]] || fail "--parse-only needs one folder of reports"
+    reports=$2
+    logs=$2
+elif [[ $# -gt 0 ]]; then
+    fail "unknown option $1"
+else
+    # flow from source
+    rm -rf "$work"
+    mkdir -p "$work"
+    if ! make -C "$flow_home" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" \
+            finish > "$work/flow.log" 2>&1; then
+        tail -n 20 "$work/flow.log" >&2
+        fail "ORFS stopped, see $work/flow.log"
+    fi
 fi
 
 # routed slack at each corner
