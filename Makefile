@@ -12,7 +12,7 @@ LAYOUTS  := $(DRAWN:%=build/layout/%.gds)
 PYTHON   ?= python3
 CONFIG   := signoff/aticyc.toml
 
-.PHONY: all netlists layouts plots rtl logic test test-measure test-rtl conversion signoff clean
+.PHONY: all netlists layouts plots rtl logic test test-measure test-rtl conversion signoff crossings clean
 
 all: netlists layouts rtl
 
@@ -76,6 +76,10 @@ conversion: all
 
 signoff: all
 	signoff run $(CONFIG)
+
+# crossings of the supply, temperature and passive ranges, outside CI
+crossings: all
+	signoff run crossings/crossings.toml -j 2 -v
 
 clean:
 	rm -rf build

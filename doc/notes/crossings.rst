@@ -1,0 +1,209 @@
+.. ----------------------------------------------------------------------------
+.. crossings.rst : block benches at the crossings of the ranges
+.. ----------------------------------------------------------------------------
+
+==========================
+Crossings of the ranges
+==========================
+
+1 Design
+========
+
+The corners tt, ss_cold and ff_hot pair slow devices with cold, low supply and
+high resistors and capacitors, and fast devices with the opposite. The
+specification allows a supply of 1.62 V to 1.98 V and a temperature of -40 C to
+85 C, so the other pairings can also occur in a product. Each block's
+shortest testbench is run once at the crossings of these ranges before the
+corners are taken as closed. The conversion testbenches (conv_fast and
+conv_slow) are left out because of their run time.
+
+The crossings are listed in the following table. A crossing on temperature or
+supply keeps the resistors and capacitors on the side of its process, as the
+corners ss_cold and ff_hot do, so that one axis is crossed at a time.
+
+================ ======= ====== ====== ============ ======
+Crossing         Process VDDA   Temp   R and C      vcm
+================ ======= ====== ====== ============ ======
+ss_hot           ss      1.62 V 85 C   high         0.80 V
+ff_cold          ff      1.98 V -40 C  low          0.80 V
+ff_hot_low       ff      1.62 V 85 C   low          0.80 V
+ss_cold_rc_low   ss      1.62 V -40 C  low          0.80 V
+ff_hot_rc_high   ff      1.98 V 85 C   high         0.80 V
+ss_cold_vcm_low  ss      1.62 V -40 C  high         0.75 V
+ss_cold_vcm_high ss      1.62 V -40 C  high         0.85 V
+================ ======= ====== ====== ============ ======
+
+VREFP and VREFN stay at 1.2 V and 0.4 V everywhere. The parameter vcm drives
+the VCM pin of every testbench and the common mode of its input sources, so
+the two vcm crossings move the output common mode that the CMFB regulates
+together with the input common mode.
+
+The crossings have their own configuration of kind models,
+crossings/crossings.toml. It lies outside signoff/, so CI never runs it. It
+holds the cells, layout keys, spice settings and testbenches of the sign-off
+configuration, the project's own rows on these testbenches, and the
+specification's rows on them (gain, phase margin, settling and start-up),
+copied without change. It does not include the locked limits file, whose
+corners would be added to the crossings. The CMFB is simulated from its
+extracted layout and every other block from its schematic, as in the
+sign-off configuration.
+
+2 Running
+=========
+
+The set is run from the project root by ``make crossings``, which runs
+the following command after building the netlists, the layouts and the
+sequencer.
+
+.. code-block:: sh
+
+   signoff run crossings/crossings.toml -j 2 -v
+
+At most two ngspice processes run at once, each on one thread. The results
+are written to build/signoff/crossings (report.json, spec/table.md,
+spec/values.csv and one folder for each testbench and crossing). The target
+fails while any row is missed, and the verdict of the run below is
+SIGNOFF FAIL.
+
+The whole set of 49 runs used 3469 s of CPU (3450 s user and 19 s system)
+and took 29 min 36 s. The following table gives the time of each testbench
+summed over the seven crossings. Each run is single-threaded, so these
+elapsed times add up to the CPU time of the set.
+
+============== ======== ===================
+Testbench      Time (s) Slowest crossing
+============== ======== ===================
+settle         1922     ff_cold (508 s)
+phasegen_steps 599      ss_cold_rc_low (104 s)
+ota_loop       386      ss_cold_vcm_high (61 s)
+cm_settle      229      ff_cold (51 s)
+bias_start     198      ff_hot_rc_high (32 s)
+pairsw_ron     111      ss_hot (19 s)
+comparator     27       ff_cold (5 s)
+============== ======== ===================
+
+3 Results
+=========
+
+Every figure is given in the following table against its limit. A figure
+marked with an asterisk misses its limit, and "failed" marks a run that
+printed no figure.
+
+================= ==== ============ ======= ======= ========== ============== ============== =============== ================
+Row               Unit Limit        ss_hot  ff_cold ff_hot_low ss_cold_rc_low ff_hot_rc_high ss_cold_vcm_low ss_cold_vcm_high
+================= ==== ============ ======= ======= ========== ============== ============== =============== ================
+loop_gain_fast    dB   >= 58        64.67   64.74   63.57      63.92          67.14          65.63           65.47
+fcl_fast          MHz  >= 5.3       5.278 * 7.155   5.278 *    8.626          5.264 *        8.418           8.276
+gain_swing_fast   dB   >= 59        57.15 * 79.84   58.54 *    75.66          78.05          77.22           69.35
+switch_loop       kohm <= 2         0.8871  0.2806  0.5449     1.656          0.2887         1.656           1.656
+switch_input      kohm <= 20        7.417   2.126   4.341      14.40          1.976          14.40           14.40
+step_order        ns   >= 0.3       1.561   0.6697  1.101      1.222          0.9046         1.222           1.222
+step_end          ns   <= 40        30.68   13.31   24.38      28.36          17.04          28.34           28.34
+latch_margin           >= 0.8       0.9506  0.9144  0.9530     0.9599         0.9085         0.9599          0.9599
+comparator_delay  ns   <= 15        1.975   0.9850  1.390      2.135          1.062          failed          1501 *
+comparator_errors      <= 0         0       0       0          0              0              failed          16 *
+bias_ramp_fast    us   <= 8         0       0       0          0              0              0               0
+bias_ramp_slow    us   <= 80        0       0       0          0              0              0.1806          0.1806
+bias_toggle_fast  us   <= 8         0.7180  0.6240  0.7250     0.7200         0.6540         0.7030          0.7030
+bias_toggle_slow  us   <= 80        0.0870  0.0463  0.0941     0.0293         0.1150         0.0236          0.0236
+bias_level_fast   uA   7.5 to 12.5  8.572   12.07   10.29      13.08 *        7.803          9.625           9.625
+bias_level_slow   uA   0.75 to 1.25 0.8519  1.215   1.035      1.299 *        0.7852         0.9548          0.9548
+cm_settle_fast    us   <= 8         6.402   4.025   6.509      5.204          6.006          4.459           6.042
+cm_settle_slow    us   <= 80        35.74   41.26   36.51      44.88          31.46          41.13           41.27
+ota_gain_fast     dB   >= 66        79.41   81.41   79.97      80.64          81.82          80.61           80.54
+ota_gain_slow     dB   >= 66        73.23   67.02   70.72      71.89          70.37          71.59           72.13
+pm_fast           deg  >= 60        74.75   69.12   73.15      62.55          75.21          66.49           64.14
+pm_slow           deg  >= 60        73.12   64.61   72.12      60.01          74.65          64.55           61.89
+cm_pm_fast        deg  >= 60        82.81   84.54   84.32      76.92          84.15          80.67           78.45
+cm_pm_slow        deg  >= 60        81.63   80.84   81.53      77.97          80.76          79.93           73.02
+settling          mV   <= 1.5       0.0145  0.0127  798.2 *    0.0769         0.0002         0.1002          0.0099
+startup_fast      us   <= 20        0       0       0          0              0              0               0
+startup_slow      us   <= 200       0       0       0          0              0              0.1806          0.1806
+================= ==== ============ ======= ======= ========== ============== ============== =============== ================
+
+The rows ota_gain_fast to startup_slow are the specification's and the others
+are the project's own. Of the 27 rows, 20 are met at every crossing, 5 are
+missed at one or more crossings, and the 2 comparator rows have no figure at
+ss_cold_vcm_low. The bias start-up, the switch resistances, the phase
+generator steps and the CMFB settling are met everywhere. The bias start-up
+testbench and pairsw_ron give the same figures at all three crossings that
+differ from ss_cold only in vcm, because neither depends on it.
+
+4 Misses
+========
+
+4.1 Closed-loop bandwidth at 85 C
+---------------------------------
+
+fcl_fast is 5.278 MHz at ss_hot, 5.278 MHz at ff_hot_low and 5.264 MHz at
+ff_hot_rc_high against 5.3 MHz. Every crossing at 85 C misses, and every
+crossing at -40 C has at least 7.1 MHz. The testbench feeds the OTA with a
+fixed 10 uA, so the bias current does not move with the corner. The likely
+cause is the fall of the input pair transconductance with temperature at a
+fixed current, which the high capacitors of ss_hot and ff_hot_rc_high and the
+low supply of ff_hot_low do not offset. The miss is 0.7 % at most.
+
+4.2 Gain at full output swing, 1.62 V and 85 C
+----------------------------------------------
+
+gain_swing_fast is 57.15 dB at ss_hot and 58.54 dB at ff_hot_low against
+59 dB. The DC gain at the common mode is 79.4 dB and 80.0 dB at the same
+crossings, and the operating point reaches the held 0.7 V differential output.
+The gain is therefore lost only at the output extremes (about 0.45 V and
+1.15 V on the two sides), where a cascode or load device leaves saturation.
+Both misses combine the low supply with the high temperature. The figure also
+falls to 69.35 dB at ss_cold_vcm_high, where the upper output sits 50 mV
+closer to VDDA.
+
+4.3 Bias level with low resistors at ss and -40 C
+-------------------------------------------------
+
+At ss_cold_rc_low the OTA bias current settles at 13.08 uA in fast mode and
+1.299 uA in slow mode, 4.7 % and 3.9 % above the +25 % bound. The start-up
+and toggle times are met. The output current is VGS / R2 of the bias cell,
+whose spread is held small at the corners because a high threshold meets a
+high resistance at ss and -40 C. With low resistors at the same crossing the
+two errors add. ff_hot_rc_high, the opposite pairing, stays within its bound
+by 4 % (7.803 uA and 0.7852 uA).
+
+4.4 Comparator at an input common mode of 0.75 V and 0.85 V
+-----------------------------------------------------------
+
+At ss_cold_vcm_low the run stops with "a measurement did not run". The
+comparators do not flip on the cases at +1 mV overdrive (the strobes at
+5.2 us and 5.7 us), so no output delay is measured. At ss_cold_vcm_high
+the run completes with 16 wrong decisions and a delay of 1501 ns. The four
+cases at 1 mV below the threshold (strobes 2, 4, 6 and 8) are decided as
+above it on both outputs and at both check times, and the delay is that of
+an output that flips only at a later strobe. The ladder taps stay at 0.900 V and 0.700 V at both
+crossings, so the reference pair of each comparator keeps its 0.8 V common
+mode while the signal pair follows vcm. The likely cause is the 50 mV
+common-mode difference between the two input pairs, which moves the decision
+threshold by more than the 1 mV overdrive of the testbench, upward at 0.75 V
+and downward at 0.85 V. Whether the redundancy of the 1.5-bit stage absorbs
+that shift is not shown by this testbench.
+
+4.5 Settling at ff, 1.62 V and 85 C
+-----------------------------------
+
+settling reads 798.2 mV at ff_hot_low. The residue of the normal conversion
+is +411.6 mV and that of the conversion with the long amplify phase is
+-386.5 mV. These are the ideal residues of the 206.25 mV input for a first
+digit of 0 and of +1, each within 1 mV, so both residues settle and the
+two conversions took different first digits. The input of the testbench
+lies one LSB above the +Vref/4 threshold, which the comparator threshold and
+the OTA offset at this crossing bring within reach, so the first decision
+changes from one conversion to the next. The figure therefore does not
+measure settling at this crossing.
+
+Note that at ss_cold_rc_low, ff_hot_rc_high and ss_cold_vcm_low both
+conversions took a first digit of 0 (+412 mV residue). The testbench is meant
+to exercise the largest residue step, which needs a first digit of +1, so at
+these crossings the step that it measures is the smaller one.
+
+4.6 Near misses
+---------------
+
+pm_slow is 60.01 deg at ss_cold_rc_low against 60 deg, and 61.89 deg at
+ss_cold_vcm_high. ota_gain_slow is 67.02 dB at ff_cold against 66 dB.
+bias_level_fast at ff_hot_rc_high is 7.803 uA against 7.5 uA.
