@@ -25,16 +25,16 @@ listed in the following table.
      - S1
    * - TI
      - top plates to the OTA inputs
-     - S4
+     - S5
      - S3
    * - FO
      - Cf bottom plates to the OTA outputs
      - S4
-     - S3
+     - S4
    * - SO
      - Cs bottom plates to the OTA outputs
+     - S5
      - S4
-     - S6
    * - VI
      - both bottom plates to VINP and VINN
      - S5
@@ -42,7 +42,7 @@ listed in the following table.
    * - AMP
      - Cs bottom plates to the DAC level chosen by HI and LO
      - S7
-     - S1
+     - S4
 
 The latch is two AND-OR-invert gates. The set term (W and its set step)
 pulls qb low and the reset term (W low and its reset step) pulls q low. The
@@ -305,6 +305,17 @@ stacks removed the failure at every corner.
 Slower gate drivers for the VIN switches (about 1 ns edges) were tried
 against the charge kick at S3. The sampled value still moved by 8.1 mV, so
 the drivers were not kept.
+
+The TI switches of the pair that leaves the loop opened in about 0.2 ns,
+and the channel charge then split by the impedance of each side. The pair
+side sees its bottom-plate switches, whose resistance depends on the output
+level, so about 2 mV differential was left on the floating OTA inputs at the
+top of the range and was amplified by Cpi/Cf when the other pair joined. The
+TI gate drivers now pull off weakly (nMOS pull-down W 0.42 L 4, pMOS pull-up
+W 0.42 L 1), TI opens over about 1.5 ns, and the joining pair's TI waits for
+S5. FO resets at S4, after TI, because FO opening together with TI put about
+19 mV on the inputs in cycle 6 (the whole-converter notes, section 7, give
+the runs).
 
 5 Size and simulation time
 ==========================
