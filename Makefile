@@ -9,16 +9,17 @@ CELLS    := ota cmfb caparray pairsw otareset digitlatch comparator refladder ph
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 DRAWN    := ota cmfb caparray
 LAYOUTS  := $(DRAWN:%=build/layout/%.gds)
+FOLDED   := build/extracted/ota_folded.spice
 PYTHON   ?= python3
 CONFIG   := signoff/aticyc.toml
 
-.PHONY: all netlists layouts plots rtl logic test test-measure test-rtl conversion signoff crossings clean
+.PHONY: all netlists layouts plots rtl logic test test-measure test-rtl conversion signoff crossings accuracy clean
 
 all: netlists layouts rtl
 
 netlists: $(NETLISTS)
 
-layouts: $(LAYOUTS)
+layouts: $(LAYOUTS) $(FOLDED)
 
 rtl: build/rtl/aticyc_seq.vvp
 
@@ -38,6 +39,11 @@ build/layout/%.gds: layout/%.tcl
 	@mkdir -p build/layout
 	cd build/layout && PDK_ROOT=$(PDK_ROOT) magic -dnull -noconsole -rcfile $(MAGICRC) ../../$< </dev/null
 	@test -s $@
+
+# one device for each drawn multi-finger device, to keep the conversion decks short
+build/extracted/%_folded.spice: build/layout/%.gds build/xschem/%.spice layout/merge_fingers.py
+	signoff extract signoff/$*.toml $*
+	$(PYTHON) layout/merge_fingers.py build/extracted/$*.spice $@
 
 build/rtl/aticyc_seq.vvp: rtl/aticyc_seq_cosim.sv rtl/aticyc_seq.sv
 	@mkdir -p build/rtl
@@ -76,6 +82,10 @@ conversion: all
 
 signoff: all
 	signoff run $(CONFIG)
+
+# codes and settling with a 1 ns largest step and gear integration, outside CI
+accuracy: all
+	signoff sim accuracy/accuracy.toml conv_fast settle --corner tt --at tmax=1n --out build/sim/accuracy -j 2
 
 # crossings of the supply, temperature and passive ranges, outside CI
 crossings: all

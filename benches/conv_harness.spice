@@ -1,8 +1,9 @@
 * ----------------------------------------------------------------------------
 * conv_harness.spice : whole converter with sequencer for DC conversions
 * ----------------------------------------------------------------------------
-* The including deck sets tclk, slow, nwarm, nlev and the differential
-* input source vdiff (one level per conversion, changed in cycle 4).
+* The including deck sets tclk, slow, nwarm, nlev, the largest time step
+* tmax and the differential input source vdiff (one level per conversion,
+* changed in cycle 4).
 
 .param lsb   = {(vrefp - vrefn) / 128}
 .param tconv = {8 * tclk}
@@ -15,6 +16,7 @@
 .csparam nwarm = {nwarm}
 .csparam nlev  = {nlev}
 .csparam lsb   = {lsb}
+.csparam tmax  = {tmax}
 .csparam vth   = {vdd / 2}
 
 .include $ROOT/benches/core_fixture.spice
@@ -26,7 +28,7 @@ vclk  clk_src  0 pulse(0 {vdd} {tclk / 2} 1n 1n {tclk / 2 - 1n} {tclk})
 
 .control
 save vdda#branch vdiff dvalid q7 q6 q5 q4 q3 q2 q1 q0 xcore.outp xcore.outn
-tran 1n $&tend 0 10n
+tran 1n $&tend 0 $&tmax
 let vod = v(xcore.outp) - v(xcore.outn)
 
 * supply current over whole converted conversions

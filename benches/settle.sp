@@ -9,7 +9,8 @@
 .param tclk  = 500n
 .param slow  = 0
 .param nwarm = 3
-.param vin   = {33 * (vrefp - vrefn) / 128}
+.param tmax  = 10n
+.param vin   = {48 * (vrefp - vrefn) / 128}
 .param t0    = {1.5 * tclk}
 .param tnorm = {t0 + nwarm * 8 * tclk + 2 * tclk}
 .param tlong = {tnorm + 8 * tclk}
@@ -19,6 +20,7 @@
 .csparam tlend = {tlend - 1n}
 .csparam tclk  = {tclk}
 .csparam tend  = {tend}
+.csparam tmax  = {tmax}
 
 .include $ROOT/spice/aticyc_core.spice
 .include $ROOT/benches/core_fixture.spice
@@ -34,7 +36,9 @@
 .include $ROOT/build/xschem/phasegen.spice
 .include $ROOT/build/xschem/bias.spice
 
-* input just above +Vref/4, for the largest first residue step
+* input 16 LSB above +Vref/4, for a first residue step of 83 % of the largest
+* Inside the converter the upper comparator switches between 250 mV and
+* 275 mV at ff_hot, so an input nearer +Vref/4 takes digit 0 there.
 vinp  vinp_src 0 {vcm + vin / 2}
 vinn  vinn_src 0 {vcm - vin / 2}
 
@@ -47,7 +51,7 @@ bclk  clk_src 0 v = time < {tlong - tclk + 100n} ? v(cka) : (time < {tlong + 9 *
 
 .control
 save xcore.outp xcore.outn
-tran 1n $&tend 0 10n
+tran 1n $&tend 0 $&tmax
 let vod = v(xcore.outp) - v(xcore.outn)
 let v_normal = 1e9
 let v_long = -1e9
@@ -55,8 +59,15 @@ meas tran v_normal find vod at=$&tnorm
 meas tran v_long find vod at=$&tlend
 let error_mv = abs(v_normal - v_long) * 1e3
 let residue_mv = v_long * 1e3
-echo "error_mv = $&error_mv"
-echo "residue_mv = $&residue_mv"
+
+* both residues must follow digit +1, or the figure compares unlike steps
+let digit_plus = (v_normal lt 0) * (v_long lt 0)
+if digit_plus gt 0.5
+  echo "error_mv = $&error_mv"
+  echo "residue_mv = $&residue_mv"
+else
+  echo "settle: the first digit was not +1 in both conversions ($&v_normal, $&v_long)"
+end
 .endc
 
 .end

@@ -94,14 +94,112 @@ redundancy. The sequencer now registers the digitlatch outputs, so the DAC
 and the code use the same bit, as the plan requires. The two samples then
 gave 1 LSB.
 
-7 Top of the range with mismatch (open)
-=======================================
+7 Charge kicked onto the OTA inputs while no pair is in the loop
+==================================================================
 
 In the CI run after the change of section 6, conv_typ gave 1 LSB in four of
 five mismatch samples at tt and 2 LSB in sample 5, where 127 LSB converted to
-253. The nominal run gives 254 for the same level, and every other level is
-within 1 LSB in every sample. At this level every residue is about +0.79 V,
-so each OTA output sits at 0.40 V and 1.20 V, the edge of its linear range.
-By hand, an error of about -10 mV per transfer at that level would be enough
-to turn d7 to 0, since the error doubles with each residue. This was not yet
-traced in simulation. The row stays open.
+253. The nominal run gave 254 for the same level. A three-conversion deck
+taken from conv_fast at tt (levels -18, 127 and -1 LSB after the two warm-ups)
+was traced cycle by cycle. With the default trapezoidal step control every
+transfer at the 127 LSB level lost about 6 mV, and the last amplify (cycle 6)
+lost 58 mV. The same deck with reltol 1e-4, and with gear integration at the
+default reltol, agreed within 0.2 mV on every residue, so the loss is in the
+circuit: 4.3 mV in each transfer of cycles 2 to 5 and 36 mV to 38 mV in
+cycle 6. At the default trapezoidal control the residues are only good to
+about 2 mV per transfer (see section 8).
+
+The OTA gain was not the cause. At a residue of 0.79 V its differential input
+was 0.1 mV, so the gain at the swing edge is still about 77 dB. The loss comes
+from the interval between S3, when the amplifying pair leaves the OTA inputs,
+and S4, when the sampling pair joins them. In that interval the inputs float
+on their own capacitance, which is about 2.6 times Cf because the input pair
+is sized for offset, and any differential charge left there is amplified by
+that ratio when the next pair joins. The TI switches of the leaving pair
+opened in about 0.2 ns. On that time scale the charge of their channels splits
+by the impedance of each side, and the pair side sees its bottom-plate
+switches, whose resistance depends on the output level (one side at 1.19 V,
+the other at 0.41 V). About 2 mV differential was left on the inputs at the
+top of the range, and about 0.1 mV near mid-scale. In cycle 6 the leaving
+pair goes to TRACK, so its FO switches opened at S3 together with TI, and part
+of their signal-dependent charge reached the inputs through Cf before TI was
+off. That left 19 mV on the inputs.
+
+The fix is in pairsw. The FO latch now resets at S4, after TI is open. The
+gate drivers that turn TI off are weak (pull-down W 0.42 L 4, pull-up W 0.42
+L 1), so TI opens over about 1.5 ns, and the TI latch now sets at S5, so the
+joining pair waits until the leaving pair is off at every corner. The
+turn-on edges keep their strong drivers. A trial with still weaker drivers
+(L 8 and L 2) was worse (about 30 mV per transfer), because TI of the leaving
+pair was still partly on when the other pair joined at S4.
+
+The transfer errors of the 127 LSB conversion in that deck, with gear
+integration, are given in the following table in mV. The first two rows use
+the schematics of every block, the last three the drawn OTA, CMFB and
+capacitor array with the fix. Every code was right in the last three rows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - cycle 2
+     - cycle 3
+     - cycle 4
+     - cycle 5
+     - cycle 6
+   * - before, tt
+     - -4.3
+     - -4.4
+     - -4.3
+     - -4.3
+     - -37.9
+   * - FO at S4 only, tt
+     - -4.1
+     - -4.4
+     - -4.4
+     - -4.2
+     - -4.0
+   * - fix, tt
+     - 0.0
+     - -0.5
+     - -0.4
+     - -0.3
+     - -0.3
+   * - fix, ss_cold
+     - -0.1
+     - -0.3
+     - -0.2
+     - -0.1
+     - -0.3
+   * - fix, ff_hot
+     - -1.6
+     - -2.9
+     - -2.9
+     - -2.6
+     - -7.1
+
+8 Accuracy of the trapezoidal step control
+==========================================
+
+The floating summing nodes make the conversion decks sensitive to the
+simulator's tolerances. In the three-conversion deck of section 7, the
+trapezoidal rule at the default reltol (1e-3) left residues that differed from
+the converged ones by up to about 2 mV per transfer, with either sign (a
+reltol of 2e-3 happened to give errors of 0.4 mV, a reltol of 1e-3 gave 6 mV,
+where the converged value was 4.3 mV). Gear integration at the default reltol
+agreed with the trapezoidal rule at reltol 1e-4 within 0.2 mV. It took 1.9
+times as long, and reltol 1e-4 took 2.8 times as long. The conversion decks
+keep the trapezoidal rule for CPU time, and `make accuracy` runs conv_fast and
+settle at tt once with gear and a largest step of 1 ns, outside CI.
+
+9 Simulation time with the drawn blocks
+=======================================
+
+Magic writes every finger of a drawn device as a device of its own, so the
+extracted OTA had 371 MOS devices in place of the schematic's 31 and the
+conversion decks took more than 30 minutes at one corner, where signoff stops
+a run. layout/merge_fingers.py folds the fingers that share model, length,
+gate, bulk and channel nets into one device with nf fingers and the summed
+width, areas and perimeters, and keeps every capacitor. The converter
+configuration simulates that folded netlist (37 devices and 226 capacitors),
+while signoff/ota.toml still signs off Magic's own.
