@@ -1,0 +1,46 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# model_bench.py : model SNDR with the parameters of the simulated blocks
+# ----------------------------------------------------------------------------
+
+import math
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import blocks  # noqa: E402
+import sndr  # noqa: E402
+
+SAMPLES    = 4096
+CYCLES     = 409
+WARM       = 4
+FULL_SCALE = 0.8
+AMPLITUDE  = FULL_SCALE * 10 ** (-1 / 20)
+
+
+def sine():
+    return [0.0] * WARM + [AMPLITUDE * math.sin(2 * math.pi * CYCLES * n / SAMPLES) for n in range(SAMPLES)]
+
+
+def main():
+    try:
+        found = blocks.measure_blocks()
+        image = blocks.compile_model()
+        result = {}
+        for mode in ("fast", "slow"):
+            arguments = blocks.plusargs(found, found[f"noise_{mode}_uv"])
+            path = blocks.run_model(image, f"sine_{mode}", sine(), arguments, slow=mode == "slow")
+            codes = sndr.valid_codes(sndr.read_codes(path), WARM, SAMPLES)
+            result[mode] = sndr.sndr_db(codes, CYCLES)
+    except (blocks.BenchError, sndr.CodeError, OSError) as error:
+        return blocks.fail(error)
+
+    blocks.show("sndr_fast_db", result["fast"])
+    blocks.show("sndr_slow_db", result["slow"])
+    for name, value in found.items():
+        blocks.show(name, round(value, 4) + 0.0 if name == "vos_mv" else value)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

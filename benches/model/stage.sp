@@ -1,0 +1,232 @@
+* model stage
+* ----------------------------------------------------------------------------
+* stage.sp : gain, feedback, bandwidth, offset and noise of the stage
+* ----------------------------------------------------------------------------
+
+* ----------------------------------------------------------------------------
+* Supplies, references and bias
+* ----------------------------------------------------------------------------
+vdda  vdda 0 {vdd}
+vrefp vrefp_src 0 {vrefp}
+vrefn vrefn_src 0 {vrefn}
+vcm   vcm_src   0 {vcm}
+rrefp vrefp_src vrefp 100
+rrefn vrefn_src vrefn 100
+rcm   vcm_src   vcm   100
+
+* bias block output, 10 uA fast and 1 uA slow
+iota  vdda ibias 10u
+
+rinp  vcm vinp 10k
+rinn  vcm vinn 10k
+
+* ----------------------------------------------------------------------------
+* Phase generator outputs held for one phase
+* ----------------------------------------------------------------------------
+* Every step input is held high, so each pairsw latch follows its role input.
+vstep step 0 {vdd}
+vhi   hi   0 0
+vlo   lo   0 0
+
+vcm1  cm1  0 0
+vcm1b cm1b 0 {vdd}
+vcm2  cm2  0 {vdd}
+vcm2b cm2b 0 0
+
+vwatc  watc  0 0
+vwati  wati  0 0
+vwafo  wafo  0 0
+vwaso  waso  0 0
+vwavi  wavi  0 0
+vwaamp waamp 0 0
+vwbtc  wbtc  0 0
+vwbti  wbti  0 0
+vwbfo  wbfo  0 0
+vwbso  wbso  0 0
+vwbvi  wbvi  0 0
+vwbamp wbamp 0 0
+vwr    wr    0 0
+
+* ----------------------------------------------------------------------------
+* Stage
+* ----------------------------------------------------------------------------
+xota  vdda 0 inp inn outp outn cmc_ota vbcm ibias ota
+xcmfb vdda 0 outp outn vcm vbcm cmc_fb cm1 cm1b cm2 cm2b cmfb
+xcap  0 tap tan tbp tbn sap fap san fan sbp fbp sbn fbn caparray
+xswa  vdda 0 watc wati wafo waso wavi waamp step step step step step step hi lo
++     vinp vinn vrefp vrefn vcm sinp sinn outp outn tap tan sap san fap fan pairsw
+xswb  vdda 0 wbtc wbti wbfo wbso wbvi wbamp step step step step step step hi lo
++     vcm vcm vrefp vrefn vcm sinp sinn outp outn tbp tbn sbp sbn fbp fbn pairsw
+xrst  vdda 0 wr step step sinp sinn outp outn otareset
+
+* wires between blocks and the two comparator inputs on each output
+cwop  outp 0 12f
+cwon  outn 0 12f
+ccmpp outp 0 10f
+ccmpn outn 0 10f
+cwip  sinp 0 4f
+cwin  sinn 0 4f
+cwrp  sinp 0 3f
+cwrn  sinn 0 3f
+
+* ----------------------------------------------------------------------------
+* Loop break
+* ----------------------------------------------------------------------------
+* Differential loop broken at the OTA inputs for Middlebrook's double
+* injection. Inductors of 1 TH close the loop at DC and are open above 1 Hz,
+* so the operating point is the stage in unity feedback and its output
+* differential is the offset that the reset of cycle 7 leaves.
+vbp   inp sinp dc 0 ac 0
+vbn   inn sinn dc 0 ac 0
+ibp   0 inp dc 0 ac 0
+ibn   0 inn dc 0 ac 0
+lhp   outp inn 1e12
+lhn   outn inp 1e12
+bcm   cmx 0 v = v(vbcm) + 0.5 * (v(outp) + v(outn)) - v(vcm)
+lcm   cmx cmc_fb 1e12
+vbc   cmc_ota cmc_fb 0
+
+* A capacitor plate that a layout leaves floating has no DC path and makes
+* the operating point singular. 1e14 ohm from every node to ground gives it
+* one, far above every impedance that the runs read.
+.option rshunt=1e14
+
+.control
+op
+let vdd = v(vdda)
+set vddv = "$&vdd"
+set fails = 0
+destroy all
+
+* modes: 0 fast, 1 slow; configurations: 0 hold of cycle 0, 1 amplify of cycle 1
+foreach mode 0 1
+  if $mode = 0
+    set mn = fast
+    alter @iota[dc] = 10u
+  else
+    set mn = slow
+    alter @iota[dc] = 1u
+  end
+
+  foreach cfg 0 1
+
+    * --- roles, tc ti fo so vi amp for pair A then pair B
+    if $cfg = 0
+      set cn = hold
+      set ra = ( 0 1 1 1 0 0 )
+      set rb = ( 1 0 0 0 1 0 )
+    else
+      set cn = amp
+      set ra = ( 0 1 1 0 0 1 )
+      set rb = ( 1 0 1 1 0 0 )
+    end
+    let w = $ra[1] * $vddv
+    alter @vwatc[dc] = $&w
+    let w = $ra[2] * $vddv
+    alter @vwati[dc] = $&w
+    let w = $ra[3] * $vddv
+    alter @vwafo[dc] = $&w
+    let w = $ra[4] * $vddv
+    alter @vwaso[dc] = $&w
+    let w = $ra[5] * $vddv
+    alter @vwavi[dc] = $&w
+    let w = $ra[6] * $vddv
+    alter @vwaamp[dc] = $&w
+    let w = $rb[1] * $vddv
+    alter @vwbtc[dc] = $&w
+    let w = $rb[2] * $vddv
+    alter @vwbti[dc] = $&w
+    let w = $rb[3] * $vddv
+    alter @vwbfo[dc] = $&w
+    let w = $rb[4] * $vddv
+    alter @vwbso[dc] = $&w
+    let w = $rb[5] * $vddv
+    alter @vwbvi[dc] = $&w
+    let w = $rb[6] * $vddv
+    alter @vwbamp[dc] = $&w
+
+    * --- operating point, switch states and offset
+    op
+    let qa = vector(6)
+    let qb = vector(6)
+    let qa[0] = v(xswa.tc_q)
+    let qa[1] = v(xswa.ti_q)
+    let qa[2] = v(xswa.fo_q)
+    let qa[3] = v(xswa.so_q)
+    let qa[4] = v(xswa.vi_q)
+    let qa[5] = v(xswa.amp_q)
+    let qb[0] = v(xswb.tc_q)
+    let qb[1] = v(xswb.ti_q)
+    let qb[2] = v(xswb.fo_q)
+    let qb[3] = v(xswb.so_q)
+    let qb[4] = v(xswb.vi_q)
+    let qb[5] = v(xswb.amp_q)
+    let wa = vector(6)
+    let wb = vector(6)
+    foreach k 1 2 3 4 5 6
+      let wa[$k - 1] = $ra[$k]
+      let wb[$k - 1] = $rb[$k]
+    end
+    let bad = mean(abs((qa gt $vddv / 2) - wa)) + mean(abs((qb gt $vddv / 2) - wb))
+    let bad = bad + (v(xrst.rs_n) gt $vddv / 2)
+    if bad gt 0
+      echo "stage_fault: switch states wrong, $mn $cn"
+      set fails = 1
+    end
+    let vos_mv = (v(outp) - v(outn)) * 1e3
+    echo "vos_{$mn}_{$cn}_mv = $&vos_mv"
+
+    * --- differential loop, voltage then current injection
+    alter @vbp[acmag] = 0.5
+    alter @vbn[acmag] = 0.5
+    alter @vbn[acphase] = 180
+    ac dec 20 10 10g
+    let tv = -(v(sinp) - v(sinn)) / (v(inp) - v(inn))
+    let gain = db((v(outp) - v(outn)) / (v(inp) - v(inn)))
+    set pv = $curplot
+    alter @vbp[acmag] = 0
+    alter @vbn[acmag] = 0
+    alter @ibp[acmag] = 0.5
+    alter @ibn[acmag] = 0.5
+    alter @ibn[acphase] = 180
+    ac dec 20 10 10g
+    let ia = i(vbp) - i(vbn)
+    let ti = ia / (1 - ia)
+    let t = ({$pv}.tv * ti - 1) / ({$pv}.tv + ti + 2)
+    let tdb = db(t)
+    let fu = -1
+    meas ac fu when tdb=0 fall=1
+    if fu lt 0
+      echo "stage_fault: no crossover, $mn $cn"
+      set fails = 1
+    end
+    let a0 = {$pv}.gain[0]
+    let again = {$pv}.gain
+    meas ac a_mid find again at=100k
+    meas ac t_mid find tdb at=100k
+    let beta = 10 ^ ((t_mid - a_mid) / 20)
+    let fu_mhz = fu / 1e6
+    echo "a_{$mn}_{$cn}_db = $&a0"
+    echo "beta_{$mn}_{$cn} = $&beta"
+    echo "fcl_{$mn}_{$cn}_mhz = $&fu_mhz"
+    alter @ibp[acmag] = 0
+    alter @ibn[acmag] = 0
+    alter @ibn[acphase] = 0
+    alter @vbn[acphase] = 0
+
+    * --- output noise of the amplify phase, as the next pair samples it
+    if $cfg = 1
+      noise v(outp, outn) vbp dec 20 100 10g
+      let noise_uv = onoise_total * 1e6
+      echo "noise_{$mn}_uv = $&noise_uv"
+    end
+    destroy all
+  end
+end
+
+if $fails = 0
+  echo "stage_done = 1"
+end
+.endc
+
+.end
