@@ -85,8 +85,11 @@ set tailUnits  {T {IBIAS TAIL} M {IBIAS NB1} R {IBIAS NB4} X {IBIAS VBPC}}
 
 set sourceA {A A A A A A B B B B B B}
 set sourceB {B B B B B B A A A A A A}
-set tailHalf {T M T T M T R T M T T M T}
+set tailHalf {T M T T T R T M T T M T}
 set tailPattern [concat $tailHalf X [lreverse $tailHalf]]
+
+# two spare dummy fingers at each end keep the row length of a 64 um MB1
+set tailRow [concat {VSSA = VSSA =} [units VSSA $tailPattern $tailUnits 1] {= VSSA = VSSA}]
 
 set biasP [concat [repeatFingers VDDA VBP NP1 6] \
                   [lrange [repeatFingers VDDA VBP RF 13] 1 end]]
@@ -95,25 +98,25 @@ set biasP [concat [repeatFingers VDDA VBP NP1 6] \
 set rows {}
 lappend rows [list tap VDDA]
 lappend rows [list p all {FP VDDA FN} \
-    [list [list xmpA 4 10 [units VDDA $sourceA $xmpUnits 1]]]]
+    [list [list xmpA 4 6 [units VDDA $sourceA $xmpUnits 1]]]]
 lappend rows [list p all {FN VDDA FP} \
-    [list [list xmpB 4 10 [units VDDA $sourceB $xmpUnits 1]]]]
+    [list [list xmpB 4 6 [units VDDA $sourceB $xmpUnits 1]]]]
 lappend rows [list tap VDDA]
 lappend rows [list p all {FP VDDA FN} \
-    [list [list xmpB 4 10 [units VDDA $sourceB $xmpUnits 1]]]]
+    [list [list xmpB 4 6 [units VDDA $sourceB $xmpUnits 1]]]]
 lappend rows [list p all {FN VDDA FP} \
-    [list [list xmpA 4 10 [units VDDA $sourceA $xmpUnits 1]]]]
+    [list [list xmpA 4 6 [units VDDA $sourceA $xmpUnits 1]]]]
 # bias sources and cascodes
 lappend rows [list p all {VDDA NP1 RF VBNC} [list \
-    [list mb5mr1 4 10 $biasP] \
-    [list mb7    4 10 [repeatFingers VDDA VBP VBNC 3]]]]
+    [list mb5mr1 4 6 $biasP] \
+    [list mb7    4 6 [repeatFingers VDDA VBP VBNC 3]]]]
 lappend rows [list p {gap 2} {VDDA FP|FN OUTP|OUTN NP1 VBP PB12 RF VBCM VBPC} [list \
     [list mb6   2 0.75 [repeatFingers NP1 VBPC VBP 8]] \
     [list mr4   2 0.5  [repeatFingers RF VBPC VBCM 2]] \
     [list mpc1  2 0.5  [repeatFingers FP VBPC OUTP 8]] \
     [list mpc2  2 0.5  [repeatFingers FN VBPC OUTN 8]] \
     [list mb13  2 0.75 [repeatFingers PB12 VBPC VBPC 4]] \
-    [list mb12  1 6    [repeatFingers VDDA VBPC PB12 1]]]]
+    [list mb12  1.75 6 [repeatFingers VDDA VBPC PB12 1]]]]
 lappend rows [list tap VDDA]
 lappend rows [list tap VSSA]
 # nMOS cascodes and bias
@@ -138,11 +141,11 @@ lappend rows [list n {seg 1} {SP VSSA SN} [list \
 # tail and IBIAS mirror, dummies on VSSA
 lappend rows [list n {seg 1} {VSSA TAIL NB1 NB4 VBPC RS RN} [list \
     [list mr2a  2.125 3 [repeatFingers VSSA IBIAS RS 4]] \
-    [list tail1 2 3 [units VSSA $tailPattern $tailUnits 1]] \
+    [list tail1 2 3 $tailRow] \
     [list mr6   4 9 [repeatFingers VSSA VBCM RN 3]]]]
 lappend rows [list n {seg 1} {VSSA TAIL NB1 NB4 VBPC RS} [list \
     [list mr2b  2.125 3 [repeatFingers VSSA IBIAS RS 4]] \
-    [list tail2 2 3 [units VSSA $tailPattern $tailUnits 1]]]]
+    [list tail2 2 3 $tailRow]]]
 lappend rows [list tap VSSA]
 
 # ----------------------------------------------------------------------------
@@ -349,15 +352,24 @@ foreach row $rows {
 
             # dummy: gate strapped in m1 to the outer contact
             if {$net eq "="} {
-                if {$k == 1} {
-                    set xo [lindex $contacts 0 1]
+                if {$k < [llength $sequence] / 2} {
+                    set xo [expr {$xg - 0.145}]
                 } else {
                     set xo [expr {$xg + $l + 0.145}]
                 }
                 rect mcon [expr {$xo - 0.085}] [expr {$ytop - 0.23}] [expr {$xo + 0.085}] [expr {$ytop - 0.06}]
                 rect m1 [expr {$xo - 0.13}] $y0 [expr {$xo + 0.13}] [expr {$yp + 0.16}]
-                rect m1 [expr {min($xo - 0.13, $xg)}] [expr {$yp - 0.16}] \
-                        [expr {max($xo + 0.13, $xg + $l)}] [expr {$yp + 0.16}]
+                set x1 [expr {min($xo - 0.13, $xg)}]
+                set x2 [expr {max($xo + 0.13, $xg + $l)}]
+
+                # neighbouring dummies share one strap, to keep m1 spacing
+                if {$k > 1 && [lindex $sequence [expr {$k - 2}]] eq "="} {
+                    set x1 [expr {min($x1, $xg - 0.3)}]
+                }
+                if {[lindex $sequence [expr {$k + 2}]] eq "="} {
+                    set x2 [expr {max($x2, $xg + $l + 0.3)}]
+                }
+                rect m1 $x1 [expr {$yp - 0.16}] $x2 [expr {$yp + 0.16}]
                 continue
             }
 

@@ -113,36 +113,36 @@ C {lab_pin.sym} 800 830 0 1 {name=l70 lab=IOTA}
 C {lab_pin.sym} 760 800 0 0 {name=l71 lab=SLOWD}
 C {lab_pin.sym} 800 800 0 1 {name=l72 lab=VDDA}
 T {fast-mode switch} 720 845 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1040 0 0 0 {name=R21 L=74 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1040 0 0 0 {name=R21 L=112 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 1040 -30 0 1 {name=l73 lab=X}
 C {lab_pin.sym} 1040 30 0 1 {name=l74 lab=X_1}
 C {lab_pin.sym} 1020 0 0 0 {name=l75 lab=VSSA}
-T {R2, 8 x 74 um, VGS / R2 = 1 uA} 980 45 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1040 200 0 0 {name=R22 L=74 model=res_high_po_0p35 spiceprefix=X mult=1}
+T {R2, 8 x 112 um, VGS / R2 = 0.7 uA} 980 45 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1040 200 0 0 {name=R22 L=112 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 1040 170 0 1 {name=l76 lab=X_1}
 C {lab_pin.sym} 1040 230 0 1 {name=l77 lab=X_2}
 C {lab_pin.sym} 1020 200 0 0 {name=l78 lab=VSSA}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1040 400 0 0 {name=R23 L=74 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1040 400 0 0 {name=R23 L=112 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 1040 370 0 1 {name=l79 lab=X_2}
 C {lab_pin.sym} 1040 430 0 1 {name=l80 lab=X_3}
 C {lab_pin.sym} 1020 400 0 0 {name=l81 lab=VSSA}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1040 600 0 0 {name=R24 L=74 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1040 600 0 0 {name=R24 L=112 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 1040 570 0 1 {name=l82 lab=X_3}
 C {lab_pin.sym} 1040 630 0 1 {name=l83 lab=X_4}
 C {lab_pin.sym} 1020 600 0 0 {name=l84 lab=VSSA}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1040 800 0 0 {name=R25 L=74 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1040 800 0 0 {name=R25 L=112 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 1040 770 0 1 {name=l85 lab=X_4}
 C {lab_pin.sym} 1040 830 0 1 {name=l86 lab=X_5}
 C {lab_pin.sym} 1020 800 0 0 {name=l87 lab=VSSA}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1300 0 0 0 {name=R26 L=74 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1300 0 0 0 {name=R26 L=112 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 1300 -30 0 1 {name=l88 lab=X_5}
 C {lab_pin.sym} 1300 30 0 1 {name=l89 lab=X_6}
 C {lab_pin.sym} 1280 0 0 0 {name=l90 lab=VSSA}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1300 200 0 0 {name=R27 L=74 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1300 200 0 0 {name=R27 L=112 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 1300 170 0 1 {name=l91 lab=X_6}
 C {lab_pin.sym} 1300 230 0 1 {name=l92 lab=X_7}
 C {lab_pin.sym} 1280 200 0 0 {name=l93 lab=VSSA}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1300 400 0 0 {name=R28 L=74 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1300 400 0 0 {name=R28 L=112 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 1300 370 0 1 {name=l94 lab=X_7}
 C {lab_pin.sym} 1300 430 0 1 {name=l95 lab=VSSA}
 C {lab_pin.sym} 1280 400 0 0 {name=l96 lab=VSSA}
@@ -247,3 +247,9 @@ C {capa.sym} 2340 0 0 0 {name=Cw4 m=1 value=20f footprint=1206 device="ceramic c
 C {lab_pin.sym} 2340 -30 0 1 {name=l153 lab=IOTA}
 C {lab_pin.sym} 2340 30 0 1 {name=l154 lab=VSSA}
 T {route to the OTA} 2280 45 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2340 200 0 0 {name=MN7 L=4 W=10 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2360 170 0 1 {name=l160 lab=SUM}
+C {lab_pin.sym} 2360 230 0 1 {name=l161 lab=VSSA}
+C {lab_pin.sym} 2320 200 0 0 {name=l162 lab=VG}
+C {lab_pin.sym} 2360 200 0 1 {name=l163 lab=VSSA}
+T {PTAT share, 1.25 x the core diode} 2280 245 0 0 0.2 0.2 {}

@@ -13,12 +13,12 @@ C {opin.sym} -400 -200 0 0 {name=p6 lab=OUTN}
 C {ipin.sym} -400 -160 0 0 {name=p7 lab=CMC}
 C {opin.sym} -400 -120 0 0 {name=p8 lab=VBCM}
 C {iopin.sym} -400 -80 0 0 {name=p9 lab=IBIAS}
-C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MP1 L=10 W=192 nf=48 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MP1 L=6 W=192 nf=48 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=VDDA}
 C {lab_pin.sym} 20 30 0 1 {name=l2 lab=FP}
 C {lab_pin.sym} -20 0 0 0 {name=l3 lab=VBP}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=VDDA}
-T {folding source, 1920 um2 for offset} -60 45 0 0 0.2 0.2 {}
+T {folding source, 1152 um2, L = 6 for the FP pole} -60 45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 200 0 0 {name=MPC1 L=0.5 W=16 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 170 0 1 {name=l5 lab=FP}
 C {lab_pin.sym} 20 230 0 1 {name=l6 lab=OUTP}
@@ -43,12 +43,12 @@ C {lab_pin.sym} 20 830 0 1 {name=l18 lab=VSSA}
 C {lab_pin.sym} -20 800 0 0 {name=l19 lab=VBCM}
 C {lab_pin.sym} 20 800 0 1 {name=l20 lab=VSSA}
 T {main sink on VBCM, 73 % of the current} -60 845 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 260 0 0 0 {name=MP2 L=10 W=192 nf=48 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 260 0 0 0 {name=MP2 L=6 W=192 nf=48 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 280 -30 0 1 {name=l21 lab=VDDA}
 C {lab_pin.sym} 280 30 0 1 {name=l22 lab=FN}
 C {lab_pin.sym} 240 0 0 0 {name=l23 lab=VBP}
 C {lab_pin.sym} 280 0 0 1 {name=l24 lab=VDDA}
-T {folding source, 1920 um2 for offset} 200 45 0 0 0.2 0.2 {}
+T {folding source, 1152 um2, L = 6 for the FP pole} 200 45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 260 200 0 0 {name=MPC2 L=0.5 W=16 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 280 170 0 1 {name=l25 lab=FN}
 C {lab_pin.sym} 280 230 0 1 {name=l26 lab=OUTN}
@@ -78,20 +78,20 @@ C {lab_pin.sym} 540 370 0 1 {name=l41 lab=TAIL}
 C {lab_pin.sym} 540 430 0 1 {name=l42 lab=VSSA}
 C {lab_pin.sym} 500 400 0 0 {name=l43 lab=IBIAS}
 C {lab_pin.sym} 540 400 0 1 {name=l44 lab=VSSA}
-T {tail, 2 x IBIAS} 460 445 0 0 0.2 0.2 {}
+T {tail, 8/3 x IBIAS, gm for fcl at 85 C} 460 445 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 880 0 0 0 {name=MB2 L=0.75 W=32 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 900 -30 0 1 {name=l45 lab=IBIAS}
 C {lab_pin.sym} 900 30 0 1 {name=l46 lab=NB1}
 C {lab_pin.sym} 860 0 0 0 {name=l47 lab=VBNC}
 C {lab_pin.sym} 900 0 0 1 {name=l48 lab=VSSA}
 T {reference cascode} 820 45 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 880 200 0 0 {name=MB1 L=3 W=64 nf=32 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 880 200 0 0 {name=MB1 L=3 W=48 nf=24 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 900 170 0 1 {name=l49 lab=NB1}
 C {lab_pin.sym} 900 230 0 1 {name=l50 lab=VSSA}
 C {lab_pin.sym} 860 200 0 0 {name=l51 lab=IBIAS}
 C {lab_pin.sym} 900 200 0 1 {name=l52 lab=VSSA}
-T {reference, IBIAS diode} 820 245 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 880 400 0 0 {name=MB5 L=10 W=24 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {IBIAS diode, 12 units, all branches 4/3 x} 820 245 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 880 400 0 0 {name=MB5 L=6 W=24 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 900 370 0 1 {name=l53 lab=VDDA}
 C {lab_pin.sym} 900 430 0 1 {name=l54 lab=NP1}
 C {lab_pin.sym} 860 400 0 0 {name=l55 lab=VBP}
@@ -114,13 +114,13 @@ C {lab_pin.sym} 1160 -30 0 1 {name=l65 lab=NB4}
 C {lab_pin.sym} 1160 30 0 1 {name=l66 lab=VSSA}
 C {lab_pin.sym} 1120 0 0 0 {name=l67 lab=IBIAS}
 C {lab_pin.sym} 1160 0 0 1 {name=l68 lab=VSSA}
-T {VBP sink, IBIAS / 4} 1080 45 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1140 200 0 0 {name=MB7 L=10 W=12 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {VBP sink, IBIAS / 3} 1080 45 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1140 200 0 0 {name=MB7 L=6 W=12 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1160 170 0 1 {name=l69 lab=VDDA}
 C {lab_pin.sym} 1160 230 0 1 {name=l70 lab=VBNC}
 C {lab_pin.sym} 1120 200 0 0 {name=l71 lab=VBP}
 C {lab_pin.sym} 1160 200 0 1 {name=l72 lab=VDDA}
-T {VBNC source, IBIAS / 8} 1080 245 0 0 0.2 0.2 {}
+T {VBNC source, IBIAS / 6} 1080 245 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1140 400 0 0 {name=MB8 L=0.75 W=8 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1160 370 0 1 {name=l73 lab=VBNC}
 C {lab_pin.sym} 1160 430 0 1 {name=l74 lab=NB8}
@@ -139,12 +139,12 @@ C {lab_pin.sym} 1160 830 0 1 {name=l82 lab=VBPC}
 C {lab_pin.sym} 1120 800 0 0 {name=l83 lab=VBPC}
 C {lab_pin.sym} 1160 800 0 1 {name=l84 lab=VDDA}
 T {VBPC diode, cascode density} 1080 845 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1400 0 0 0 {name=MB12 L=6 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 0 0 0 {name=MB12 L=6 W=1.75 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1420 -30 0 1 {name=l85 lab=VDDA}
 C {lab_pin.sym} 1420 30 0 1 {name=l86 lab=PB12}
 C {lab_pin.sym} 1380 0 0 0 {name=l87 lab=VBPC}
 C {lab_pin.sym} 1420 0 0 1 {name=l88 lab=VDDA}
-T {sets source VDS, L=6 for slow mode} 1340 45 0 0 0.2 0.2 {}
+T {sets source VDS, 1.75/6 for swing at 85 C} 1340 45 0 0 0.2 0.2 {}
 T {VBPC sink cascode} 1340 245 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1400 400 0 0 {name=MB10 L=3 W=8 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1420 370 0 1 {name=l93 lab=VBPC}
@@ -152,12 +152,12 @@ C {lab_pin.sym} 1420 430 0 1 {name=l94 lab=VSSA}
 C {lab_pin.sym} 1380 400 0 0 {name=l95 lab=IBIAS}
 C {lab_pin.sym} 1420 400 0 1 {name=l96 lab=VSSA}
 T {VBPC sink, no cascode for headroom} 1340 445 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1400 600 0 0 {name=MR1 L=10 W=52 nf=13 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 600 0 0 {name=MR1 L=6 W=52 nf=13 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1420 570 0 1 {name=l97 lab=VDDA}
 C {lab_pin.sym} 1420 630 0 1 {name=l98 lab=RF}
 C {lab_pin.sym} 1380 600 0 0 {name=l99 lab=VBP}
 C {lab_pin.sym} 1420 600 0 1 {name=l100 lab=VDDA}
-T {replica source, 52/192 of MP1, 5.4 uA} 1340 645 0 0 0.2 0.2 {}
+T {replica source, 52/192 of MP1, 7.2 uA} 1340 645 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1400 800 0 0 {name=MR4 L=0.5 W=4 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1420 770 0 1 {name=l101 lab=RF}
 C {lab_pin.sym} 1420 830 0 1 {name=l102 lab=VBCM}
@@ -175,7 +175,7 @@ C {lab_pin.sym} 1680 170 0 1 {name=l109 lab=RS}
 C {lab_pin.sym} 1680 230 0 1 {name=l110 lab=VSSA}
 C {lab_pin.sym} 1640 200 0 0 {name=l111 lab=IBIAS}
 C {lab_pin.sym} 1680 200 0 1 {name=l112 lab=VSSA}
-T {replica input current, 2.66 uA, trims VBCM} 1600 245 0 0 0.2 0.2 {}
+T {replica input current, 3.54 uA, trims VBCM} 1600 245 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1660 400 0 0 {name=MR5 L=0.5 W=4 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1680 370 0 1 {name=l113 lab=VBCM}
 C {lab_pin.sym} 1680 430 0 1 {name=l114 lab=RN}

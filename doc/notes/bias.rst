@@ -14,8 +14,10 @@ stage, and the output mirror of that stage feeds the OTA. The beta multiplier
 (MN1, MN2 with K = 8, PMOS mirror MP3 and MP4, R1 of about 360 kohm in
 res_high_po_0p35) runs at about 0.22 uA in weak inversion. MP8 copies half of
 that current into MN5, whose gate-source voltage is forced across R2 (about
-600 kohm) by the low-Vt follower MN6. The current VGS5 / R2 of about 1 uA flows in
-the diode MPS, which is one output unit.
+1 Mohm) by the low-Vt follower MN6. The current VGS5 / R2 of about 0.7 uA
+flows in the diode MPS, which is one output unit. MN7, a copy of the core
+diode MN1 at 1.25 times its width, draws a further 0.28 uA of the core's PTAT
+current from MPS, so the unit is 1 uA at tt.
 
 The output is one unit of MPS in both modes plus nine units that are switched
 in fast mode, so IOTA is 10 uA with SLOW low and 1 uA with SLOW high. Each
@@ -29,8 +31,9 @@ corners of the kit (high resistance at -40 C, low resistance at 85 C), spreads
 from 0.68 to 1.39 times its typical value, which is outside the +-25 % window.
 VGS / R2 tracks the same pairing the other way, since the threshold voltage is
 highest where the resistance is highest. It stays within 3 % over the three
-corners, and the output, with the mirror error added, within -4 % and +7 %. The constant-gm core is kept as the biasing and start-up reference
-of the VGS stage.
+corners, and the output, with the mirror error added, within -4 % and +7 %.
+The constant-gm core is kept as the biasing and start-up reference of the
+VGS stage, and it supplies a PTAT share of the output (section 5).
 
 The pins are listed in the following table.
 
@@ -119,3 +122,86 @@ Pull-up length outside the ss model
   was replaced by two L 10 um devices in series (MSU1 with MSU5, MSU4 with
   MSU6), which keeps the total length of 40 um. bias_start then met every row
   at tt, ss_cold and ff_hot.
+
+5 Temperature share of the output
+=================================
+
+5.1 Cause
+---------
+
+At the crossings of the ranges the output left its window. It was 13.08 uA
+and 1.299 uA at ss_cold_rc_low (ss, -40 C, low resistors) and 7.80 uA at
+ff_hot_rc_high. VGS5 / R2 holds the three corners because a high threshold
+meets a high resistance. The resistor spread of res_high_po_0p35 is about
++-15 % and VGS5 moves by about +-6 % over temperature, so with the
+resistors on the other side of the process the two errors add.
+
+5.2 Design
+----------
+
+The PTAT current of the core falls at -40 C where VGS5 rises, and both
+scale with the inverse of the resistance. MN7 adds a share of about 28 % of
+PTAT current to the unit, which cancels most of the temperature term, and R2
+is lengthened from 8 x 74 um to 8 x 112 um to keep 1 uA at tt. What remains
+is the resistor spread and a supply term of about 5 % between 1.62 V and
+1.98 V. The unit now rises with temperature, which also helps the bandwidth
+of the OTA at 85 C. The same share had set the output out of tolerance
+at the corners in the first core, but there the PTAT current was the only
+term that followed the resistance without compensation.
+
+The share was chosen from DC runs of the cell at every corner and crossing,
+listed in the following table as the output against its value at tt.
+
+=================  =======  =======  =======
+MN7 W, R2 segment  8, 98    10, 106  10, 112
+=================  =======  =======  =======
+ss_cold            0.883    0.864    0.860
+ff_hot             1.150    1.170    1.175
+ss_hot             0.883    0.890    0.892
+ff_cold            1.164    1.152    1.150
+ff_hot_low         1.084    1.097    1.100
+ss_cold_rc_low     1.197    1.170    1.164
+ff_hot_rc_high     0.858    0.876    0.880
+=================  =======  =======  =======
+
+The last column was adopted, and the lower tt current (9.9 uA) centres the
+spread in the window of 7.5 uA to 12.5 uA.
+
+
+5.3 Results
+-----------
+
+The bias_start testbench, with the resized OTA as its load, gives the
+figures in the following table at the corners and at the two crossings
+with the resistors opposite the transistors.
+
+================== ======= ======= ======= ============== ============== ==========
+Figure             tt      ss_cold ff_hot  ss_cold_rc_low ff_hot_rc_high Limit
+================== ======= ======= ======= ============== ============== ==========
+iota_fast_ua       9.873   8.492   11.653  11.473         8.738          7.5..12.5
+iota_slow_ua       0.987   0.842   1.172   1.139          0.879          0.75..1.25
+fast_us            0       0.33    0       0.16           0              8
+slow_us            0       0.75    0       0.12           0              80
+fast_toggle_us     0.67    0.72    0.63    0.72           0.65           8
+slow_toggle_us     0.07    0.02    0.10    0.03           0.10           80
+================== ======= ======= ======= ============== ============== ==========
+
+Before the change the two crossings gave 13.08 uA and 1.299 uA, and
+7.80 uA and 0.785 uA. At ss_hot, ff_cold and ff_hot_low the output is
+8.82 uA, 11.33 uA and 10.93 uA in fast mode and 0.877 uA, 1.141 uA and
+1.099 uA in slow mode. The largest output is now 7 % below the upper bound
+and the smallest 12 % above the lower bound. The cell draws about 0.3 uA
+more from VDDA, the current of MN7.
+
+5.4 Design failures
+-------------------
+
+Output at the crossings outside +-25 %
+  At ss_cold_rc_low and ff_hot_rc_high the spread of R2 and the temperature
+  term of VGS5 added. MN7 gives the unit a PTAT share of about 28 % and R2
+  was lengthened to 8 x 112 um.
+
+Output 12.04 uA at ff_hot with R2 of 8 x 106 um
+  The share that balanced ff_hot against ss_cold_rc_low left tt at 10.24 uA
+  and only 4 % below the upper bound. R2 was lengthened to 8 x 112 um, which
+  centres the spread.

@@ -207,3 +207,63 @@ these crossings the step that it measures is the smaller one.
 pm_slow is 60.01 deg at ss_cold_rc_low against 60 deg, and 61.89 deg at
 ss_cold_vcm_high. ota_gain_slow is 67.02 dB at ff_cold against 66 dB.
 bias_level_fast at ff_hot_rc_high is 7.803 uA against 7.5 uA.
+
+Runs after the OTA and bias change
+==================================
+
+The record above was made with the CMFB drawn and the OTA and capacitor array
+as schematics. With all three drawn blocks extracted, fcl_fast fell to
+4.44 MHz to 4.50 MHz at the 85 C crossings and to 4.48 MHz at ff_hot. The OTA
+then got a third more current in every branch, shorter folding sources and a
+higher cascode bias, and the bias cell a temperature term of its own (the OTA
+and bias notes give the sizes). ota_loop and bias_start were run again at the
+crossings below, with `signoff sim crossings/crossings.toml ota_loop --corner
+NAME` and the same for bias_start. The other benches were not run again.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Figure
+     - After
+     - Before
+   * - ss_hot
+     - fcl_fast (MHz)
+     - 5.83
+     - 4.50
+   * - ss_hot
+     - gain_swing_fast (dB)
+     - 60.81
+     - 56.92
+   * - ff_hot_low
+     - fcl_fast (MHz)
+     - 5.71
+     - 4.44
+   * - ff_hot_low
+     - gain_swing_fast (dB)
+     - 62.83
+     - 58.83
+   * - ff_hot_rc_high
+     - fcl_fast (MHz)
+     - 5.81
+     - 5.26
+   * - ss_cold_rc_low
+     - pm_fast, pm_slow (deg)
+     - 61.86, 65.70
+     - 62.55, 60.01
+   * - ss_cold_vcm_high
+     - pm_slow (deg)
+     - 67.43
+     - 61.89
+   * - ff_cold
+     - ota_gain_slow (dB)
+     - 68.10
+     - 67.02
+   * - ss_cold_rc_low
+     - bias_level_fast, bias_level_slow (uA)
+     - 11.47, 1.139
+     - 13.08, 1.299
+   * - ff_hot_rc_high
+     - bias_level_fast, bias_level_slow (uA)
+     - 8.74, 0.879
+     - 7.80, 0.785

@@ -151,19 +151,19 @@ replica_error_mv (CMC - VBCM), which mismatch moves as well.
 The results of the schematic at the three corners are listed in the
 following table.
 
-==================  ======  ======  ======  ========
-Figure              tt      ss_cold ff_hot  Limit
-==================  ======  ======  ======  ========
-gain_fast_db        76.6    76.5    75.6    >= 66
-gain_slow_db        68.6    68.5    68.1    >= 66
-pm_fast_deg         69.2    58.0    72.6    >= 60
-pm_slow_deg         66.0    54.9    72.1    >= 60
-cm_pm_fast_deg      91.6    82.2    91.8    >= 60
-cm_pm_slow_deg      91.1    88.4    92.0    >= 60
-loop_gain_fast_db   60.9    61.5    59.3    >= 58
-fcl_fast_mhz        6.20    8.00    5.46    >= 5.3
-gain_swing_fast_db  74.7    74.1    73.3    >= 59
-==================  ======  ======  ======  ========
+==================  =======  =======  =======  ========
+Figure              tt       ss_cold  ff_hot   Limit
+==================  =======  =======  =======  ========
+gain_fast_db        76.6     76.5     75.6     >= 66
+gain_slow_db        68.6     68.5     68.1     >= 66
+pm_fast_deg         69.2     58.0     72.6     >= 60
+pm_slow_deg         66.0     54.9     72.1     >= 60
+cm_pm_fast_deg      91.6     82.2     91.8     >= 60
+cm_pm_slow_deg      91.1     88.4     92.0     >= 60
+loop_gain_fast_db   60.9     61.5     59.3     >= 58
+fcl_fast_mhz        6.20     8.00     5.46     >= 5.3
+gain_swing_fast_db  74.7     74.1     73.3     >= 59
+==================  =======  =======  =======  ========
 
 The offset at tt over ten mismatch samples has a sigma of 0.38 mV, and
 3 sigma is 1.28 mV against the limit of 1.8 mV.
@@ -280,19 +280,19 @@ narrow device has a lower threshold.
 The results of the schematic with the fix are listed in the following
 table. They replace those of section 4.
 
-==================  ======  ======  ======  ========
-Figure              tt      ss_cold ff_hot  Limit
-==================  ======  ======  ======  ========
-gain_fast_db        81.3    80.7    81.8    >= 66
-gain_slow_db        71.2    72.1    70.4    >= 66
-pm_fast_deg         75.1    66.2    77.1    >= 60
-pm_slow_deg         72.3    64.9    76.2    >= 60
-cm_pm_fast_deg      90.6    80.6    90.5    >= 60
-cm_pm_slow_deg      89.8    86.7    90.5    >= 60
-loop_gain_fast_db   65.7    65.7    65.5    >= 58
-fcl_fast_mhz        6.22    8.07    5.47    >= 5.3
-gain_swing_fast_db  78.6    75.7    78.1    >= 59
-==================  ======  ======  ======  ========
+==================  =======  =======  =======  ========
+Figure              tt       ss_cold  ff_hot   Limit
+==================  =======  =======  =======  ========
+gain_fast_db        81.3     80.7     81.8     >= 66
+gain_slow_db        71.2     72.1     70.4     >= 66
+pm_fast_deg         75.1     66.2     77.1     >= 60
+pm_slow_deg         72.3     64.9     76.2     >= 60
+cm_pm_fast_deg      90.6     80.6     90.5     >= 60
+cm_pm_slow_deg      89.8     86.7     90.5     >= 60
+loop_gain_fast_db   65.7     65.7     65.5     >= 58
+fcl_fast_mhz        6.22     8.07     5.47     >= 5.3
+gain_swing_fast_db  78.6     75.7     78.1     >= 59
+==================  =======  =======  =======  ========
 
 The offset at tt over ten mismatch samples has a sigma of 0.38 mV, and
 3 sigma is 1.27 mV. The OTA draws 49.8 uA from VDDA in fast mode and
@@ -396,19 +396,19 @@ cm_settle_*_us      last time after power-up that the output common mode
 
 The results of the schematic are listed in the following table.
 
-==================  ======  ======  ======  ========
-Figure              tt      ss_cold ff_hot  Limit
-==================  ======  ======  ======  ========
-gain_fast_db        81.3    80.6    81.8    >= 66
-gain_slow_db        71.1    71.9    70.4    >= 66
-pm_fast_deg         76.4    64.2    77.6    >= 60
-pm_slow_deg         72.5    64.3    76.3    >= 60
-cm_pm_fast_deg      84.5    77.0    84.4    >= 60
-cm_pm_slow_deg      80.8    76.5    81.0    >= 60
-loop_gain_fast_db   65.7    65.6    65.5    >= 58
-fcl_fast_mhz        6.21    8.57    5.45    >= 5.3
-gain_swing_fast_db  78.6    75.7    78.1    >= 59
-==================  ======  ======  ======  ========
+==================  =======  =======  =======  ========
+Figure              tt       ss_cold  ff_hot   Limit
+==================  =======  =======  =======  ========
+gain_fast_db        81.3     80.6     81.8     >= 66
+gain_slow_db        71.1     71.9     70.4     >= 66
+pm_fast_deg         76.4     64.2     77.6     >= 60
+pm_slow_deg         72.5     64.3     76.3     >= 60
+cm_pm_fast_deg      84.5     77.0     84.4     >= 60
+cm_pm_slow_deg      80.8     76.5     81.0     >= 60
+loop_gain_fast_db   65.7     65.6     65.5     >= 58
+fcl_fast_mhz        6.21     8.57     5.45     >= 5.3
+gain_swing_fast_db  78.6     75.7     78.1     >= 59
+==================  =======  =======  =======  ========
 
 The offset at tt over ten mismatch samples has a 3-sigma spread of
 1.35 mV (sigma 0.41 mV), and the replica error has a sigma of 0.89 mV.
@@ -417,14 +417,14 @@ The bias start-up bench gives 10.0 uA and 1.00 uA into IBIAS at tt.
 The results of cm_settle are listed in the following table. The plan holds
 the CMFB to two conversions, 8 us fast and 80 us slow.
 
-==================  ======  ======  ======  ========
-Figure              tt      ss_cold ff_hot  Target
-==================  ======  ======  ======  ========
-cm_error_fast_mv    1.3     1.7     0.7
-cm_settle_fast_us   6.0     5.6     6.4     <= 8
-cm_error_slow_mv    -8.0    -7.5    -7.1
-cm_settle_slow_us   36.7    41.3    36.4    <= 80
-==================  ======  ======  ======  ========
+==================  =======  =======  =======  ========
+Figure              tt       ss_cold  ff_hot   Target
+==================  =======  =======  =======  ========
+cm_error_fast_mv    1.3      1.7      0.7
+cm_settle_fast_us   6.0      5.6      6.4      <= 8
+cm_error_slow_mv    -8.0     -7.5     -7.1
+cm_settle_slow_us   36.7     41.3     36.4     <= 80
+==================  =======  =======  =======  ========
 
 The settling after power-up is set by the OTA's own bias nodes (VBP and
 VBNC) rather than by the refresh. The slow-mode error of -8 mV is the
@@ -528,21 +528,198 @@ closed switches.
 The results of the schematic with the reset configuration are listed in
 the following table. They replace those of section 7.4.
 
-==================  ======  ======  ======  ========
-Figure              tt      ss_cold ff_hot  Limit
-==================  ======  ======  ======  ========
-gain_fast_db        81.3    80.6    81.8    >= 66
-gain_slow_db        71.1    71.9    70.4    >= 66
-pm_fast_deg         72.2    64.9    73.1    >= 60
-pm_slow_deg         69.4    62.9    72.6    >= 60
-cm_pm_fast_deg      84.5    76.9    84.4    >= 60
-cm_pm_slow_deg      80.9    76.6    81.1    >= 60
-loop_gain_fast_db   65.6    65.6    65.5    >= 58
-fcl_fast_mhz        6.09    8.39    5.35    >= 5.3
-gain_swing_fast_db  78.6    75.7    78.0    >= 59
-==================  ======  ======  ======  ========
+==================  =======  =======  =======  ========
+Figure              tt       ss_cold  ff_hot   Limit
+==================  =======  =======  =======  ========
+gain_fast_db        81.3     80.6     81.8     >= 66
+gain_slow_db        71.1     71.9     70.4     >= 66
+pm_fast_deg         72.2     64.9     73.1     >= 60
+pm_slow_deg         69.4     62.9     72.6     >= 60
+cm_pm_fast_deg      84.5     76.9     84.4     >= 60
+cm_pm_slow_deg      80.9     76.6     81.1     >= 60
+loop_gain_fast_db   65.6     65.6     65.5     >= 58
+fcl_fast_mhz        6.09     8.39     5.35     >= 5.3
+gain_swing_fast_db  78.6     75.7     78.0     >= 59
+==================  =======  =======  =======  ========
 
 The open reset switches add their junction and overlap capacitance to the
 summing nodes, which lowers the feedback factor in amplify. At ff_hot the
 closed-loop bandwidth falls from 5.45 MHz to 5.35 MHz with the leaf in
 place, so it is now 0.05 MHz above its limit and is the figure to watch.
+
+9 Bandwidth and swing at 85 C
+=============================
+
+9.1 Cause
+---------
+
+With the OTA, the CMFB and the capacitor array all simulated from their
+layouts, the closed-loop bandwidth in the amplify of cycle 1 fell to
+4.48 MHz at ff_hot and to 4.44 to 4.50 MHz at the 85 C crossings. The top
+plates of the array carry about 27 fF each to the substrate and the bottom
+plates about 20 fF, which lower the feedback factor and add load on the
+outputs. The input pair runs near weak inversion from a fixed IBIAS, so
+its transconductance falls with temperature, and every -40 C corner keeps
+more than 7 MHz.
+
+The gain with the outputs held at +-0.7 V differential was 56.9 dB at
+ss_hot and 58.8 dB at ff_hot_low, both at 1.62 V. At the upper output
+(1.15 V) the PMOS cascode MPC1 was left with 0.10 V against a saturation
+voltage of 0.13 V, while the folding source MP1 kept 0.37 V. The
+wide-swing bias makes the VSD of MP1 grow by about 80 mV from -40 C to
+85 C, because MB12 runs in strong inversion and the cascode does not.
+
+9.2 Design
+----------
+
+Every branch of the OTA is raised by 4/3 with IBIAS unchanged, so the
+replica keeps its scale and VBCM its level. The IBIAS diode MB1 gives up
+four of its sixteen units in the tail array, and the freed fingers are
+drawn as two extra dummies on VSSA at each end of a tail row. The tail is then
+26.7 uA, each folding source 26.7 uA and each cascode branch 13.3 uA in
+fast mode.
+
+The folding sources and the devices that mirror VBP (MB5, MB7, MR1) are
+shortened from L = 10 um to 6 um at the same width. The drain capacitance
+of MP1 falls with its area, which raises the folding-node pole, and the
+lower saturation voltage leaves headroom for the cascode. The area of
+each source is 1152 um2, so its offset share rises from about 0.19 mV to
+0.24 mV.
+
+MB12 is widened from 1 um to 1.75 um, which raises VBPC and the folding
+nodes by about 60 mV. The phase margin at ss_cold that this costs is
+recovered by the shorter sources.
+
+The changed devices are listed in the following table.
+
+================  =============  =============  ==================================
+Device            Before         After          Reason
+================  =============  =============  ==================================
+MB1               64/3           48/3           every branch 4/3 x IBIAS
+MP1, MP2          192/10         192/6          folding-node pole, saturation voltage
+MB5, MB7, MR1     L = 10         L = 6          mirrors of VBP keep the length of MP1
+MB12              1/6            1.75/6         VBPC higher for the swing at 85 C
+================  =============  =============  ==================================
+
+The supply current of the OTA rises with its branches, from 50 uA to about
+67 uA in fast mode and from 5.3 uA to about 7 uA in slow mode (estimated
+from the branch currents).
+
+9.3 Attempts
+------------
+
+The attempts are listed in the following table. They were simulated with
+the OTA from its schematic, the other drawn blocks extracted and the
+common-mode loop left out, so the figures differ slightly from those of
+ota_loop.
+
+===  ====================================  ========  ========  =======  =========
+No.  Change                                fcl       swing     pm fast  pm slow
+                                           ss_hot    ss_hot    ss_cold  ss_cold
+                                           (MHz)     (dB)      (deg)    (deg)
+===  ====================================  ========  ========  =======  =========
+0    none                                  4.64      56.4      67.5     63.1
+1    tail 3 x IBIAS, sources 4/3 x,        6.85      50.9      63.3     59.3
+     input pair 120/1
+2    input pair 120/1                      4.77      56.4      ..       ..
+3    all branches 4/3 x                    6.02      51.2      66.4     62.7
+4    no. 3, sources L = 8                  6.02      51.3      68.8     67.0
+5    no. 4, MB12 2/6                       ..        62.4      61.1     63.0
+6    no. 4, MB12 1.75/6, MB9 0.75/6        6.04      61.8      63.6     64.3
+7    no. 3, sources L = 6, MB12 2/6        6.02      63.0      66.2     68.2
+===  ====================================  ========  ========  =======  =========
+
+Attempt 7 was drawn and gave a fast margin of 60.6 degrees at the crossing
+ss_cold_rc_low with the extracted OTA, so MB12 was narrowed to 1.75/6 with
+the rest of attempt 7 kept, which gave 61.9 degrees there. A wider MB9 (attempt 6) also lowered VBNC and gave
+1.2 dB more swing, but the sinks came close to triode in slow mode and the
+slow gain at ss_cold fell to 67.3 dB. The width of MB13 moved the folding
+nodes by less than 3 mV.
+
+9.4 Results
+-----------
+
+The figures of ota_loop with the OTA, the CMFB and the capacitor array all
+taken from their layouts are listed in the following table. They replace
+those of section 8.3.
+
+==================  =======  =======  =======  ========
+Figure              tt       ss_cold  ff_hot   Limit
+==================  =======  =======  =======  ========
+gain_fast_db        80.97    79.86    81.96    >= 66
+gain_slow_db        71.75    72.39    70.90    >= 66
+pm_fast_deg         71.50    65.04    72.11    >= 60
+pm_slow_deg         72.39    68.10    74.08    >= 60
+cm_pm_fast_deg      85.83    77.47    85.80    >= 60
+cm_pm_slow_deg      82.02    76.70    82.09    >= 60
+loop_gain_fast_db   65.15    64.61    65.48    >= 58
+fcl_fast_mhz        6.61     8.99     5.76     >= 5.3
+gain_swing_fast_db  77.55    75.82    75.68    >= 59
+==================  =======  =======  =======  ========
+
+The figures at the crossings that missed or nearly missed are listed in the
+following table, before and after the change. The figures before are those
+of the crossing runs with the OTA and the array from their schematics,
+except at ff_hot, which is the locked corner with all three blocks
+extracted.
+
+==================  ================  ======  ======  ========
+Figure              Crossing          Before  After   Limit
+==================  ================  ======  ======  ========
+fcl_fast_mhz        ff_hot            4.48    5.76    >= 5.3
+fcl_fast_mhz        ss_hot            5.28    5.83    >= 5.3
+fcl_fast_mhz        ff_hot_low        5.28    5.71    >= 5.3
+fcl_fast_mhz        ff_hot_rc_high    5.26    5.81    >= 5.3
+gain_swing_fast_db  ss_hot            57.15   60.81   >= 59
+gain_swing_fast_db  ff_hot_low        58.54   62.83   >= 59
+gain_swing_fast_db  ss_cold_vcm_high  69.35   72.23   >= 59
+pm_fast_deg         ss_cold_rc_low    62.55   61.86   >= 60
+pm_slow_deg         ss_cold_rc_low    60.01   65.70   >= 60
+pm_slow_deg         ss_cold_vcm_high  61.89   67.43   >= 60
+gain_slow_db        ff_cold           67.02   68.10   >= 66
+==================  ================  ======  ======  ========
+
+With the array extracted, the bandwidth at the 85 C crossings before the
+change was 4.44 MHz (ff_hot_low) and 4.50 MHz (ss_hot). The offset at tt
+over ten mismatch samples has a 3-sigma spread of 1.24 mV (sigma 0.36 mV).
+The replica error (CMC - VBCM) has a sigma of 3.7 mV against 0.89 mV
+before, because MR1 is shorter and carries more current.
+
+The results of cm_settle are listed in the following table.
+
+==================  =======  =======  =======  ========
+Figure              tt       ss_cold  ff_hot   Target
+==================  =======  =======  =======  ========
+cm_error_fast_mv    0.5      1.7      -0.1     
+cm_settle_fast_us   5.1      7.1      5.0      <= 8
+cm_error_slow_mv    -9.4     -9.0     -10.0    
+cm_settle_slow_us   41.3     45.0     41.3     <= 80
+==================  =======  =======  =======  ========
+
+The settling in fast mode at ss_cold is the figure to watch, 0.9 us inside
+its target.
+
+9.5 Design failures
+-------------------
+
+The failures met on the way are listed in the following table.
+
+===  ===========================================  ===========================================
+No.  Failure and cause                            Fix
+===  ===========================================  ===========================================
+10   Bandwidth 4.48 MHz at ff_hot with the        Every branch 4/3 x IBIAS, so gm rises
+     array extracted. Its plate capacitance       by about 30 %.
+     lowers beta and adds load.
+11   Gain 56.9 dB at +-0.7 V at ss_hot. MPC1      MB12 2/6, then 1.75/6, which lifts VBPC
+     in triode at the upper output, because       and the folding nodes at every corner.
+     the VSD of MP1 grows with temperature.
+12   Phase margin 61.1 degrees at ss_cold with    Folding sources and VBP mirrors at
+     MB12 2/6 and sources at L = 8. The lower     L = 6, whose smaller drain capacitance
+     VSD of MP1 raised its drain capacitance.     raised the margin to 66 degrees.
+13   Slow gain 67.3 dB at ss_cold with MB9        MB9 kept at 0.5/6.
+     0.75/6. The sinks came close to triode
+     in slow mode.
+14   Wrong figures in a scratch run of the        The supply parameter is taken from the
+     bench at the 85 C crossings. A copied        corner's own header only.
+     deck kept the supply of another corner.
+===  ===========================================  ===========================================

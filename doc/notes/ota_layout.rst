@@ -13,7 +13,7 @@ The OTA is drawn as horizontal rows of devices, with the pMOS rows in one
 n-well at the top and the nMOS rows below it. Every device keeps the W, L and
 finger count of the schematic. Each row is a strip of diffusion with shared
 source and drain contacts, so the fingers of one device, or of a matched
-pair, sit in one diffusion. The block measures 275.8 um by 85.5 um, and the
+pair, sit in one diffusion. The block measures 271.0 um by 83.5 um, and the
 signal devices are placed mirror-symmetric about the vertical centre line.
 
 The rows are listed from top to bottom in the following table.
@@ -27,7 +27,7 @@ Row  Devices                             Gates           Arrangement
 4    n-well taps                         ..              VDDA
 5    MP1, MP2 (12 + 12 fingers)          VBP             MP2 left, MP1 right
 6    MP1, MP2 (12 + 12 fingers)          VBP             MP1 left, MP2 right
-7    MB5, MR1, MB7                       VBP             L = 10 bias devices
+7    MB5, MR1, MB7                       VBP             L = 6 bias devices 
 8    MPC1, MPC2, MB6, MR4, MB13, MB12    VBPC            MPC1 and MPC2 mirrored
 9    n-well taps                         ..              VDDA
 10   substrate taps                      ..              VSSA
@@ -51,7 +51,9 @@ are two ABBA groups on either side of the CMFB control sinks MN3 and MN4,
 which sit on the centre line. MN3 and MN4 have three fingers each and share
 one diffusion with their drains at the ends. The tail MT shares two rows with
 the IBIAS mirror devices MB1, MB3 and MB10, interleaved in two-finger units
-about the row centre.
+about the row centre. Each tail row ends in three dummy fingers on either
+side, two of which hold the place of the MB1 units that were given up when
+every branch was raised to 4/3 of IBIAS.
 
 2 Dummies
 =========
@@ -60,15 +62,15 @@ Each matched row ends in one dummy finger on either side. A dummy has its
 gate, source and drain on one net, so LVS drops it. The nets are given in the
 following table.
 
-=======================  ==================
+=======================  ===============================
 Row                      Dummy net
-=======================  ==================
+=======================  ===============================
 MP1, MP2                 VDDA
 M1, M2                   TAIL
 MN1, MN2                 VSSA
 MN3, MN4                 SP (left), SN (right)
-MT and the IBIAS mirror  VSSA
-=======================  ==================
+MT and the IBIAS mirror  VSSA, three fingers at each end
+=======================  ===============================
 
 The MN3 and MN4 dummies sit on the sink nodes, because the drains of that
 group are at its ends. The two dummies load SP and SN equally.
@@ -119,7 +121,7 @@ sets the phase margin of the hold in cycle 0 (section 4.3).
 The layout is written by ``make build/layout/ota.gds`` and checked by
 ``signoff run signoff/ota.toml``. It has no DRC error in the KLayout deck
 or in Magic's full rules, and LVS matches the schematic. The area is
-23055 um2 and the total wiring capacitance 2532 fF.
+22651 um2 and the total wiring capacitance 2296 fF.
 
 4.2 DC gain
 -----------
@@ -128,22 +130,21 @@ The testbench ota_alone holds the OTA with its CMFB, the capacitor array and
 both pair switches in the amplify of cycle 1, as ota_loop does. Inductors of
 1 TH close the loop at DC, and the gain is read at 10 Hz between the OTA's
 own inputs and outputs, with the output common mode within 20 mV of VCM.
-The DC gain is listed in the following table, on the extracted netlist and
-on the schematic.
+The DC gain of the extracted netlist is listed in the following table.
 
-=========  ==========  ==========  ==========  ==========  ========
-Corner     Fast,       Fast,       Slow,       Slow,       Limit
-           extracted   schematic   extracted   schematic
-=========  ==========  ==========  ==========  ==========  ========
-tt         81.27       81.29       71.11       71.13       >= 66
-ss_cold    80.55       80.65       71.42       71.89       >= 66
-ff_hot     81.92       81.82       70.83       70.38       >= 66
-=========  ==========  ==========  ==========  ==========  ========
+=========  ==========  ==========  ========
+Corner     Fast        Slow        Limit
+=========  ==========  ==========  ========
+tt         80.97       71.74       >= 66
+ss_cold    79.79       71.97       >= 66
+ff_hot     82.03       71.33       >= 66
+=========  ==========  ==========  ========
 
-The gain on the schematic agrees with gain_fast_db and gain_slow_db of
-ota_loop within 0.1 dB. The extracted netlist differs by up to 0.5 dB in
-slow mode, because its junction areas are those drawn rather than those of
-the schematic's formula.
+Before the OTA was resized (residue amplifier notes, section 9) the figures
+were 81.27, 80.55 and 81.92 dB in fast mode and 71.11, 71.42 and 70.83 dB in
+slow mode. The extracted netlist differs from the schematic by up to 0.5 dB
+in slow mode, because its junction areas are those drawn rather than those
+of the schematic's formula.
 
 4.3 Loop figures with the drawn OTA
 -----------------------------------
@@ -164,6 +165,25 @@ The closed-loop bandwidth at ff_hot falls below its limit. The wiring adds
 6.8 fF to each output and 20 fF to each input, against a margin of 2.4 %
 on the schematic, so the bandwidth row needs margin in the design itself.
 
+With the capacitor array and the CMFB also taken from their layouts, the
+bandwidth at ff_hot was 4.48 MHz. The OTA was then resized (residue
+amplifier notes, section 9), and the figures of ota_loop with all three
+drawn blocks extracted are listed in the following table.
+
+==================  =======  =======  =======  ========
+Figure              tt       ss_cold  ff_hot   Limit
+==================  =======  =======  =======  ========
+gain_fast_db        80.97    79.86    81.96    >= 66
+gain_slow_db        71.75    72.39    70.90    >= 66
+pm_fast_deg         71.50    65.04    72.11    >= 60
+pm_slow_deg         72.39    68.10    74.08    >= 60
+cm_pm_fast_deg      85.83    77.47    85.80    >= 60
+cm_pm_slow_deg      82.02    76.70    82.09    >= 60
+loop_gain_fast_db   65.15    64.61    65.48    >= 58
+fcl_fast_mhz        6.61     8.99     5.76     >= 5.3
+gain_swing_fast_db  77.55    75.82    75.68    >= 59
+==================  =======  =======  =======  ========
+
 5 Design failures
 =================
 
@@ -181,4 +201,10 @@ No.  Failure and cause                            Fix
      extracted OTA. MP1 and MP2 interleaved       metal 1 only at the vias. FP fell from
      in ABBA units ran FP and FN over every       157 fF to 88 fF and the margin rose to
      source row at full length.                   60.8 degrees.
+4    LVS matched but the converter configuration  The spare fingers are true dummies at the
+     refused the extracted OTA. The four spare    ends of the tail rows, with every terminal
+     MB1 units had their gates on IBIAS, which    on VSSA, so that both drop them.
+     netgen keeps and the folded netlist drops.
+5    Metal 1 spacing of 0.015 um between the      Neighbouring dummies share one strap.
+     gate straps of neighbouring dummies.
 ===  ===========================================  ===========================================
