@@ -203,3 +203,17 @@ gate, bulk and channel nets into one device with nf fingers and the summed
 width, areas and perimeters, and keeps every capacitor. The converter
 configuration simulates that folded netlist (37 devices and 226 capacitors),
 while signoff/ota.toml still signs off Magic's own.
+
+10 Digit latch set by the end of S7
+===================================
+
+After the fix of section 7, conv_typ at tt gave 0 LSB in mismatch samples 1
+and 3 and 4 LSB in sample 2, where 67 LSB converted to 191. In cycle 2 of that
+conversion the residue was +40 mV, and both comparators correctly stayed low,
+yet the LO output of digitlatch rose at the falling edge of S7, so the DAC of
+cycle 3 took digit -1 while the comparators had given 0. digitlatch and
+otareset still carried the switch latch of pairsw as it was before its fix in
+the pair-switch notes: the middle node of the idle set stack floated, was
+pulled below ground by the falling edge of S7, and the input device above it
+then pulled qb low. Both copies now have the clamps on the idle stack nodes,
+1.26 um stacks, 1 um keepers and 0.84 um feedback devices, as in pairsw.
