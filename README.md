@@ -83,11 +83,12 @@ switch_loop row.
 ## 3 Use
 
 The project needs the tools of the chip machine image on PATH: xschem,
-ngspice 45 with d_cosim, Icarus Verilog, Yosys, Python 3 with pytest, the
-SKY130 kit under `PDK_ROOT` (default /opt/pdk), and `signoff`, the sign-off
-command that judges every row. Only a run of `signoff run` whose last line is
-SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failure is on the
-pending list.
+ngspice 45 with d_cosim, Icarus Verilog, Yosys, Magic, netgen, KLayout with
+its Python module, the OpenROAD flow scripts under `FLOW_HOME` (default
+/opt/orfs/flow), Python 3 with pytest, the SKY130 kit under `PDK_ROOT`
+(default /opt/pdk), and `signoff`, the sign-off command that judges every row.
+Only a run of `signoff run` whose last line is SIGNOFF PASS is signed off;
+SIGNOFF OPEN means that every failure is on the pending list.
 
 Run one conversion bench at typical (16 DC levels in fast mode, whole circuit
 on transistors with the sequencer co-simulated) and print its codes:
@@ -100,21 +101,30 @@ Build everything and run the tests, as CI does before its sign-off runs:
 
 `.ci/run` installs what a fresh machine lacks, builds from source, runs
 `make test`, then `signoff run` on each configuration in signoff/, and prints
-signoff/pending.
+signoff/pending. Two longer runs are make targets outside CI, and their
+results are recorded in doc/notes: `make crossings` (the shortest benches at
+the crossings of the supply, temperature and passive ranges) and
+`make accuracy` (conv_fast and settle with gear integration and a 1 ns
+largest step).
 
 ## 4 Files
 
 The repository is arranged by kind of source, as listed below.
 
-| Folder   | Content |
-|----------|---------|
-| xschem/  | leaf schematics, one block a file |
-| spice/   | the analog core above the leaves |
-| rtl/     | sequencer and its single-vector wrapper for d_cosim |
-| benches/ | ngspice decks and their scripts |
-| signoff/ | sign-off configuration, locked limits and the pending list |
-| tests/   | measurement tests, test cases, sequencer test and planted faults |
-| doc/     | design review table and design notes |
+| Folder     | Content |
+|------------|---------|
+| xschem/    | leaf schematics, one block a file |
+| layout/    | Magic scripts of the drawn OTA, CMFB and capacitor array, and the finger folding of extracted netlists |
+| spice/     | the analog core above the leaves |
+| rtl/       | sequencer and its single-vector wrapper for d_cosim |
+| model/     | real-number model of the stage and the converter |
+| benches/   | ngspice decks, command benches and their scripts |
+| flow/      | the sequencer through the OpenROAD flow |
+| signoff/   | sign-off configurations, locked limits and the pending list |
+| crossings/ | configuration of the crossing runs |
+| accuracy/  | configuration of the tight-tolerance run |
+| tests/     | measurement tests, test cases, logic benches and planted faults |
+| doc/       | design review table, design notes and plots |
 
 ## 5 CPU time of the benches
 
