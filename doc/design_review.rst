@@ -108,14 +108,16 @@ does about it.
      - Levels at odd multiples of Vref/16 end with residues of zero, so
        digits d5 to d7 are never exercised and a core stuck there passes.
      - conv_fast uses levels of 17k - 120 LSB for k = 0 to 14 and 127 LSB,
-       and conv_slow uses -93, 61, -37 and 45 LSB, where d5 to d7 take
-       both signs.
+       after an over-range warm-up of +144 LSB, and conv_slow uses -93, 61,
+       -37 and 45 LSB, where d5 to d7 take both signs.
      - conv_fast, conv_slow
    * - 12
      - Rows meant for the extracted layout are judged on schematics.
      - A configuration of kind analog for the OTA, the CMFB and the
        capacitor array, on the extracted netlists.
-     - not yet: comes with the layouts
+     - signoff/ota.toml (ota_alone), signoff/cmfb.toml (cm_loop) and
+       signoff/caparray.toml (settle), on the extracted netlists; the
+       converter configuration also simulates the three drawn blocks
    * - 13
      - A change from slow to fast mode runs one conversion at the new clock
        with the old bias and flags it valid.
@@ -145,13 +147,19 @@ does about it.
    * - 17
      - The settling bench took an input whose first residue step is not the
        largest.
-     - settle converts 33 LSB, just above +Vref/4.
+     - settle converts 48 LSB. At 33 LSB and 37 LSB the upper comparator
+       inside the converter took digit 0 at ff_hot, where it switches
+       between 250 mV and 275 mV, so the bench now also fails when either
+       conversion takes another first digit.
      - settle (error_mv)
    * - 18
      - With a transient step of 1 ns and no largest step, the whole-circuit
        decks would run far beyond their time.
-     - The conversion decks give tran a largest step of 10 ns.
-     - CPU time of each bench, listed in the README
+     - The conversion decks give tran a largest step (parameter tmax,
+       10 ns in fast mode and 100 ns in slow mode).
+     - CPU time of each bench, listed in the README; `make accuracy` runs
+       conv_fast and settle with a 1 ns step and gear integration, not yet
+       run
 
 3 Changes after the first whole-circuit runs
 ============================================
@@ -191,3 +199,25 @@ been read by reviewers who had no part in them.
        result depended on the simulator's step control.
      - Wider, flat-topped step pulses and stronger latch stacks.
      - phasegen_steps (gap_min_ns, latch_sep_min_frac)
+   * - 22
+     - The TI switches of the pair leaving the loop opened in 0.2 ns and left
+       up to 2 mV differential on the floating OTA inputs at the top of the
+       range (4.3 mV per transfer at the output), and FO opening with TI in
+       cycle 6 left 19 mV. 127 LSB converted to 253 in one mismatch sample.
+     - TI opens over about 1.5 ns through weak drivers, the joining pair
+       waits for S5, and FO resets at S4.
+     - conv_fast and conv_typ (127 LSB level); the traced deck of the
+       whole-converter notes, section 7
+   * - 23
+     - digitlatch still had the latch of pairsw from before its fix, and the
+       end of S7 set its LO output with both comparators low (67 LSB
+       converted to 191 in one mismatch sample).
+     - digitlatch and otareset carry the robust latch of pairsw.
+     - conv_typ; reset_ron (otareset latch)
+   * - 24
+     - With the three drawn blocks extracted, fcl_fast fell to 4.48 MHz at
+       ff_hot and gain_swing_fast to 57 dB at ss 85 C 1.62 V.
+     - A third more current in every OTA branch, shorter folding sources, a
+       higher cascode bias, and a temperature term in the bias cell.
+     - ota_loop (fcl_fast_mhz, gain_swing_fast_db), bias_start, and the
+       crossing runs of the crossings notes
