@@ -217,3 +217,39 @@ the pair-switch notes: the middle node of the idle set stack floated, was
 pulled below ground by the falling edge of S7, and the input device above it
 then pulled qb low. Both copies now have the clamps on the idle stack nodes,
 1.26 um stacks, 1 um keepers and 0.84 um feedback devices, as in pairsw.
+
+11 Simulation time of conv_fast
+===============================
+
+One conv_fast run at tt took about 11 minutes of CPU with the schematics, and
+about 17 minutes with the drawn OTA (fingers folded), CMFB and capacitor array
+while eight runs shared the machine. The budget is 5 minutes. The deck
+simulates 77 us, and the transient takes about 30,000 time points, of which a
+quarter are set by the largest step in the quiet part of each half cycle and
+the rest by the edges of the clock, the steps, the comparators and the role
+signals. The following attempts were made on a three-conversion deck at tt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Gain
+     - Kept
+   * - largest step of 10 ns in place of the 1 ns print step
+     - 6 %
+     - yes
+   * - device bypass (``.option bypass=1``)
+     - 21 %
+     - no, because it loosens the device evaluation where the summing nodes
+       are already at the limit of the step control (section 8)
+   * - reltol 2e-3
+     - 15 %
+     - no, for the same reason
+   * - conv_slow with a largest step of 100 ns (a fiftieth of its clock)
+     - not measured alone
+     - yes
+
+The remaining time is set by the number of devices that switch in each clock
+cycle (two pairsw cells of 176 devices, phasegen, two comparators, the digit
+latch and the CMFB switches), and no change that keeps every block at
+transistor level was found to halve it.
