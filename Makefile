@@ -35,7 +35,7 @@ build/xschem/%.spice: xschem/%.sch
 	@test -s $@
 
 # run inside build/layout, so that Magic's side files stay out of the tree
-build/layout/%.gds: layout/%.tcl
+build/layout/%.gds: layout/%.tcl layout/shapes.tcl
 	@mkdir -p build/layout
 	cd build/layout && PDK_ROOT=$(PDK_ROOT) magic -dnull -noconsole -rcfile $(MAGICRC) ../../$< </dev/null
 	@test -s $@

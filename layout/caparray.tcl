@@ -73,21 +73,7 @@ set field        14.0
 # Helpers
 # ----------------------------------------------------------------------------
 
-# internal units of 5 nm
-proc place {x1 y1 x2 y2} {
-    box values {*}[lmap value [list $x1 $y1 $x2 $y2] {expr {round($value * 200)}}]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    place $x1 $y1 $x2 $y2
-    paint $layer
-}
-
-proc pin {name layer x1 y1 x2 y2} {
-    place $x1 $y1 $x2 $y2
-    label $name c $layer
-    port make
-}
+source [file join [file dirname [info script]] shapes.tcl]
 
 # one MIM unit with its lower left plate corner at (x, y)
 proc unit {x y} {

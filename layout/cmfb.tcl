@@ -47,21 +47,7 @@ set columns {
 # Helpers
 # ----------------------------------------------------------------------------
 
-# internal units of 5 nm
-proc place {x1 y1 x2 y2} {
-    box values {*}[lmap value [list $x1 $y1 $x2 $y2] {expr {round($value * 200)}}]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    place $x1 $y1 $x2 $y2
-    paint $layer
-}
-
-proc pin {name layer x1 y1 x2 y2} {
-    place $x1 $y1 $x2 $y2
-    label $name c $layer
-    port make
-}
+source [file join [file dirname [info script]] shapes.tcl]
 
 proc instance {cell x y {flip ""}} {
     getcell $cell {*}$flip child 0 0 parent [expr {round($x * 200)}] [expr {round($y * 200)}]
