@@ -7,7 +7,7 @@
 .param slow  = 1
 .param nwarm = 3
 .param nlev  = 4
-.param tmax  = 100n
+.param tmax  = 10n
 
 .include $ROOT/spice/aticyc_core.spice
 .include $ROOT/benches/conv_harness.spice

@@ -246,8 +246,10 @@ signals. The following attempts were made on a three-conversion deck at tt.
      - 15 %
      - no, for the same reason
    * - conv_slow with a largest step of 100 ns (a fiftieth of its clock)
-     - not measured alone
-     - yes
+     - about half of its time
+     - no, because the first level after the warm-ups (-93 LSB) converted
+       3 LSB high at ff_hot in a CI run (10 LSB with gear integration), and
+       0 LSB with the 10 ns step
 
 The remaining time is set by the number of devices that switch in each clock
 cycle (two pairsw cells of 176 devices, phasegen, two comparators, the digit
