@@ -155,7 +155,7 @@ approximate.
 |-------|---------------------------|
 | conv_fast | 15 to 18 min |
 | agree | about 17 min (a conv_fast run and the model) |
-| conv_slow | about 15 min |
+| conv_slow | 15 to 20 min |
 | settle | about 4 min |
 | flow | about 4 min (two threads) |
 | ota_loop | 80 s |
