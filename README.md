@@ -49,7 +49,7 @@ parts that are not built yet, are listed in signoff/pending, which CI prints.
 |-----|-------|-------|-------|
 | conv_typ, code error, 16 levels, fast, 5 mismatch samples (LSB) | at most 1 | 0 | every sample |
 | conv_corners, code error, 16 levels, fast (LSB) | at most 2 | 1 | ff_hot |
-| conv_slow, code error, 4 levels, slow (LSB) | at most 2 | 0 at ff_hot with the 10 ns step (3 in the CI run with a 100 ns step) | ff_hot |
+| conv_slow, code error, 4 levels, slow (LSB) | at most 2 | 0 | all corners |
 | idd_fast (uA) | at most 170 | 83.1 | tt |
 | idd_slow (uA) | at most 20 | 10.1 | tt |
 | ota_gain_fast (dB) | at least 66 | 79.9 | ss_cold |
@@ -90,7 +90,7 @@ netlists in the same CI run, as listed below.
 
 | Configuration | Row | Limit | Worst | Layout |
 |---------------|-----|-------|-------|--------|
-| ota | ota_gain, both modes (dB) | at least 66 | met | DRC clean, LVS match, 23,055 um2 |
+| ota | ota_gain, both modes (dB) | at least 66 | met | DRC clean, LVS match, 22,651 um2 |
 | cmfb | cm_pm, both modes (deg) | at least 60 | met | DRC clean, LVS match, 1,183 um2 |
 | caparray | settling (mV) | at most 1.5 | no figure at ss_cold (listed) | DRC clean, LVS match, 8,396 um2 |
 
@@ -171,4 +171,6 @@ approximate.
 | logic | 1 s |
 
 conv_fast is over its budget of 5 minutes, which is listed in signoff/pending
-with the attempts made. The whole CI run took 43 minutes on 8 cores.
+with the attempts made. The whole CI run took 45 minutes on 8 cores, and
+`signoff run signoff/aticyc.toml` ended in SIGNOFF PASS, with the pending
+items in the other configurations and in the project's own rows.
