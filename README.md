@@ -171,6 +171,6 @@ approximate.
 | logic | 1 s |
 
 conv_fast is over its budget of 5 minutes, which is listed in signoff/pending
-with the attempts made. The whole CI run took 45 minutes on 8 cores, and
-`signoff run signoff/aticyc.toml` ended in SIGNOFF PASS, with the pending
-items in the other configurations and in the project's own rows.
+with the attempts made. The whole CI run took 45 minutes on 8 cores. In it the
+converter, OTA and CMFB configurations ended in SIGNOFF PASS, and the
+capacitor array in SIGNOFF OPEN on its listed settling row.
