@@ -268,11 +268,5 @@ pin VSSA m4 $ring_left [expr {$array_bottom + 2.0}] [expr {$ring_left + $ring_wi
 # Write
 # ----------------------------------------------------------------------------
 
-drc on
-select top cell
-drc check
-drc catchup
-puts "drc count: [drc list count total]"
-foreach {why boxes} [drc listall why] {puts "drc: $why ([llength $boxes])"}
-gds write caparray.gds
+write_checked caparray
 quit -noprompt

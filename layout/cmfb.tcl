@@ -239,11 +239,5 @@ foreach side {-1 1} {
 # Write
 # ----------------------------------------------------------------------------
 
-drc on
-select top cell
-drc check
-drc catchup
-puts "drc count: [drc list count total]"
-foreach {why boxes} [drc listall why] {puts "drc: $why ([llength $boxes])"}
-gds write cmfb.gds
+write_checked cmfb
 quit -noprompt

@@ -17,3 +17,14 @@ proc pin {name layer x1 y1 x2 y2} {
     label $name c $layer
     port make
 }
+
+# check the whole cell, report what Magic finds, and write it
+proc write_checked {name} {
+    drc on
+    select top cell
+    drc check
+    drc catchup
+    puts "drc count: [drc list count total]"
+    foreach {why boxes} [drc listall why] {puts "drc: $why ([llength $boxes])"}
+    gds write $name.gds
+}
