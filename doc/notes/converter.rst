@@ -255,3 +255,20 @@ The remaining time is set by the number of devices that switch in each clock
 cycle (two pairsw cells of 176 devices, phasegen, two comparators, the digit
 latch and the CMFB switches), and no change that keeps every block at
 transistor level was found to halve it.
+
+12 Upper comparator off on the hold of cycle 0 (open)
+=====================================================
+
+settle first converted 33 LSB, 1 LSB above +Vref/4, and compared the residue
+of a normal conversion with that of a conversion whose cycle 1 is ten times
+longer. At ff_hot the two conversions took different first digits, and with
+37 LSB (231 mV) and 40 LSB (250 mV) both took digit 0, so the bench measured
+the residue step of digit 0, not the largest one. A trace at ff_hot showed the
+held input steady at 231.6 mV from the strobe until 4 ns after it, and CHI
+never rose, while the same comparator decided within 0.5 ns in cycle 2. The
+comparator thus switches between 250 mV and 275 mV on the hold of cycle 0
+inside the converter, against 200 mV in its own bench. The bench now converts
+48 LSB and prints no figure unless both conversions take digit +1. In the
+capacitor-array configuration at ss_cold the stretched conversion still took
+digit 0 for 300 mV, so that row gave no figure. The cause is not yet traced,
+and both cases are listed in signoff/pending.

@@ -34,9 +34,10 @@ forms the code with redundant-digit correction.
 
 ## 2 Results
 
-The table below gives every row of the converter configuration as a CI run
-judged it (`.ci/run` on a clean clone with an empty HOME, `signoff run
-signoff/aticyc.toml`, at tt, ss_cold and ff_hot). The OTA, the CMFB and the
+The table below gives every row of the converter configuration as the last
+CI run judged it (`.ci/run` on a fresh clone of commit 364ab91 with an empty
+HOME, `signoff run signoff/aticyc.toml`, at tt, ss_cold and ff_hot). Every
+figure in it comes from that run. The OTA, the CMFB and the
 capacitor array are simulated from their extracted layouts (the OTA with its
 fingers folded), and every other block from its schematic. SNDR comes from the
 real-number model with block figures simulated at the same corner, and the
@@ -45,48 +46,48 @@ sample that gave it are shown. Rows marked "own" belong to the project's
 sizing plan; the others are the specification's. Rows that are not met, and
 parts that are not built yet, are listed in signoff/pending, which CI prints.
 
-| Row | Limit | Worst | Where |
-|-----|-------|-------|-------|
-| conv_typ, code error, 16 levels, fast, 5 mismatch samples (LSB) | at most 1 | 0 | every sample |
-| conv_corners, code error, 16 levels, fast (LSB) | at most 2 | 1 | ff_hot |
-| conv_slow, code error, 4 levels, slow (LSB) | at most 2 | 0 | all corners |
-| idd_fast (uA) | at most 170 | 83.1 | tt |
-| idd_slow (uA) | at most 20 | 10.1 | tt |
-| ota_gain_fast (dB) | at least 66 | 79.9 | ss_cold |
-| ota_gain_slow (dB) | at least 66 | 70.9 | ff_hot |
-| pm_fast (deg) | at least 60 | 65.0 | ss_cold |
-| pm_slow (deg) | at least 60 | 68.1 | ss_cold |
-| cm_pm_fast (deg) | at least 60 | 77.5 | ss_cold |
-| cm_pm_slow (deg) | at least 60 | 76.7 | ss_cold |
-| settling (mV) | at most 1.5 | 0.001 | ff_hot |
-| startup_fast (us) | at most 20 | 0.33 | ss_cold |
-| startup_slow (us) | at most 200 | 0.75 | ss_cold |
-| sndr_fast, model (dB) | at least 46 | 48.8 | ss_cold |
-| sndr_slow, model, stretch (dB) | at least 48 | 48.5 | ff_hot |
-| model_agree (LSB) | at most 1 | 1 | ff_hot |
-| logic_failures, logic_checks, logic_reset | 0, at least 16, 0 | 0, 75, 0 | no corner |
-| flow setup and hold slack, slow and fast (ns) | at least 0 | 0.135 (hold, fast) | routed |
-| flow_violations | 0 | 0 | routed |
-| loop_gain_fast (dB), own | at least 58 | 64.6 | ss_cold |
-| fcl_fast (MHz), own | at least 5.3 | 5.76 | ff_hot |
-| gain_swing_fast (dB), own | at least 59 | 75.7 | ff_hot |
-| ota_offset, 3 sigma of 10 samples (mV), own | within 1.8 | 1.24 | tt |
-| switch_loop (kohm), own | at most 2 | 1.66 | ss_cold |
-| switch_reset (kohm), own | at most 2 | 1.65 | ss_cold |
-| switch_input (kohm), own | at most 20 | 14.4 | ss_cold |
-| step_order (ns), own | at least 0.3 | 0.90 | ff_hot |
-| step_end (ns), own | at most 40 | 28.3 | ss_cold |
-| latch_margin (share of supply), own | at least 0.8 | 0.91 | ff_hot |
-| comparator_delay (ns), own | at most 15 | 2.06 | ss_cold |
-| comparator_errors, own | 0 | 0 | all corners |
-| bias_ramp_fast, bias_ramp_slow (us), own | at most 8, 80 | 0.33, 0.75 | ss_cold |
-| bias_toggle_fast, bias_toggle_slow (us), own | at most 8, 80 | 0.72, 0.10 | ss_cold, ff_hot |
-| bias_level_fast (uA), own | 7.5 to 12.5 | 8.49 to 11.65 | ss_cold, ff_hot |
-| bias_level_slow (uA), own | 0.75 to 1.25 | 0.84 to 1.17 | ss_cold, ff_hot |
-| cm_settle_fast, cm_settle_slow (us), own | at most 8, 80 | 7.08, 45.0 | ss_cold |
+| Row | Limit | Worst | Where | From |
+|-----|-------|-------|-------|------|
+| conv_typ, code error, 16 levels, fast, 5 mismatch samples (LSB) | at most 1 | 0 | every sample | extracted drawn blocks, schematic rest |
+| conv_corners, code error, 16 levels, fast (LSB) | at most 2 | 1 | ff_hot | extracted drawn blocks, schematic rest |
+| conv_slow, code error, 4 levels, slow (LSB) | at most 2 | 0 | all corners | extracted drawn blocks, schematic rest |
+| idd_fast (uA) | at most 170 | 83.1 | tt | extracted drawn blocks, schematic rest |
+| idd_slow (uA) | at most 20 | 10.1 | tt | extracted drawn blocks, schematic rest |
+| ota_gain_fast (dB) | at least 66 | 79.9 | ss_cold | extracted drawn blocks, schematic rest |
+| ota_gain_slow (dB) | at least 66 | 70.9 | ff_hot | extracted drawn blocks, schematic rest |
+| pm_fast (deg) | at least 60 | 65.0 | ss_cold | extracted drawn blocks, schematic rest |
+| pm_slow (deg) | at least 60 | 68.1 | ss_cold | extracted drawn blocks, schematic rest |
+| cm_pm_fast (deg) | at least 60 | 77.5 | ss_cold | extracted drawn blocks, schematic rest |
+| cm_pm_slow (deg) | at least 60 | 76.7 | ss_cold | extracted drawn blocks, schematic rest |
+| settling (mV) | at most 1.5 | 0.001 | ff_hot | extracted drawn blocks, schematic rest |
+| startup_fast (us) | at most 20 | 0.33 | ss_cold | extracted drawn blocks, schematic rest |
+| startup_slow (us) | at most 200 | 0.75 | ss_cold | extracted drawn blocks, schematic rest |
+| sndr_fast, model (dB) | at least 46 | 48.8 | ss_cold | model |
+| sndr_slow, model, stretch (dB) | at least 48 | 48.5 | ff_hot | model |
+| model_agree (LSB) | at most 1 | 1 | ff_hot | model and extracted/schematic core |
+| logic_failures, logic_checks, logic_reset | 0, at least 16, 0 | 0, 75, 0 | no corner | RTL |
+| flow setup and hold slack, slow and fast (ns) | at least 0 | 0.135 (hold, fast) | routed | routed layout |
+| flow_violations | 0 | 0 | routed | routed layout |
+| loop_gain_fast (dB), own | at least 58 | 64.6 | ss_cold | extracted drawn blocks, schematic rest |
+| fcl_fast (MHz), own | at least 5.3 | 5.76 | ff_hot | extracted drawn blocks, schematic rest |
+| gain_swing_fast (dB), own | at least 59 | 75.7 | ff_hot | extracted drawn blocks, schematic rest |
+| ota_offset, 3 sigma of 10 samples (mV), own | within 1.8 | 1.24 | tt | schematic, mismatch |
+| switch_loop (kohm), own | at most 2 | 1.66 | ss_cold | schematic |
+| switch_reset (kohm), own | at most 2 | 1.65 | ss_cold | schematic |
+| switch_input (kohm), own | at most 20 | 14.4 | ss_cold | schematic |
+| step_order (ns), own | at least 0.3 | 0.90 | ff_hot | schematic |
+| step_end (ns), own | at most 40 | 28.3 | ss_cold | schematic |
+| latch_margin (share of supply), own | at least 0.8 | 0.91 | ff_hot | schematic |
+| comparator_delay (ns), own | at most 15 | 2.06 | ss_cold | schematic |
+| comparator_errors, own | 0 | 0 | all corners | schematic |
+| bias_ramp_fast, bias_ramp_slow (us), own | at most 8, 80 | 0.33, 0.75 | ss_cold | bias schematic, OTA load extracted |
+| bias_toggle_fast, bias_toggle_slow (us), own | at most 8, 80 | 0.72, 0.10 | ss_cold, ff_hot | bias schematic, OTA load extracted |
+| bias_level_fast (uA), own | 7.5 to 12.5 | 8.49 to 11.65 | ss_cold, ff_hot | bias schematic, OTA load extracted |
+| bias_level_slow (uA), own | 0.75 to 1.25 | 0.84 to 1.17 | ss_cold, ff_hot | bias schematic, OTA load extracted |
+| cm_settle_fast, cm_settle_slow (us), own | at most 8, 80 | 7.08, 45.0 | ss_cold | extracted drawn blocks, schematic rest |
 
 The drawn blocks have configurations of their own, judged on the extracted
-netlists in the same CI run, as listed below.
+netlists in the same CI run, as listed below (figures extracted).
 
 | Configuration | Row | Limit | Worst | Layout |
 |---------------|-----|-------|-------|--------|
