@@ -13,7 +13,7 @@ FOLDED   := build/extracted/ota_folded.spice
 PYTHON   ?= python3
 CONFIG   := signoff/aticyc.toml
 
-.PHONY: all netlists layouts plots rtl logic test test-measure test-rtl conversion signoff crossings accuracy clean
+.PHONY: all netlists layouts plots rtl logic test test-measure test-rtl conversion signoff crossings accuracy datasheet clean
 
 all: netlists layouts rtl
 
@@ -90,6 +90,11 @@ accuracy: all
 # crossings of the supply, temperature and passive ranges, outside CI
 crossings: all
 	signoff run crossings/crossings.toml -j 2 -v
+
+# datasheet tables and plots from the last whole sign-off runs in build/signoff
+datasheet:
+	$(PYTHON) doc/datasheet_tables.py --runs build/signoff --signoff signoff --out doc/datasheet_figures.rst aticyc ota cmfb caparray
+	$(PYTHON) doc/plots/datasheet_plots.py build/signoff/aticyc
 
 clean:
 	rm -rf build

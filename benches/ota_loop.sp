@@ -222,6 +222,11 @@ foreach mode 0 1
     let t = ({$pv}.tv * ti - 1) / ({$pv}.tv + ti + 2)
     let tph = 180 / pi * cph(t)
     let tdb = db(t)
+    if $cfg = 1
+      if $mode = 0
+        wrdata loop_gain_fast.dat tdb tph
+      end
+    end
     let fu_dm = -1
     meas ac fu_dm when tdb=0 fall=1
     if fu_dm lt 0

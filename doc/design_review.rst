@@ -165,8 +165,11 @@ does about it.
 ============================================
 
 The first runs of the whole circuit showed the cases below, which changed the
-plan. They are recorded here with the run that covers each. They have not yet
-been read by reviewers who had no part in them.
+plan. They are recorded here with the run that covers each. The entries were
+then read, apart from the work behind them, against the schematics and their
+netlists, the core netlist, the sequencer, the design notes, the testbenches
+with their rows, and the plan with its review. Five short runs were made for
+that reading, and its result follows the list of cases.
 
 .. list-table::
    :header-rows: 1
@@ -221,3 +224,169 @@ been read by reviewers who had no part in them.
        higher cascode bias, and a temperature term in the bias cell.
      - ota_loop (fcl_fast_mhz, gain_swing_fast_db), bias_start, and the
        crossing runs of the crossings notes
+
+Each run below used the converter configuration at one corner, with the OTA,
+the CMFB and the capacitor array extracted, and gave the figures listed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 12 70
+
+   * - Testbench
+     - Corner
+     - Figures
+   * - cm_settle
+     - ss_cold
+     - cm_settle_fast_us 7.08, cm_settle_slow_us 44.96, cm_error_fast_mv
+       1.70, cm_error_slow_mv -8.96
+   * - phasegen_steps
+     - ss_cold
+     - t_s3_ns 3.39, t_s4_ns 6.58, t_s5_ns 9.64, t_s7_ns 28.32,
+       gap_min_ns 1.22, width_min_ns 5.12, t_so_off_ns 7.02, t_ti_on_ns
+       9.97, latch_sep_min_frac 0.960
+   * - phasegen_steps
+     - ff_hot
+     - t_s3_ns 2.21, t_s4_ns 4.01, t_s5_ns 5.75, t_s7_ns 17.01,
+       gap_min_ns 0.90, width_min_ns 2.93, t_so_off_ns 4.18, t_ti_on_ns
+       5.87, latch_sep_min_frac 0.909
+   * - reset_ron
+     - ss_cold
+     - ron_reset_kohm 1.654, goff_reset_nsiemens 0.0021, close_delay_ns
+       0.30, open_delay_ns 0.55
+   * - ota_loop
+     - ff_hot
+     - fcl_fast_mhz 5.757, gain_swing_fast_db 75.68, loop_gain_fast_db
+       65.48, pm_fast_deg 72.11, pm_slow_deg 74.08, cm_pm_fast_deg 85.80,
+       crossover in the amplify of cycle 1 of 5.757 MHz at 10 uA and
+       0.734 MHz at 1 uA
+
+The result for each entry is given in the following table. A fix is called
+verified where its devices, sizes and steps were found in the netlists as the
+entry states them. No fix was undone in simulation, so whether a testbench
+would fail without its fix was judged by reading, with an estimate where a
+figure is given.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 36 32
+
+   * - No.
+     - Checked
+     - Result
+     - Open point
+   * - 19
+     - MN1 and MN2 of 32/9 on VBCM and MN3 and MN4 of 12/9 on CMC in the
+       OTA, CS and CR of 7 x 7 um in the CMFB, CC1 and CC2 removed, the OTA
+       notes (section 7), the cm_settle and ota_loop decks, cm_settle at
+       ss_cold.
+     - Fix verified. It removes the stated cause, since CMC now carries
+       about 1.6 pF against 200 fF of sense capacitance. cm_settle would
+       probably fail with the old sinks, because a refresh that moves CMC by
+       under 1 % leaves the common mode still moving at the end of the
+       17 us run. ota_loop would not fail, because a bench source sets CMC
+       at DC and the margin stays near 90 degrees whatever the divider
+       (OTA notes, section 7.1). It shows only that the changed loop is
+       stable.
+     - cm_settle sets no limit on cm_error_fast_mv or cm_error_slow_mv, so
+       an output common mode held at a rail for the whole run can pass with
+       a settling time near the end of the ramp. cm_settle feeds IBIAS at
+       10 uA at every corner, while the bias cell gives 8.49 uA at ss_cold.
+       If the time after the ramp scales with the inverse of the current,
+       as where VBP and VBNC set it, cm_settle_fast at ss_cold would be
+       about 8.2 us against 8 us (estimate, not run).
+   * - 20
+     - AMP set at S7 and reset at S4, SO set at S5 and reset at S4 and TI
+       reset at S3 in the pairsw netlist, the digitlatch netlist, the core
+       netlist (DAC and sequencer both take HI and LO from digitlatch), the
+       sequencer, the role changes of all eight boundaries traced by hand
+       against those steps, the whole-converter notes (sections 4 and 6),
+       phasegen_steps at ss_cold and ff_hot.
+     - Fix verified. The opening DAC switches now inject into a pair that
+       has left the loop, which removes the stated cause. Every Cs bottom
+       plate breaks before it makes (S4 to S5, or S4 to S7), and the DAC
+       level of a pair in the loop cannot change between S5 and the S3 of
+       the next boundary, because digitlatch changes only at S7. The aim of
+       finding 10 therefore still holds, by other means, and steps 1 and 4
+       of the plan's boundary table have changed. conv_typ would probably
+       fail with the fix undone (15 mV on every transfer is about 1.2 LSB at
+       the input). pairsw_ron pulses every step at once and phasegen_steps
+       never takes a pair out of amplify, so neither would fail.
+     - Finding 10 in section 1 still gives the old fix. AMP is set at S7
+       while digitlatch takes the new digit at S7, so the Cs plates may see
+       the last digit's level for a fraction of a nanosecond (not measured).
+       phasegen_steps loads S3, S4 and S7 with two pairsw cells only, while
+       in the core otareset adds two devices to S3 and to S4 and digitlatch
+       adds eight to S7, twice the pairsw load there.
+   * - 21
+     - Set and reset stacks of 1.26 um, keepers of 0.42/1, feedback pMOS of
+       0.84 and idle-stack clamps in pairsw, step pulses from a falling tap
+       to a later rising tap with two squaring inverters in phasegen, the
+       pair-switch notes (sections 1 and 4), phasegen_steps at ss_cold and
+       ff_hot.
+     - Fix verified. S6 no longer drives any pairsw latch, because SO now
+       resets at S4. phasegen_steps does not exercise the case. It runs with
+       a 0.2 ns step, where the failure needed steps of about 1 ns at
+       trtol 7, and latch_sep_min_frac compares q with qb from 40 ns after
+       each edge, which a latch flipped to the wrong state also meets. Only
+       the conversion decks, at trtol 7 with a 10 ns largest step, cover
+       the case.
+     - width_min_ns has no row, and at ff_hot it is 2.93 ns, close to the
+       3 ns pulse that failed, although the pulse is now flat. No row checks
+       the state of a latch after its step (gate_hold_err_mv is printed
+       without a limit). The deck's comments still give SO off at S6 and TI
+       on at S4.
+   * - 22
+     - TI gate drivers in pairsw (pull-down nMOS 0.42/4, pull-up pMOS
+       0.42/1, turn-on devices of 1 um and 2 um), TI set at S5, FO set and
+       reset at S4, the whole-converter notes (sections 7 and 8), the
+       pair-switch notes (section 4).
+     - Fix verified. At tt and ss_cold the traced transfer errors fall to
+       0.5 mV at most, so the stated cause is removed there. At ff_hot the
+       traced deck still loses 1.6 mV to 2.9 mV per transfer and 7.1 mV in
+       cycle 6, and that remainder is not traced. conv_typ caught the case
+       in one mismatch sample of five, and the trapezoidal step control of
+       the conversion decks is good to about 2 mV per transfer, the size of
+       the effect (whole-converter notes, section 8). The traced deck is not
+       kept in the project, and make accuracy has not been run.
+     - No figure gives the time at which TI is off against S4. At ff_hot S4
+       comes 1.80 ns after S3, against a TI opening of about 1.5 ns at tt,
+       so FO and the DAC switches may open while the leaving pair is still
+       partly connected. That could explain the remainder at ff_hot.
+   * - 23
+     - Clamps on both idle stack nodes, stacks of 1.26 um, keepers of 0.42/1
+       and feedback pMOS of 0.84 in the digitlatch and otareset netlists, the
+       whole-converter notes (section 10), the reset_ron deck, reset_ron at
+       ss_cold.
+     - Fix verified. reset_ron would not fail with the clamps removed. It
+       pulses S4 only while WR is high and S3 only while WR is low, so no
+       step ever falls on an idle stack, which is the failing case.
+       digitlatch has no testbench of its own, and conv_typ caught the case
+       in one mismatch sample of five.
+     - No testbench pulses a step while its stack is idle, for otareset or
+       for digitlatch. The open delay at ss_cold is 0.55 ns in this run,
+       against 0.42 ns in the otareset notes, which predate the latch change.
+   * - 24
+     - MB1 of 48/3 against MT of 128/3 (tail at 8/3 of IBIAS), MP1 and MP2
+       of 192/6, MB5, MB7 and MR1 at L 6, MB12 of 1.75/6 in the OTA, MN7 of
+       10/4 (1.25 times MN1) and R2 of 8 x 112 um in the bias cell, the OTA
+       notes (section 9), the bias notes (section 5), the crossings notes,
+       ota_loop at ff_hot, the supply currents of the last CI run.
+     - Fix verified. fcl_fast_mhz and gain_swing_fast_db at ff_hot are as
+       recorded. The supply current is 83.1 uA in fast mode and 10.1 uA in
+       slow mode at tt, inside the specification's 170 uA and 20 uA, but no
+       longer inside the plan's budget of 52 uA and 6.7 uA. The offset
+       (3 sigma 1.24 mV) stays inside 1.8 mV.
+     - ota_loop feeds IBIAS at 10 uA at every corner, while the bias cell
+       now gives 8.82 uA at ss_hot and 8.74 uA at ff_hot_rc_high. With the
+       current exponent of 0.89 that ota_loop shows between the two modes,
+       fcl_fast would be about 5.2 MHz at both crossings, against 5.3 MHz
+       (estimate, not run). The replica error sigma rose to 3.7 mV, which
+       moves the output common mode, and the swing figures were taken
+       without it.
+
+The reading covers the schematics and netlists of commit 3565ca7. The
+following was not checked. No conversion testbench (conv_fast, conv_slow,
+agree or settle) was run, and the crossings were not run again. bias_start,
+comparator, pairsw_ron and ota_offset were not run, and their figures above
+are those of the design notes and the last CI run. The extracted layouts, the
+real-number model and the sequencer tests were not read against the new steps.

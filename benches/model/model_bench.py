@@ -7,6 +7,8 @@ import math
 import os
 import sys
 
+import numpy
+
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import blocks  # noqa: E402
 import sndr  # noqa: E402
@@ -16,10 +18,24 @@ CYCLES     = 409
 WARM       = 4
 FULL_SCALE = 0.8
 AMPLITUDE  = FULL_SCALE * 10 ** (-1 / 20)
+RATE       = {"fast": 250e3, "slow": 25e3}
+CODE_MID   = 128
 
 
 def sine():
     return [0.0] * WARM + [AMPLITUDE * math.sin(2 * math.pi * CYCLES * n / SAMPLES) for n in range(SAMPLES)]
+
+
+def write_spectrum(codes, mode):
+    # one-sided amplitude spectrum, 0 dBFS being a sine of 128 codes peak
+    values = numpy.asarray(codes, dtype=float)
+    amplitude = 2 * numpy.abs(numpy.fft.rfft(values - values.mean())) / len(values)
+    level = 20 * numpy.log10(numpy.maximum(amplitude, 1e-12) / CODE_MID)
+    path = os.path.join(blocks.folder(), f"spectrum_{mode}.dat")
+    with open(path, "w") as out:
+        out.write("# frequency_hz dbfs\n")
+        for index in range(1, len(level)):
+            out.write(f"{index * RATE[mode] / len(values):.6e} {level[index]:.4f}\n")
 
 
 def main():
@@ -32,6 +48,7 @@ def main():
             path = blocks.run_model(image, f"sine_{mode}", sine(), arguments, slow=mode == "slow")
             codes = sndr.valid_codes(sndr.read_codes(path), WARM, SAMPLES)
             result[mode] = sndr.sndr_db(codes, CYCLES)
+            write_spectrum(codes, mode)
     except (blocks.BenchError, sndr.CodeError, OSError) as error:
         return blocks.fail(error)
 

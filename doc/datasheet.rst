@@ -1,0 +1,360 @@
+.. ----------------------------------------------------------------------------
+.. datasheet.rst : datasheet of the aticyc converter
+.. ----------------------------------------------------------------------------
+
+==============================================
+aticyc, 8-bit two-speed cyclic ADC (datasheet)
+==============================================
+
+1 Description
+=============
+
+aticyc is an 8-bit cyclic ADC for housekeeping telemetry on SKY130 1.8 V
+devices. It converts a differential input of plus or minus 0.8 V at 250 kS/s
+in fast mode and at 25 kS/s in slow mode, where the analog supply current
+falls by about eight times. One 1.5-bit stage is reused for every digit. The
+stage holds two capacitor pairs in ping-pong around one fully differential
+folded-cascode OTA, so one pair samples the OTA output while the other is
+amplified, and the OTA is never taken out of feedback. Two StrongARM
+comparators at plus and minus Vref/4 give each digit, and the sequencer forms
+the code with redundant-digit correction. No trim exists, and the comparator
+offsets are absorbed by the redundancy.
+
+The figures in this datasheet come from three kinds of netlist, and each is
+named where it is given. "Extracted" means the drawn OTA (fingers folded),
+CMFB and capacitor array from their layouts, with every other block from its
+schematic. "Schematic" means the xschem netlists with junction areas and
+estimated wire loads. "Model" means the real-number model of the converter
+with its parameters taken from block simulations at the same corner. Worst
+figures over the corners come from the CI run of commit 364ab91
+(``signoff run signoff/aticyc.toml`` on a fresh clone), and figures at tt
+alone come from single runs of ``signoff sim signoff/aticyc.toml BENCH
+--corner tt --samples 0``.
+
+2 Block diagram
+===============
+
+The signal path is shown below.
+
+::
+
+    VINP/VINN --(source)------+
+                              |
+                 +------------v--------------+      +-----------+
+    VREFP ------>|  pair A switches (pairsw) |<---->|           |
+    VREFN ------>|  caparray: CsA CfA CsB CfB|      |  ota      |--+--> OUTP/OUTN
+    VCM  ------->|  pair B switches (pairsw) |<---->| + cmfb    |  |
+                 +------------^--------------+      +-----^-----+  |
+                              | roles, DAC select         | IBIAS  |
+      CLK --> phasegen -------+                  bias <---+ SLOW_Q |
+                              |                                    |
+    refladder (VTHP, VTHN) --> comparator x2 (+Vref/4, -Vref/4) <--+
+                                      | CMP_HI, CMP_LO
+                                      v
+    CLK, RST_N, SLOW --> aticyc_seq --> DOUT[7:0], DVALID
+
+The blocks are listed in the following table.
+
+==========  ==================================================================
+Block       Content
+==========  ==================================================================
+ota         folded cascode, NMOS input pair, own cascode bias from IBIAS
+cmfb        switched-capacitor common-mode feedback on the OTA sinks
+caparray    CsA, CfA, CsB and CfB per side, four 50 fF MIM units each
+pairsw      low-threshold CMOS switches and latches of one capacitor pair
+otareset    unity-feedback reset switches of cycle 7
+digitlatch  digit held for the DAC and the sequencer alike
+comparator  StrongARM with a signal and a reference pair, SR latch
+refladder   poly ladder giving VTHP = 0.9 V and VTHN = 0.7 V
+phasegen    boundary steps, strobe and DAC enable from CLK
+bias        beta multiplier with start-up, 10 uA fast and 1 uA slow
+aticyc_seq  sequencer and code correction (SystemVerilog)
+==========  ==================================================================
+
+3 Pins
+======
+
+The pins of the converter are listed in the following table.
+
+============  =========  =====================================================
+Pin           Direction  Description
+============  =========  =====================================================
+VINP, VINN    input      differential input, 0.8 V full scale each way
+VREFP         input      upper reference, 1.2 V
+VREFN         input      lower reference, 0.4 V
+VCM           input      common mode, 0.8 V
+CLK           input      2 MHz in fast mode, 200 kHz in slow mode
+RST_N         input      asynchronous reset, active low
+SLOW          input      high selects the slow mode
+DOUT[7:0]     output     conversion result, offset binary, 1 to 255
+DVALID        output     one-cycle pulse when DOUT is new
+VDDA, VSSA    supply     analog supply and ground
+VDDD, VSSD    supply     sequencer supply and ground
+============  =========  =====================================================
+
+4 Operating conditions
+======================
+
+The converter is specified over the conditions in the following table. The
+three sign-off corners sit at its ends: tt (1.80 V, 27 C), ss_cold (ss
+devices, 1.62 V, -40 C, high resistors and capacitors) and ff_hot (ff
+devices, 1.98 V, 85 C, low resistors and capacitors).
+
+=========================  ===============  ==================================
+Condition                  Value            Note
+=========================  ===============  ==================================
+VDDA                       1.62 to 1.98 V   1.80 V typical
+Temperature                -40 to 85 C
+VREFP, VREFN               1.2 V, 0.4 V     100 ohm source in the testbenches
+VCM                        0.8 V            100 ohm source in the testbenches
+Full scale                 +-0.8 V          differential, 1 LSB = 6.25 mV
+Input common mode          0.8 V +- 50 mV   see below
+Input source resistance    10 kohm          per side, as in the testbenches
+CLK, fast mode             2 MHz            250 kS/s, 8 cycles a conversion
+CLK, slow mode             200 kHz          25 kS/s, 8 cycles a conversion
+CLK edges                  1 ns             50 ohm source in the testbenches
+Ladder current from VREFP  2 uA at most     design budget
+=========================  ===============  ==================================
+
+The input common mode range of plus or minus 50 mV is a design target that
+is not yet shown. At the crossings of the ranges the comparator testbench
+decides wrongly at 1 mV overdrive with the input common mode at 0.85 V and
+gives no decision at 0.75 V, and no conversion has been run at either level.
+The range stands on the pending list.
+
+5 Results
+=========
+
+The rows of every configuration at every corner are generated from the run
+folders by ``python3 doc/datasheet_tables.py`` and included below. The first
+lines of the included file name the command and the runs that made it, and
+each table gives the limit, the source (extracted layout, schematic or
+model) and the verdict of each row. A row that was not run at a corner where
+it applies reads "not run", and ".." marks a corner where the row does not
+apply. The model rows take their block figures from the same corner of the
+same run.
+
+.. include:: datasheet_figures.rst
+
+The code error of conv_fast over its 16 DC levels is plotted below for tt,
+ss_cold and ff_hot. The whole converter is simulated on transistors with the
+drawn blocks extracted and the sequencer co-simulated. The run that made the
+plot is printed under it.
+
+.. figure:: plots/conv_fast_error.png
+
+   Code error of conv_fast against the input level, fast mode.
+
+The output spectrum of the model for a sine at -1 dBFS (4096 conversions,
+409 periods) is plotted below for both modes. These are model figures, and
+the noise floor comes from the estimate of kT/C and OTA noise that the model
+is given, because ngspice devices are silent in transient.
+
+.. figure:: plots/model_spectrum.png
+
+   Model output spectrum, fast and slow mode.
+
+6 Conversion timing
+===================
+
+A conversion takes eight cycles of CLK. The roles of the two capacitor pairs
+in each cycle are listed in the following table.
+
+=====  ==================  ==================  ================  ============
+Cycle  Pair A              Pair B              OTA output        Digit at end
+=====  ==================  ==================  ================  ============
+0      hold (flip-around)  idle at VCM         VIN               d1
+1      amplify             sample              r1                d2
+2      sample              amplify             r2                d3
+3      amplify             sample              r3                d4
+4      sample              amplify             r4                d5
+5      amplify             sample              r5                d6
+6      track VIN           amplify             r6                d7
+7      track VIN           sample (load only)  reset to about 0  none
+=====  ==================  ==================  ================  ============
+
+The input is sampled on pair A at the rising edge that ends cycle 7. The
+code is formed at the falling edge in cycle 7 of the following conversion
+and appears on DOUT at the next rising edge, together with a DVALID pulse of
+one clock cycle, so the latency is eight cycles (4 us fast, 40 us slow). The
+code is 128 + P - M from the positive and negative digit registers, so it
+runs from 1 to 255 and 0 is never produced. A digit with both comparator
+outputs high is taken as 0.
+
+Every cycle boundary follows the steps in the following table, which the
+phase generator derives from the rising edge of CLK.
+
+====  ==============================================================  ==========
+Step  Event                                                           Plan (ns)
+====  ==============================================================  ==========
+1     sampling pair opens its top plates, DAC switches of the         0 to 1
+      amplifying pair open
+2     comparators strobe on the output held in feedback               1 to 2
+3     amplifying pair leaves the OTA, VIN switches of pair A open     2 to 4
+4     sampling pair enters hold                                       4 to 6
+5     released pair starts to sample, track or idle at VCM            6 to 8
+6     comparator latch valid at 1 mV overdrive                        15 at most
+7     Cs bottom plates of the holding pair move to the DAC level      20
+8     sequencer registers the digit and presents the next roles       falling
+                                                                      edge
+9     residue settled within 0.5 mV (fast mode)                       300
+====  ==============================================================  ==========
+
+The least gap between successive steps (step_order, at least 0.3 ns), the
+time of step 7 (step_end, at most 40 ns) and the comparator delay
+(comparator_delay, at most 15 ns) are rows of the converter configuration,
+and their figures are in section 5.
+
+7 Mode change
+=============
+
+SLOW is read through two flip-flops on the falling edge of CLK and is taken
+into the registered mode (SLOW_Q) only at a conversion boundary. CLK must
+change frequency together with SLOW. The conversion that ends at the
+boundary where the mode changes is never flagged valid, because its last
+cycles ran at the new clock with the old bias. DVALID then stays low for the
+next two conversions as well (8 us fast, 80 us slow), while the bias and the
+CMFB settle. After reset DVALID stays low for the first two whole
+conversions in the same way.
+
+The blanking is covered as listed in the following table.
+
+=================  ==============================================  ===========
+Row                Check                                           Limit
+=================  ==============================================  ===========
+logic_failures     self-checking RTL bench, failed checks          0
+bias_toggle_fast   bias settled after SLOW falls (schematic)       8 us
+bias_toggle_slow   bias settled after SLOW rises (schematic)       80 us
+cm_settle_fast     output common mode within 10 mV, fast mode      8 us
+cm_settle_slow     output common mode within 10 mV, slow mode      80 us
+=================  ==============================================  ===========
+
+A planted fault that blanks one conversion in place of two is caught by
+logic_failures.
+
+8 Supply current
+================
+
+The analog supply current (VDDA) is measured in the conversion testbenches
+over the converted levels, on transistors with the drawn blocks extracted.
+The specification gives it at typical, and the figures are listed in the
+following table.
+
+=========  ========  ===================  ====================================
+Mode       Limit     tt                   Run
+=========  ========  ===================  ====================================
+fast       170 uA    83.1 uA              CI run of 364ab91, conv_fast
+slow       20 uA     10.1 uA              CI run of 364ab91, conv_slow
+=========  ========  ===================  ====================================
+
+The ladder current of at most 2 uA is drawn from VREFP and is not
+part of them.
+
+9 Residue amplifier
+===================
+
+The OTA is a fully differential folded cascode with an NMOS input pair,
+biased from IBIAS (10 uA fast, 1 uA slow), so every current and pole scales
+with the mode. Each output swings from 0.40 V to 1.20 V, which carries the
+residue of plus or minus Vref. The figures are measured by ota_loop in the
+real feedback network of the stage (capacitor array, both pair switches and
+the reset switches as loads), on the extracted OTA, CMFB and array. The
+worst figure over the three corners and the figure at tt are listed in the
+following table.
+
+=====================  ================  ========  =======  ========  =========
+Figure                 Limit             Worst     Corner   tt        Source
+=====================  ================  ========  =======  ========  =========
+DC gain, fast          at least 66 dB    79.9 dB   ss_cold  81.0 dB   extracted
+DC gain, slow          at least 66 dB    70.9 dB   ff_hot   71.8 dB   extracted
+Phase margin, fast     at least 60 deg   65.0 deg  ss_cold  71.5 deg  extracted
+Phase margin, slow     at least 60 deg   68.1 deg  ss_cold  72.4 deg  extracted
+CM phase margin, fast  at least 60 deg   77.5 deg  ss_cold  85.8 deg  extracted
+CM phase margin, slow  at least 60 deg   76.7 deg  ss_cold  82.0 deg  extracted
+Loop gain, fast        at least 58 dB    64.6 dB   ss_cold  65.1 dB   extracted
+f_cl, fast             at least 5.3 MHz  5.76 MHz  ff_hot   6.61 MHz  extracted
+Gain at +-0.7 V        at least 59 dB    75.7 dB   ff_hot   77.6 dB   extracted
+Offset, 3 sigma        within +-1.8 mV   1.24 mV   tt       ..        schematic
+=====================  ================  ========  =======  ========  =========
+
+The worst figures come from the CI run of commit 364ab91. The tt figures come
+from ``signoff sim signoff/aticyc.toml ota_loop --corner tt``, which took
+69 s of CPU on one thread. The offset is 3 sigma about the mean of ten
+mismatch samples at tt (ota_offset). The phase margin is the worst of the
+hold of cycle 0, the amplifies of cycles 1 and 6 and the reset of cycle 7.
+The gain at plus or minus 0.7 V is read with the output held at that
+differential level in the amplify of cycle 6.
+
+The differential loop gain in the amplify of cycle 1 at tt, fast mode, is
+plotted below from the same run. Below about 10 kHz the plotted gain falls
+because the open low-threshold switches leak into the summing nodes, so the
+loop gain row takes the feedback factor at 100 kHz and applies it to the DC
+gain of the OTA.
+
+.. figure:: plots/ota_loop_gain.png
+
+   Loop gain and phase of the differential loop, amplify of cycle 1.
+
+10 Layout
+=========
+
+The OTA, the CMFB and the capacitor array are drawn in Magic Tcl, and the
+other blocks stay schematic. The drawn blocks are listed in the following
+table, with the DRC, LVS and extraction results of their own configurations
+in the CI run of commit 364ab91.
+
+========  ==============  =========  ==========  =======================  ==========
+Block     Size (um)       Area       DRC         LVS                      Wiring
+========  ==============  =========  ==========  =======================  ==========
+ota       271.0 x 83.5    22651 um2  no marker   31 devices, 9 ports      2296 fF
+cmfb      60.7 x 19.5     1183 um2   no marker   20 devices, 11 ports     123 fF
+caparray  94.5 x 88.9     8396 um2   no marker   32 devices, 13 ports     439 fF
+========  ==============  =========  ==========  =======================  ==========
+
+DRC is clean in the KLayout deck of the PDK and in the full rules of Magic.
+Density and antenna rules are not run. The extraction is of capacitance
+only, and wire resistance is not extracted. The capacitor array is a common
+centroid of 32 active MIM units in 8 columns by 4 rows with a ring of 28
+dummies, and every summing node owns two columns placed symmetrically about
+the centre. The sequencer goes through the OpenROAD flow on its own, and its
+slack and violation rows are in section 5.
+
+The layout plots below are drawn from the GDS of ``make layouts`` by
+``make plots``.
+
+.. figure:: plots/ota_layout.png
+
+   OTA layout.
+
+.. figure:: plots/cmfb_layout.png
+
+   CMFB layout.
+
+.. figure:: plots/caparray_layout.png
+
+   Capacitor array layout.
+
+11 Open items
+=============
+
+The open items are kept in the pending list (signoff/pending), which CI
+prints after every run. The items that bear on this datasheet are listed in
+the following table.
+
+=========================  ===================================================
+Item                       State
+=========================  ===================================================
+caparray:spec:settling     the settle testbench gave no figure at ss_cold in
+                           the array configuration
+comparator_core_offset     the upper comparator decides off by more than
+                           100 mV on the held input of cycle 0 inside the
+                           converter, absorbed by the redundancy so far
+crossing_comparator_cm     the input common mode range of plus or minus 50 mV
+                           is not shown
+crossing_rerun             only ota_loop and bias_start were run again at the
+                           crossings after the last changes
+accuracy_run               conv_fast and settle with gear integration and a
+                           1 ns largest step have not been run
+conv_cpu_time              one conv_fast run at tt takes about 17 min of CPU
+                           against a budget of 5
+=========================  ===================================================
