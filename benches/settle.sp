@@ -10,7 +10,7 @@
 .param slow  = 0
 .param nwarm = 3
 .param tmax  = 10n
-.param vin   = {48 * (vrefp - vrefn) / 128}
+.param vin   = {34 * (vrefp - vrefn) / 128}
 .param t0    = {1.5 * tclk}
 .param tnorm = {t0 + nwarm * 8 * tclk + 2 * tclk}
 .param tlong = {tnorm + 8 * tclk}
@@ -36,9 +36,9 @@
 .include $ROOT/build/xschem/phasegen.spice
 .include $ROOT/build/xschem/bias.spice
 
-* input 16 LSB above +Vref/4, for a first residue step of 83 % of the largest
-* Inside the converter the upper comparator switches between 250 mV and
-* 275 mV at ff_hot, so an input nearer +Vref/4 takes digit 0 there.
+* input 2 LSB above +Vref/4, for 98 % of the largest first residue step
+* The common mode of the hold moves the threshold by up to 6 mV at ss_cold,
+* which 1 LSB above it would not clear.
 vinp  vinp_src 0 {vcm + vin / 2}
 vinn  vinn_src 0 {vcm - vin / 2}
 
@@ -48,6 +48,11 @@ vcka  cka 0 pulse(0 {vdd} {tclk / 2} 1n 1n {tclk / 2 - 1n} {tclk})
 vckl  ckl 0 pulse(0 {vdd} {tlong - tclk} 1n 1n {5 * tclk - 1n} {10 * tclk})
 vckc  ckc 0 pulse(0 {vdd} {tclk / 2 + 9 * tclk} 1n 1n {tclk / 2 - 1n} {tclk})
 bclk  clk_src 0 v = time < {tlong - tclk + 100n} ? v(cka) : (time < {tlong + 9 * tclk - 100n} ? v(ckl) : v(ckc))
+
+* At the default reltol the step control can resolve the StrongARM latch of
+* the first strobe against an input 100 mV beyond its threshold, so this
+* deck, whose figure needs digit +1, runs at reltol 1e-4.
+.option reltol=1e-4
 
 .control
 save xcore.outp xcore.outn

@@ -85,8 +85,10 @@ and the test or run that covers it.
      - A new decision reaches the pair still in the loop and kicks the
        summing node.
      - medium
-     - DAC switches open at step 1, before the strobe, and the Cs bottom
-       plates float until the pair leaves.
+     - The digit is held by the digitlatch leaf from step 7, and the DAC
+       switches open at step 4, after the pair has left the loop. This
+       replaced the first fix (DAC switches open at step 1) after the case of
+       entry 20 in section 3.
      - conv_fast (levels whose digits change sign), settle
 
 2 Cases of the second reading

@@ -173,3 +173,42 @@ strobe.
 At the default reltol the step control tolerates about 1.8 mV on a 1.8 V node,
 which is more than the overdrive under test. The testbench sets reltol to
 1e-5. Its CPU time at tt is about 5 s.
+
+5 Threshold against the input common mode
+=========================================
+
+The signal pair and the reference pair share one tail, so the decision
+compares sums of two device currents whose curvature is strong where the
+inputs sit. Before the strobe the tail node floats up to about 0.5 V, and the
+input devices start the integration near weak inversion. The threshold then
+moves when the common mode of INP and INN departs from that of the taps
+(0.8 V). It was measured with a scratch deck that ramps INP - INN through
+the threshold by 2 mV for each strobe at 5 MHz (reltol 1e-5, signoff sim at
+ss_cold with vcm set by --at), as given in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Input common mode
+     - Threshold shift, tail switch W 1 L 0.5
+     - Threshold shift, tail switch W 4 L 0.15
+   * - 0.75 V
+     - +97 mV
+     - +83 mV
+   * - 0.80 V
+     - -1.4 mV
+     - -1.4 mV
+   * - 0.85 V
+     - -78 mV
+     - -56 mV
+
+The shift is about 2 mV for each millivolt of common-mode difference. Inside
+the converter the OTA outputs sit within 3 mV of VCM at the strobe of
+cycle 0 and within about 25 mV of it in later holds, so the threshold moves
+by up to about 6 mV and 50 mV, inside the redundancy of the 1.5-bit stage
+(plus or minus Vref/4). A stronger tail switch gave only a quarter less shift,
+and it was not kept. A threshold that follows the output common mode needs a
+different input stage (for example switched-capacitor thresholds, or taps
+tied to VCM), and is not built. The comparator testbench at 1 mV overdrive
+therefore fails at the input common-mode crossings, which are listed in
+signoff/pending.

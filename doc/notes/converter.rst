@@ -192,6 +192,32 @@ times as long, and reltol 1e-4 took 2.8 times as long. The conversion decks
 keep the trapezoidal rule for CPU time, and `make accuracy` runs conv_fast and
 settle at tt once with gear and a largest step of 1 ns, outside CI.
 
+`make accuracy` was run on commit 3565ca7 (accuracy/accuracy.toml, drawn OTA,
+CMFB and array extracted, the rest as schematics). Its results are compared
+with the CI run of the converter configuration at tt in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure at tt
+     - Trapezoidal, largest step 10 ns
+     - Gear, largest step 1 ns
+   * - conv_fast codes of the 16 levels
+     - 144, 161, ..., 255, 127 (all ideal)
+     - the same 16 codes
+   * - code_error_lsb
+     - 0
+     - 0
+   * - settle error_mv (48 LSB input)
+     - 0.001 at most over the corners
+     - 0.0018
+   * - CPU time of the two runs
+     - about 20 min
+     - 46 min
+
+The codes do not move, and the settling figure stays three orders below its
+limit, so the 10 ns step and the trapezoidal rule are kept in the CI decks.
+
 9 Simulation time with the drawn blocks
 =======================================
 
@@ -256,19 +282,72 @@ cycle (two pairsw cells of 176 devices, phasegen, two comparators, the digit
 latch and the CMFB switches), and no change that keeps every block at
 transistor level was found to halve it.
 
-12 Upper comparator off on the hold of cycle 0 (open)
+12 First digit of settle decided by the step control
 =====================================================
 
-settle first converted 33 LSB, 1 LSB above +Vref/4, and compared the residue
+settle first converted 33 LSB, 1 LSB above +Vref/4, and compares the residue
 of a normal conversion with that of a conversion whose cycle 1 is ten times
-longer. At ff_hot the two conversions took different first digits, and with
-37 LSB (231 mV) and 40 LSB (250 mV) both took digit 0, so the bench measured
-the residue step of digit 0, not the largest one. A trace at ff_hot showed the
-held input steady at 231.6 mV from the strobe until 4 ns after it, and CHI
-never rose, while the same comparator decided within 0.5 ns in cycle 2. The
-comparator thus switches between 250 mV and 275 mV on the hold of cycle 0
-inside the converter, against 200 mV in its own bench. The bench now converts
-48 LSB and prints no figure unless both conversions take digit +1. In the
-capacitor-array configuration at ss_cold the stretched conversion still took
-digit 0 for 300 mV, so that row gave no figure. The cause is not yet traced,
-and both cases are listed in signoff/pending.
+longer. Both conversions must take digit +1. In CI runs the upper comparator
+gave digit 0 on the hold of cycle 0 at ff_hot for 33 LSB, and at ss_cold in
+the capacitor-array configuration even for 48 LSB (300 mV, 100 mV beyond the
+threshold), while it decided right in its own testbench.
+
+Traces of the comparator nodes in the failing ss_cold run (signoff sim of
+settle with the internal nodes of xcore.xcmphi saved) show the held input
+steady at 299.8 mV and the taps at 199.9 mV at the strobe, and DL discharging
+faster than DR, as it should. Yet within one time step of about 0.5 ns, OR
+fell in place of OL, so the latch resolved against a 100 mV imbalance. The
+normal conversion four microseconds earlier, with the same inputs, resolved
+correctly. The same deck run directly with ngspice, outside signoff's
+environment, gave slightly different figures (v_normal -0.19924 V against
+-0.19932 V) and took digit +1 in both conversions, and the ff_hot case at
+33 LSB resolved correctly with reltol 1e-4. The wrong digits are thus made by
+the step control of the default reltol (1e-3) at the strobe, where the latch
+regenerates within a fraction of a nanosecond after 250 ns of quiet hold.
+
+settle therefore runs at reltol 1e-4. The following table gives its runs at
+33 LSB (signoff sim on commit 3565ca7 with the
+deck changed, drawn blocks extracted).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Configuration
+     - Corner
+     - error_mv
+     - CPU time
+   * - converter
+     - tt
+     - 0.0005
+     - 594 s
+   * - converter
+     - ss_cold
+     - 0.0145
+     - 610 s
+   * - converter
+     - ff_hot
+     - 0.0004
+     - 651 s
+   * - capacitor array
+     - tt
+     - 0.0114
+     - 564 s
+   * - capacitor array
+     - ss_cold
+     - 0.0202
+     - 576 s
+   * - capacitor array
+     - ff_hot
+     - 0.0005
+     - 671 s
+
+Every run took digit +1 in both conversions. The conversion decks keep the
+default reltol, because a wrong digit there is absorbed by the redundancy
+and the codes are exact (section 8).
+
+A second, physical effect moves the threshold with the common mode of the
+OTA outputs, which the comparator notes describe. The outputs sit within
+3 mV of 0.8 V at the strobe of cycle 0, which moves the threshold by up to
+about 6 mV at ss_cold, so an input 1 LSB above the threshold is decided near
+its edge. settle therefore converts 34 LSB (12.5 mV above the threshold),
+whose first residue step is 98 % of the largest.
