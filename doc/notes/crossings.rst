@@ -180,8 +180,15 @@ crossings, so the reference pair of each comparator keeps its 0.8 V common
 mode while the signal pair follows vcm. The likely cause is the 50 mV
 common-mode difference between the two input pairs, which moves the decision
 threshold by more than the 1 mV overdrive of the testbench, upward at 0.75 V
-and downward at 0.85 V. Whether the redundancy of the 1.5-bit stage absorbs
-that shift is not shown by this testbench.
+and downward at 0.85 V. A later measurement of the threshold against the
+common mode confirmed this (+97 mV at 0.75 V and -78 mV at 0.85 V, comparator
+notes, section 5).
+
+The redundancy of the 1.5-bit stage absorbs that shift. conv_fast was run at
+both crossings on commit 3565ca7 (``signoff sim signoff/aticyc.toml conv_fast
+--corner ss_cold --samples 0 --at vcm=0.75``, and the same with 0.85, drawn
+blocks extracted), and both gave the ideal code on all 16 levels
+(code_error_lsb 0), with a supply current of 69.9 uA and 70.0 uA.
 
 4.5 Settling at ff, 1.62 V and 85 C
 -----------------------------------
