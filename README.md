@@ -125,7 +125,9 @@ signoff/pending. Two longer runs are make targets outside CI, and their
 results are recorded in doc/notes: `make crossings` (the shortest benches at
 the crossings of the supply, temperature and passive ranges) and
 `make accuracy` (conv_fast and settle with gear integration and a 1 ns
-largest step).
+largest step). `make datasheet` writes the generated tables of
+doc/datasheet.rst and its plots from the whole sign-off runs left in
+build/signoff by `.ci/run`.
 
 ## 4 Files
 
@@ -144,7 +146,7 @@ The repository is arranged by kind of source, as listed below.
 | crossings/ | configuration of the crossing runs |
 | accuracy/  | configuration of the tight-tolerance run |
 | tests/     | measurement tests, test cases, logic benches and planted faults |
-| doc/       | design review table, design notes and plots |
+| doc/       | datasheet, design review table, design notes, and the scripts of the datasheet tables and plots |
 
 ## 5 CPU time of the benches
 
@@ -157,7 +159,7 @@ approximate.
 | conv_fast | 15 to 18 min |
 | agree | about 17 min (a conv_fast run and the model) |
 | conv_slow | 15 to 20 min |
-| settle | about 4 min |
+| settle | about 10 min (reltol 1e-4) |
 | flow | about 4 min (two threads) |
 | ota_loop | 80 s |
 | model | 63 to 75 s |
