@@ -116,11 +116,15 @@ CLK edges                  1 ns             50 ohm source in the testbenches
 Ladder current from VREFP  2 uA at most     design budget
 =========================  ===============  ==================================
 
-The input common mode range of plus or minus 50 mV is a design target that
-is not yet shown. At the crossings of the ranges the comparator testbench
-decides wrongly at 1 mV overdrive with the input common mode at 0.85 V and
-gives no decision at 0.75 V, and no conversion has been run at either level.
-The range stands on the pending list.
+The input common mode range of plus or minus 50 mV was run at ss_cold, where
+conv_fast gave the ideal code on all 16 levels at 0.75 V and at 0.85 V
+(``signoff sim signoff/aticyc.toml conv_fast --corner ss_cold --samples 0
+--at vcm=0.75``, and the same with 0.85, on commit 3565ca7, drawn blocks
+extracted). The comparator threshold moves by about 2 mV for each millivolt
+between the input common mode and that of the taps (+97 mV at 0.75 V and
+-78 mV at 0.85 V, ss_cold), which the redundancy absorbs. The comparator
+testbench at 1 mV overdrive fails at both levels, and that case stands on the
+pending list.
 
 5 Results
 =========

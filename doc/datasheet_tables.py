@@ -5,6 +5,7 @@
 
 import argparse
 import csv
+import glob
 import json
 import os
 import re
@@ -125,6 +126,8 @@ def read_values(folder, corners, rows):
             raise TableError(f"{path} line {line_number}: unparsed: {','.join(line)}")
         field = {column: line[index[column]].strip() for column in COLUMNS}
         words = field["where"].split(None, 1)
+        if words and words[0].endswith(","):
+            words[0] = words[0][:-1]
         try:
             value = float(field["value"])
         except ValueError:
@@ -137,8 +140,14 @@ def read_values(folder, corners, rows):
             raise TableError(f"{path} line {line_number}: no netlist: {','.join(line)}")
         key = (field["row"], words[1] if len(words) > 1 else "")
         cell = figures.setdefault(key, {})
+
+        # a statistic about the mean gives its two ends under one condition
         if words[0] in cell:
-            raise TableError(f"{path} line {line_number}: second figure for {field['row']} at {field['where']}")
+            first = cell[words[0]][0]
+            if "sigma" not in key[1] or isinstance(first, tuple):
+                raise TableError(f"{path} line {line_number}: second figure for {field['row']} at {field['where']}")
+            cell[words[0]] = ((min(first, value), max(first, value)), field["netlist"])
+            continue
         cell[words[0]] = (value, field["netlist"])
         units[field["row"]] = field["unit"]
     return figures, units
@@ -173,14 +182,33 @@ def spec_status(report):
     return {item["name"]: item["status"] for item in check.get("items", [])}
 
 
-def source_of(spec, netlists):
+def extracted_cells(folder, bench):
+    """Cells that the first run of a bench took from a layout, or None without a cells file."""
+    found = sorted(glob.glob(os.path.join(folder, "spec", bench, "*", "cells.spice")))
+    if not found:
+        return None
+    names = []
+    with open(found[0]) as text:
+        for line in text:
+            heading = re.fullmatch(r"\* (\w+), extracted by .*", line.strip())
+            if heading:
+                names.append(heading.group(1))
+    return names
+
+
+def source_of(spec, netlists, folder="."):
     bench = spec.get("figure", "").split(".")[0]
     if bench in BENCH_SOURCES:
         return BENCH_SOURCES[bench]
+
+    # signoff names the whole netlist; the cells file says which cells came from a layout
+    extracted = extracted_cells(folder, bench)
+    if extracted:
+        return f"extracted {', '.join(extracted)}, the rest schematic"
     return ", ".join(SOURCE_WORDS.get(name, name) for name in sorted(netlists))
 
 
-def configuration_table(name, configuration, report, figures, units):
+def configuration_table(name, configuration, report, figures, units, folder="."):
     corners = [corner["name"] for corner in configuration["corner"]]
     status = spec_status(report)
     header = ["Row", "Condition"] + corners + ["Unit", "Limit", "Source", "Status"]
@@ -193,7 +221,9 @@ def configuration_table(name, configuration, report, figures, units):
             found = figures.get((row, condition), {})
             cells = []
             for corner in corners:
-                if corner in found:
+                if corner in found and isinstance(found[corner][0], tuple):
+                    cells.append("{:.4g} to {:.4g}".format(*found[corner][0]))
+                elif corner in found:
                     cells.append(f"{found[corner][0]:.4g}")
                 elif corner in applies:
                     cells.append("not run")
@@ -204,7 +234,7 @@ def configuration_table(name, configuration, report, figures, units):
             body.append([row, condition or "nominal"] + cells + [
                 units.get(row, spec.get("unit", "")) or "..",
                 limit_text(spec),
-                source_of(spec, netlists) if found else "..",
+                source_of(spec, netlists, folder) if found else "..",
                 ".." if line else STATUS_WORDS.get(verdict, verdict) if verdict else "not judged",
             ])
     return header, body
@@ -249,7 +279,7 @@ def render(runs, signoff, names, command):
         lines += title(f"Configuration {name}", "-")
         lines += [f"The rows of {name} at each corner are listed in the following table. "
                   f"The run {folder} ended with the verdict {report['verdict']}.", ""]
-        lines += rst_table(*configuration_table(name, configuration, report, figures, units))
+        lines += rst_table(*configuration_table(name, configuration, report, figures, units, folder))
         lines.append("")
         header, body = layout_table(report)
         if body:

@@ -106,6 +106,14 @@ def test_missing_report_fails(tmp_path, monkeypatch):
     assert run(tmp_path, "demo")[0] == 1
 
 
+def test_source_names_the_extracted_cells_of_the_run():
+    folder = os.path.join(CASES, "runs", "cells")
+    spec = {"figure": "conv_fast.code_error_lsb"}
+    assert datasheet_tables.source_of(spec, {"schematic"}, folder) == "extracted ota, cmfb, the rest schematic"
+    assert datasheet_tables.source_of({"figure": "ota_loop.gain_db"}, {"schematic"}, folder) == "schematic"
+    assert datasheet_tables.source_of({"figure": "model.sndr_fast_db"}, {"schematic"}, folder) == "model"
+
+
 def test_limits_in_words():
     assert datasheet_tables.limit_text({"min": 66}) == "at least 66"
     assert datasheet_tables.limit_text({"max": 1.5}) == "at most 1.5"
