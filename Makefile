@@ -5,7 +5,7 @@
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-CELLS    := ota cmfb caparray pairsw otareset digitlatch comparator refladder phasegen bias
+CELLS    := ota cmfb caparray pairsw otareset digitlatch comparator refladder phasegen bias swlatch
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 DRAWN    := ota cmfb caparray
 LAYOUTS  := $(DRAWN:%=build/layout/%.gds)

@@ -8,6 +8,7 @@
 * leaf netlists, replaced by signoff for every cell that a configuration lists
 .include $ROOT/build/xschem/ota.spice
 .include $ROOT/build/xschem/pairsw.spice
+.include $ROOT/build/xschem/swlatch.spice
 .include $ROOT/build/xschem/caparray.spice
 .include $ROOT/build/xschem/otareset.spice
 

@@ -8,6 +8,7 @@
 .include $ROOT/build/xschem/cmfb.spice
 .include $ROOT/build/xschem/caparray.spice
 .include $ROOT/build/xschem/pairsw.spice
+.include $ROOT/build/xschem/swlatch.spice
 .include $ROOT/build/xschem/otareset.spice
 
 * ----------------------------------------------------------------------------

@@ -29,6 +29,7 @@
 .include $ROOT/build/xschem/ota.spice
 .include $ROOT/build/xschem/cmfb.spice
 .include $ROOT/build/xschem/pairsw.spice
+.include $ROOT/build/xschem/swlatch.spice
 .include $ROOT/build/xschem/otareset.spice
 .include $ROOT/build/xschem/digitlatch.spice
 .include $ROOT/build/xschem/comparator.spice

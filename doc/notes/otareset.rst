@@ -12,9 +12,10 @@ OTA reset switches
 The otareset cell closes the OTA in unity feedback during cycle 7. Two
 low-Vt CMOS switches connect OUTP to INN and OUTN to INP, each an
 nfet_01v8_lvt (W 8, L 0.15) in parallel with a pfet_01v8_lvt (W 16, L 0.35).
-Their gates are driven from a local latch of the same form as the pairsw
-step latches. The latch is set at S4 while WR is high and reset at S3 while
-WR is low, and it holds its state while WR changes between steps. The ports
+Their gates are driven by an inverter on each node of one swlatch cell, the
+step latch that pairsw and digitlatch use as well. The latch is set at S4
+while WR is high and reset at S3 while WR is low, and it holds its state while
+WR changes between steps. Its nodes keep the names rs_q and rs_qb. The ports
 are listed in the following table.
 
 .. list-table::
@@ -80,13 +81,13 @@ of the step edge to the nMOS gate crossing half the supply.
      - at most 1000
    * - close_delay_ns
      - 0.24
-     - 0.33
+     - 0.30
      - 0.16
      -
    * - open_delay_ns
+     - 0.37
+     - 0.55
      - 0.24
-     - 0.42
-     - 0.16
      -
 
 At ss_cold the largest resistance is found near 0.86 V, where neither device

@@ -44,7 +44,10 @@ listed in the following table.
      - S7
      - S4
 
-The latch is two AND-OR-invert gates. The set term (W and its set step)
+Each latch is one swlatch cell, the step latch that otareset and digitlatch
+use as well (see the step latch notes). The latch nodes keep their names in
+pairsw (tc_q, tc_qb and so on), so the testbenches probe them as before. The
+latch is two AND-OR-invert gates. The set term (W and its set step)
 pulls qb low and the reset term (W low and its reset step) pulls q low. The
 set term is gated by W and the reset term by its complement, so a set and a
 reset never act together, even where two steps overlap. While a step is high
@@ -112,7 +115,8 @@ table, with the times of the phasegen testbench at tt.
 ========
 
 The devices that were changed or added are sized as in the following table.
-The switches themselves are as before.
+The switches themselves are as before. The first four rows are the devices of
+the swlatch cell.
 
 .. list-table::
    :header-rows: 1
@@ -326,12 +330,10 @@ three-conversion run at tt and trtol 7 took 100 s of CPU against 87 s for the
 former latches and steps on the same machine, and the run at trtol 1 took
 218 s.
 
-The latch could be cut from 16 to 12 devices per group by a ratioed form with
-strong set and reset stacks against two weak inverters, which saves 24
-devices per pair (48 in the converter, 8 %). Its follower node would then
-rise only through a weak keeper, so TC, VI and AMP, whose latch nodes drive
-switch gates directly, would each need an output inverter pair, and the
-saving falls to 12 devices per pair. The DAC decode (32 devices per pair)
-decodes HI and LO twice with the same logic, and one shared decode gated by
-each pair's AMP would save about 16 devices per pair, but it needs a change
-of the core netlist.
+The latches hold 96 of the 176 devices of each pairsw. Two simpler forms of
+the shared latch were tried against conv_fast and both were dropped, one for
+an error of 10 LSB at tt and one, the ratioed form with 12 devices per group,
+for an error of 19 LSB at ff_hot. The step latch notes give the runs and the
+CPU time of each. The DAC decode (32 devices per pair) decodes HI and LO twice
+with the same logic, and one shared decode gated by each pair's AMP would save
+about 16 devices per pair, but it needs a change of the core netlist.

@@ -1,0 +1,282 @@
+.. ----------------------------------------------------------------------------
+.. swlatch.rst : design notes of the step latch
+.. ----------------------------------------------------------------------------
+
+=========================================
+Step latch
+=========================================
+
+1 Design
+========
+
+swlatch is the latch that holds the state of one switch group. pairsw has six
+of them, otareset one and digitlatch two. Q is set by the step SET while W is
+high and cleared by the step RESET while W is low, and the latch holds its
+state while W changes between steps. SET and RESET may be the same step, as
+in the FO group and in digitlatch, where the latch copies W while the step is
+high. The ports are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - VDDA, VSSA
+     - supply
+     - analog supply and ground
+   * - W
+     - input
+     - role of the group at the next step
+   * - SET
+     - input
+     - step that sets Q while W is high
+   * - RESET
+     - input
+     - step that clears Q while W is low
+   * - Q, QB
+     - output
+     - latch nodes, full swing, each drives switch gates or a buffer
+
+The latch is two AND-OR-invert gates. The set term (W and SET) pulls QB low
+and the reset term (W low and RESET) pulls Q low. The set term is gated by W
+and the reset term by its complement, so a set and a reset never act
+together, even where two steps overlap. While a step is high the forced node
+has no path to the opposite rail, because the two parallel pMOS of its gate
+are both off, and the other node follows through the feedback pMOS. Both
+nodes therefore reach the rails before the step ends, and no regeneration is
+left for the time after it. The two pull-down keepers have a 1 um channel,
+which keeps the loop gain of the cross-coupled pair low over a simulator step
+of about 1 ns.
+
+The W device of each stack is at the latch node and the step device at
+ground. The middle node of an idle stack (the set stack while W is low, the
+reset stack while W is high) is held at ground by a small nMOS gated by the W
+complement or by W. Left floating, it was pulled below ground by the falling
+edge of its step, and the W device above it then drew charge from the latch
+node.
+
+The cell is netlisted on its own. Its symbol is of type primitive and writes
+the instance line with the subcircuit name, so xschem does not descend into
+it, and the netlists of pairsw, otareset and digitlatch hold no copy of it.
+The schematics refer to the symbol as xschem/swlatch.sym, relative to the
+project root, where the netlists are made. The cell must be listed among the
+library cells of every configuration that simulates one of its parents.
+
+2 Sizing
+========
+
+The devices are sized as in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Size (um)
+     - Reason
+   * - set and reset stacks
+     - W 1.26, L 0.15
+     - pull the forced node to the rail within 0.3 ns at ss_cold
+   * - parallel pMOS (W and step)
+     - W 1.26, L 0.15
+     - cut the forced node from the supply while the step is high
+   * - feedback pMOS
+     - W 0.84, L 0.15
+     - raises the follower node, so TC opens within 1 ns at ss_cold
+   * - keepers
+     - W 0.42, L 1
+     - hold the state, too weak to flip the pair within one time step
+   * - idle stack clamps
+     - W 0.42, L 0.15
+     - hold the middle node of the idle stack at ground
+   * - W inverter
+     - W 0.42 and 0.84
+     - drives three gates of the cell only
+
+3 Verification
+==============
+
+Each figure below was made with the command
+``signoff sim signoff/aticyc.toml BENCH --corner CORNER --samples 0``, with
+swlatch added to the library cells. The phasegen testbench drives two pairsw
+cells from the phase generator, and its latch margin is the least difference
+between Q and QB of the six latches of the exercised pair, from 40 ns after
+each rising clock edge to the next, relative to the supply. The switch
+resistance rows come from the pairsw and otareset testbenches, the loop rows
+from ota_loop (run at tt only), and the conversion rows from conv_fast with
+the sequencer co-simulated. The results are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Testbench
+     - tt
+     - ss_cold
+     - ff_hot
+     - Limit
+   * - gap_min_ns
+     - phasegen_steps
+     - 1.00
+     - 1.22
+     - 0.90
+     - at least 0.3
+   * - t_s7_ns
+     - phasegen_steps
+     - 20.6
+     - 28.3
+     - 17.0
+     - at most 40
+   * - latch_sep_min_frac
+     - phasegen_steps
+     - 0.944
+     - 0.960
+     - 0.909
+     - at least 0.8
+   * - t_tc_off_ns
+     - phasegen_steps
+     - 0.57
+     - 0.83
+     - 0.46
+     -
+   * - bbm_min_ns
+     - phasegen_steps
+     - 2.17
+     - 3.02
+     - 1.74
+     -
+   * - ron_loop_kohm
+     - pairsw_ron
+     - 0.53
+     - 1.66
+     - 0.29
+     - at most 2
+   * - ron_vin_kohm
+     - pairsw_ron
+     - 4.36
+     - 14.4
+     - 1.98
+     - at most 20
+   * - ron_reset_kohm
+     - reset_ron
+     - 0.53
+     - 1.65
+     - 0.29
+     - at most 2
+   * - close_delay_ns
+     - reset_ron
+     - 0.24
+     - 0.30
+     - 0.16
+     -
+   * - open_delay_ns
+     - reset_ron
+     - 0.37
+     - 0.55
+     - 0.24
+     -
+   * - pm_fast_deg
+     - ota_loop
+     - 71.5
+     - not run
+     - not run
+     - at least 60
+   * - loop_gain_fast_db
+     - ota_loop
+     - 65.1
+     - not run
+     - not run
+     - at least 58
+   * - code_error_lsb
+     - conv_fast
+     - 0
+     - 0
+     - 1
+     - at most 1 (tt), 2
+   * - hold_err_mv
+     - conv_fast
+     - 0.73
+     - 0.38
+     - 0.91
+     -
+   * - idd_ua
+     - conv_fast
+     - 83.1
+     - 70.0
+     - 102.6
+     - at most 170 (tt)
+
+4 Size and simulation time
+==========================
+
+Each latch has 16 MOS devices, so the latches hold 96 of the 176 devices of
+each pairsw and 192 of the 352 in the two pairs. The converter core has 655
+MOS devices, the same as with the copies drawn in each cell. The CPU time of
+one conv_fast run at tt is given in the following table for the shared cell
+and for the two simpler forms of section 5. Each figure is the user time of
+the whole ``signoff sim`` command, taken with ``/usr/bin/time -v`` while six
+to eight other simulations shared the eight cores, so differences below
+about 5 % are not significant. The budget is 5 minutes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Latch
+     - Devices per latch
+     - MOS devices in the core
+     - CPU time at tt (s)
+     - code_error_lsb, tt / ss_cold / ff_hot
+   * - drawn in each cell (before)
+     - 16
+     - 655
+     - 936
+     - 0 / - / -
+   * - swlatch
+     - 16
+     - 655
+     - 893
+     - 0 / 0 / 1
+   * - ratioed, step devices at the latch nodes
+     - 10
+     - 565
+     - 831
+     - 10 / - / -
+   * - ratioed
+     - 12
+     - 595
+     - 763
+     - 0 / 1 / 19
+
+The shared cell alone does not change the time. The ratioed latch saved
+18 % of the CPU time, about twice its share of the devices (9 %), but it
+failed at ff_hot. Even that form left conv_fast at about 2.5 times its budget,
+so no latch of this kind can close the budget alone.
+
+5 Design failures
+=================
+
+A first simpler form was ratioed and put the step device of each stack at
+the latch node and the W device at ground, without clamps (10 devices). A
+stack in that order cannot draw charge from its latch node when the middle
+node goes below ground. It met every row of the phasegen, pairsw and otareset
+testbenches at the three corners, with a latch margin of at least 0.999, but
+conv_fast at tt converted -18 LSB to 100, an error of 10 LSB. A trace of that
+run showed the SO latch of pair A set at S5 in cycle 2 and cleared again at
+the falling edge of S5, which ngspice crossed in one step of 1.4 ns. The Cs
+bottom plates of the sampling pair were then left floating, and r3 came out at
+-0.611 V in place of -0.099 V. With the step device at the latch node, every
+edge of a step line reaches the latch nodes of all the latches on it through
+the gate-drain capacitance, and the trapezoidal rule rang on those nodes
+(about 50 mV from one step to the next on the step lines themselves).
+
+The second form kept the stack order and the clamps and dropped only the two
+parallel pMOS of each gate, with the 0.84 um feedback pMOS straight from
+VDDA (12 devices). The stacks then overcome that pMOS, with about twice its
+current, until the follower node has risen. It met every row of the phasegen,
+pairsw, otareset and ota_loop testbenches at the three corners (latch margin
+0.959, 0.981 and 0.934, TC off 0.59 ns, 0.79 ns and 0.43 ns after the clock,
+reset switches open 0.36 ns, 0.60 ns and 0.24 ns after S3). conv_fast gave
+0 LSB at tt and 1 LSB at ss_cold, and 19 LSB at ff_hot, where -35 LSB
+converted to 74. The former latch gives 1 LSB at ff_hot. That run was not
+traced. The cell therefore keeps the former latch, whose forced node never
+fights the supply while its step is high.
