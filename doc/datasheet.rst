@@ -25,11 +25,10 @@ named where it is given. "Extracted" means the drawn OTA (fingers folded),
 CMFB and capacitor array from their layouts, with every other block from its
 schematic. "Schematic" means the xschem netlists with junction areas and
 estimated wire loads. "Model" means the real-number model of the converter
-with its parameters taken from block simulations at the same corner. Worst
-figures over the corners come from the CI run of commit 364ab91
-(``signoff run signoff/aticyc.toml`` on a fresh clone), and figures at tt
-alone come from single runs of ``signoff sim signoff/aticyc.toml BENCH
---corner tt --samples 0``.
+with its parameters taken from block simulations at the same corner. Every
+figure in sections 5, 8, 9 and 10 comes from the CI run of commit 99eddd4
+(``.ci/run`` on a fresh clone with an empty HOME, which ran ``signoff run``
+on every configuration, each ending in SIGNOFF PASS).
 
 2 Block diagram
 ===============
@@ -142,8 +141,8 @@ same run.
 
 The code error of conv_fast over its 16 DC levels is plotted below for tt,
 ss_cold and ff_hot. The whole converter is simulated on transistors with the
-drawn blocks extracted and the sequencer co-simulated. The run that made the
-plot is printed under it.
+drawn blocks extracted and the sequencer co-simulated. The plot is made by
+``make datasheet`` from the same CI run, whose folder is printed under it.
 
 .. figure:: plots/conv_fast_error.png
 
@@ -247,8 +246,8 @@ following table.
 =========  ========  ===================  ====================================
 Mode       Limit     tt                   Run
 =========  ========  ===================  ====================================
-fast       170 uA    83.1 uA              CI run of 364ab91, conv_fast
-slow       20 uA     10.1 uA              CI run of 364ab91, conv_slow
+fast       170 uA    83.1 uA              CI run of 99eddd4, conv_fast
+slow       20 uA     10.1 uA              CI run of 99eddd4, conv_slow
 =========  ========  ===================  ====================================
 
 The ladder current of at most 2 uA is drawn from VREFP and is not
@@ -271,19 +270,18 @@ Figure                 Limit             Worst     Corner   tt        Source
 =====================  ================  ========  =======  ========  =========
 DC gain, fast          at least 66 dB    79.9 dB   ss_cold  81.0 dB   extracted
 DC gain, slow          at least 66 dB    70.9 dB   ff_hot   71.8 dB   extracted
-Phase margin, fast     at least 60 deg   65.0 deg  ss_cold  71.5 deg  extracted
+Phase margin, fast     at least 60 deg   65.1 deg  ss_cold  71.5 deg  extracted
 Phase margin, slow     at least 60 deg   68.1 deg  ss_cold  72.4 deg  extracted
 CM phase margin, fast  at least 60 deg   77.5 deg  ss_cold  85.8 deg  extracted
 CM phase margin, slow  at least 60 deg   76.7 deg  ss_cold  82.0 deg  extracted
 Loop gain, fast        at least 58 dB    64.6 dB   ss_cold  65.1 dB   extracted
 f_cl, fast             at least 5.3 MHz  5.76 MHz  ff_hot   6.61 MHz  extracted
 Gain at +-0.7 V        at least 59 dB    75.7 dB   ff_hot   77.6 dB   extracted
-Offset, 3 sigma        within +-1.8 mV   1.24 mV   tt       ..        schematic
+Offset, 3 sigma        within +-1.8 mV   1.24 mV   tt       ..        extracted
 =====================  ================  ========  =======  ========  =========
 
-The worst figures come from the CI run of commit 364ab91. The tt figures come
-from ``signoff sim signoff/aticyc.toml ota_loop --corner tt``, which took
-69 s of CPU on one thread. The offset is 3 sigma about the mean of ten
+The worst figures and the tt figures come from the CI run of commit 99eddd4,
+where ota_loop took about 70 s of CPU on one thread at each corner. The offset is 3 sigma about the mean of ten
 mismatch samples at tt (ota_offset). The phase margin is the worst of the
 hold of cycle 0, the amplifies of cycles 1 and 6 and the reset of cycle 7.
 The gain at plus or minus 0.7 V is read with the output held at that
@@ -305,7 +303,7 @@ gain of the OTA.
 The OTA, the CMFB and the capacitor array are drawn in Magic Tcl, and the
 other blocks stay schematic. The drawn blocks are listed in the following
 table, with the DRC, LVS and extraction results of their own configurations
-in the CI run of commit 364ab91.
+in the CI run of commit 99eddd4.
 
 ========  ==============  =========  ==========  =======================  ==========
 Block     Size (um)       Area       DRC         LVS                      Wiring
@@ -348,17 +346,13 @@ the following table.
 =========================  ===================================================
 Item                       State
 =========================  ===================================================
-caparray:spec:settling     the settle testbench gave no figure at ss_cold in
-                           the array configuration
-comparator_core_offset     the upper comparator decides off by more than
-                           100 mV on the held input of cycle 0 inside the
-                           converter, absorbed by the redundancy so far
-crossing_comparator_cm     the input common mode range of plus or minus 50 mV
-                           is not shown
-crossing_rerun             only ota_loop and bias_start were run again at the
-                           crossings after the last changes
-accuracy_run               conv_fast and settle with gear integration and a
-                           1 ns largest step have not been run
-conv_cpu_time              one conv_fast run at tt takes about 17 min of CPU
+crossing_comparator_cm     the comparator threshold moves by about 2 mV for
+                           each millivolt of input common-mode difference, so
+                           its testbench at 1 mV overdrive fails at an input
+                           common mode of 0.75 V and 0.85 V, while the
+                           conversions there are exact
+bench_coverage             some fixes of the design review are covered only
+                           by the conversion testbenches
+conv_cpu_time              one conv_fast run at tt takes about 15 min of CPU
                            against a budget of 5
 =========================  ===================================================

@@ -35,7 +35,7 @@ forms the code with redundant-digit correction.
 ## 2 Results
 
 The table below gives every row of the converter configuration as the last
-CI run judged it (`.ci/run` on a fresh clone of commit 364ab91 with an empty
+CI run judged it (`.ci/run` on a fresh clone of commit 99eddd4 with an empty
 HOME, `signoff run signoff/aticyc.toml`, at tt, ss_cold and ff_hot). Every
 figure in it comes from that run. The OTA, the CMFB and the
 capacitor array are simulated from their extracted layouts (the OTA with its
@@ -48,18 +48,18 @@ parts that are not built yet, are listed in signoff/pending, which CI prints.
 
 | Row | Limit | Worst | Where | From |
 |-----|-------|-------|-------|------|
-| conv_typ, code error, 16 levels, fast, 5 mismatch samples (LSB) | at most 1 | 0 | every sample | extracted drawn blocks, schematic rest |
+| conv_typ, code error, 16 levels, fast, 5 mismatch samples (LSB) | at most 1 | 1 | tt sample 3 | extracted drawn blocks, schematic rest |
 | conv_corners, code error, 16 levels, fast (LSB) | at most 2 | 1 | ff_hot | extracted drawn blocks, schematic rest |
 | conv_slow, code error, 4 levels, slow (LSB) | at most 2 | 0 | all corners | extracted drawn blocks, schematic rest |
 | idd_fast (uA) | at most 170 | 83.1 | tt | extracted drawn blocks, schematic rest |
 | idd_slow (uA) | at most 20 | 10.1 | tt | extracted drawn blocks, schematic rest |
 | ota_gain_fast (dB) | at least 66 | 79.9 | ss_cold | extracted drawn blocks, schematic rest |
 | ota_gain_slow (dB) | at least 66 | 70.9 | ff_hot | extracted drawn blocks, schematic rest |
-| pm_fast (deg) | at least 60 | 65.0 | ss_cold | extracted drawn blocks, schematic rest |
+| pm_fast (deg) | at least 60 | 65.1 | ss_cold | extracted drawn blocks, schematic rest |
 | pm_slow (deg) | at least 60 | 68.1 | ss_cold | extracted drawn blocks, schematic rest |
 | cm_pm_fast (deg) | at least 60 | 77.5 | ss_cold | extracted drawn blocks, schematic rest |
 | cm_pm_slow (deg) | at least 60 | 76.7 | ss_cold | extracted drawn blocks, schematic rest |
-| settling (mV) | at most 1.5 | 0.001 | ff_hot | extracted drawn blocks, schematic rest |
+| settling (mV) | at most 1.5 | 0.018 | ss_cold | extracted drawn blocks, schematic rest |
 | startup_fast (us) | at most 20 | 0.33 | ss_cold | extracted drawn blocks, schematic rest |
 | startup_slow (us) | at most 200 | 0.75 | ss_cold | extracted drawn blocks, schematic rest |
 | sndr_fast, model (dB) | at least 46 | 48.8 | ss_cold | model |
@@ -71,7 +71,7 @@ parts that are not built yet, are listed in signoff/pending, which CI prints.
 | loop_gain_fast (dB), own | at least 58 | 64.6 | ss_cold | extracted drawn blocks, schematic rest |
 | fcl_fast (MHz), own | at least 5.3 | 5.76 | ff_hot | extracted drawn blocks, schematic rest |
 | gain_swing_fast (dB), own | at least 59 | 75.7 | ff_hot | extracted drawn blocks, schematic rest |
-| ota_offset, 3 sigma of 10 samples (mV), own | within 1.8 | 1.24 | tt | schematic, mismatch |
+| ota_offset, 3 sigma of 10 samples (mV), own | within 1.8 | 1.24 | tt | extracted OTA, mismatch |
 | switch_loop (kohm), own | at most 2 | 1.66 | ss_cold | schematic |
 | switch_reset (kohm), own | at most 2 | 1.65 | ss_cold | schematic |
 | switch_input (kohm), own | at most 20 | 14.4 | ss_cold | schematic |
@@ -91,14 +91,17 @@ netlists in the same CI run, as listed below (figures extracted).
 
 | Configuration | Row | Limit | Worst | Layout |
 |---------------|-----|-------|-------|--------|
-| ota | ota_gain, both modes (dB) | at least 66 | met | DRC clean, LVS match, 22,651 um2 |
-| cmfb | cm_pm, both modes (deg) | at least 60 | met | DRC clean, LVS match, 1,183 um2 |
-| caparray | settling (mV) | at most 1.5 | no figure at ss_cold (listed) | DRC clean, LVS match, 8,396 um2 |
+| ota | ota_gain, both modes (dB) | at least 66 | 71.3 (ff_hot, slow) | DRC clean, LVS match, 22,651 um2 |
+| cmfb | cm_pm, both modes (deg) | at least 60 | 75.6 (ss_cold, slow) | DRC clean, LVS match, 1,183 um2 |
+| caparray | settling (mV) | at most 1.5 | 0.024 (ss_cold) | DRC clean, LVS match, 8,396 um2 |
 
 Four planted faults are caught: a standard-threshold TI switch (switch_loop),
 a DVALID blanked for one conversion in place of two (logic_failures), a Cf
 unit left unconnected in the array (sndr_fast, through the model), and a
 top-plate bus that misses one column of the array (LVS of the array).
+
+The figure of every row at every corner, the timing, the pins and the
+operating conditions are given in the datasheet, doc/datasheet.rst.
 
 ## 3 Use
 
@@ -174,6 +177,8 @@ approximate.
 | logic | 1 s |
 
 conv_fast is over its budget of 5 minutes, which is listed in signoff/pending
-with the attempts made. The whole CI run took 45 minutes on 8 cores. In it the
-converter, OTA and CMFB configurations ended in SIGNOFF PASS, and the
-capacitor array in SIGNOFF OPEN on its listed settling row.
+with the attempts made. The CI run of commit 99eddd4 took 73 minutes on 8
+cores while a second CI run and the crossing runs shared the machine, so the
+time of a CI run alone was not measured this time (the last one alone took
+45 minutes, before settle moved to reltol 1e-4). Every configuration ended in
+SIGNOFF PASS.
