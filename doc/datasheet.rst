@@ -351,6 +351,10 @@ crossing_comparator_cm     the comparator threshold moves by about 2 mV for
                            its testbench at 1 mV overdrive fails at an input
                            common mode of 0.75 V and 0.85 V, while the
                            conversions there are exact
+crossing_cm_settle         at ss 1.62 V -40 C with VCM at 0.85 V the output
+                           common mode settles in 8.05 us against the
+                           project's own 8 us, and settle gives no figure
+                           with VCM at 0.75 V
 bench_coverage             some fixes of the design review are covered only
                            by the conversion testbenches
 conv_cpu_time              one conv_fast run at tt takes about 15 min of CPU

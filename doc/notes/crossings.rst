@@ -274,3 +274,65 @@ NAME` and the same for bias_start. The other benches were not run again.
      - bias_level_fast, bias_level_slow (uA)
      - 8.74, 0.879
      - 7.80, 0.785
+
+5 Whole set on the final circuit
+================================
+
+The whole set was run again on commit 99eddd4 (OTA, CMFB and capacitor array
+extracted, shared step latch, settle at reltol 1e-4 with its 34 LSB input),
+with ``signoff run crossings/crossings.toml -j 2 -v`` on a fresh clone. It
+took 61 min 24 s and 105 min of CPU, of which settle took most, and ended in
+SIGNOFF FAIL on the misses below. reset_ron is not in the set. Every figure is
+given in the following table, read from spec/values.csv, and from the run log
+of each run for the comparator and settling rows, whose values signoff leaves
+out of that file when one run gives none. A figure marked with an asterisk
+misses its limit, and "failed" marks a run that printed no figure.
+
+================= ==== ============ ====== ======= ========== ============== ============== =============== ================
+Row               Unit Limit        ss_hot ff_cold ff_hot_low ss_cold_rc_low ff_hot_rc_high ss_cold_vcm_low ss_cold_vcm_high
+================= ==== ============ ====== ======= ========== ============== ============== =============== ================
+loop_gain_fast    dB   >= 58        63.94  64.83   63.31      62.95          67.06          64.63           64.43
+fcl_fast          MHz  >= 5.3       5.833  7.661   5.707      8.942          5.807          8.972           8.865
+gain_swing_fast   dB   >= 59        60.81  79.94   62.83      75.82          75.68          76.25           72.22
+switch_loop       kohm <= 2         0.8871 0.2806  0.5449     1.656          0.2887         1.656           1.656
+switch_input      kohm <= 20        7.417  2.126   4.341      14.4           1.976          14.4            14.4
+step_order        ns   >= 0.3       1.561  0.6697  1.101      1.222          0.9046         1.222           1.222
+step_end          ns   <= 40        30.71  13.29   24.45      28.32          17.01          28.33           28.33
+latch_margin           >= 0.8       0.9506 0.9144  0.9678     0.9599         0.9085         0.9599          0.9599
+comparator_delay  ns   <= 15        1.975  0.985   1.39       2.135          1.062          failed          1501 *
+comparator_errors      <= 0         0      0       0          0              0              failed          16 *
+bias_ramp_fast    us   <= 8         0.1771 0       0          0.1622         0              0.3335          0.3335
+bias_ramp_slow    us   <= 80        0.1794 0       0          0.1237         0              0.7452          0.7452
+bias_toggle_fast  us   <= 8         0.717  0.623   0.717      0.717          0.647          0.722           0.722
+bias_toggle_slow  us   <= 80        0.0874 0.0468  0.0937     0.0277         0.1044         0.0202          0.0202
+bias_level_fast   uA   7.5 to 12.5  8.822  11.33   10.93      11.47          8.738          8.492           8.492
+bias_level_slow   uA   0.75 to 1.25 0.8768 1.141   1.099      1.138          0.879          0.8422          0.8422
+cm_settle_fast    us   <= 8         5.044  5.511   5.096      6.587          5.014          5.553           8.054 *
+cm_settle_slow    us   <= 80        41.18  46.08   45.21      46.19          41.09          44.71           45.26
+ota_gain_fast     dB   >= 66        78.93  81.66   79.9       79.86          81.96          79.82           79.74
+ota_gain_slow     dB   >= 66        73.48  68.1    71.13      72.39          70.9           72.12           72.6
+pm_fast           deg  >= 60        72.86  69.07   72.07      61.88          74.07          65.86           64.84
+pm_slow           deg  >= 60        74.75  69.65   73.56      65.71          75.74          69.82           67.44
+cm_pm_fast        deg  >= 60        83.51  85.84   85.41      76.99          85.38          81.45           78.88
+cm_pm_slow        deg  >= 60        82.32  81.63   82.18      78.13          81.58          80.6            72.73
+settling          mV   <= 1.5       0.0004 0.0122  0.007      0.0226         0.0001         failed          0.0028
+startup_fast      us   <= 20        0.1771 0       0          0.1622         0              0.3335          0.3335
+startup_slow      us   <= 200       0.1794 0       0          0.1237         0              0.7452          0.7452
+================= ==== ============ ====== ======= ========== ============== ============== =============== ================
+
+
+The misses of section 4.1 to 4.3 and 4.5 are gone: fcl_fast is at least
+5.707 MHz, gain_swing_fast at least 60.81 dB, the bias levels stay inside
+their bounds, and settle measures at ff_hot_low. Three cases remain.
+
+- The comparator testbench fails at both input common-mode crossings, as in
+  section 4.4, because the threshold moves with the input common mode
+  (comparator notes, section 5). conv_fast is exact at both crossings.
+- settle printed no figure at ss_cold_vcm_low. Both conversions took first
+  digit 0 for the 212.5 mV input (residues of +424.6 mV and +424.7 mV), which
+  is the upward threshold shift of the same cause.
+- cm_settle_fast is 8.054 us at ss_cold_vcm_high against the project's own
+  bound of 8 us, so the output common mode would reach 10 mV of VCM about
+  0.05 us after the end of the second fast conversion there.
+
+These cases are listed in signoff/pending.
