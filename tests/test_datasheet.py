@@ -133,9 +133,8 @@ def plots():
 
 def test_code_errors_keep_level_and_sign():
     module = plots()
-    levels = module.deck_levels(os.path.join(os.path.dirname(__file__), "..", "benches", "conv_fast.sp"))
-    assert len(levels) == 16 and levels[0] == 16 and levels[-1] == -1
-    errors = dict(module.code_errors(os.path.join(CASES, "conv_fast", "tt"), levels))
+    errors = dict(module.code_errors(os.path.join(CASES, "conv_fast", "tt")))
+    assert len(errors) == 16
     assert errors[16] == 2
     assert errors[-69] == -1
     assert errors[127] == 0
@@ -144,13 +143,15 @@ def test_code_errors_keep_level_and_sign():
 def test_code_errors_without_log_fail(tmp_path):
     module = plots()
     with pytest.raises(module.PlotError):
-        module.code_errors(str(tmp_path), [16, 33])
+        module.code_errors(str(tmp_path))
 
 
-def test_code_errors_with_a_level_missing_fail():
+def test_code_errors_with_a_sample_missing_fail(tmp_path):
     module = plots()
+    lines = open(os.path.join(CASES, "conv_fast", "tt", "run.log")).read().splitlines()
+    (tmp_path / "run.log").write_text("\n".join(lines[1:]) + "\n")
     with pytest.raises(module.PlotError):
-        module.code_errors(os.path.join(CASES, "conv_fast", "tt"), list(range(16)))
+        module.code_errors(str(tmp_path))
 
 
 def test_garbled_data_line_fails(tmp_path):

@@ -7,8 +7,6 @@ import math
 import os
 import sys
 
-import numpy
-
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import blocks  # noqa: E402
 import sndr  # noqa: E402
@@ -27,15 +25,13 @@ def sine():
 
 
 def write_spectrum(codes, mode):
-    # one-sided amplitude spectrum, 0 dBFS being a sine of 128 codes peak
-    values = numpy.asarray(codes, dtype=float)
-    amplitude = 2 * numpy.abs(numpy.fft.rfft(values - values.mean())) / len(values)
-    level = 20 * numpy.log10(numpy.maximum(amplitude, 1e-12) / CODE_MID)
+    # 0 dBFS is a sine of 128 codes peak
+    level = sndr.spectrum_dbfs(codes, CODE_MID)
     path = os.path.join(blocks.folder(), f"spectrum_{mode}.dat")
     with open(path, "w") as out:
         out.write("# frequency_hz dbfs\n")
-        for index in range(1, len(level)):
-            out.write(f"{index * RATE[mode] / len(values):.6e} {level[index]:.4f}\n")
+        for index, dbfs in enumerate(level, 1):
+            out.write(f"{index * RATE[mode] / len(codes):.6e} {dbfs:.4f}\n")
 
 
 def main():

@@ -30,6 +30,13 @@ def sndr_db(record, cycles):
     return 10.0 * numpy.log10(signal / rest)
 
 
+def spectrum_dbfs(record, full_scale):
+    """One-sided amplitude spectrum of bins 1 and up, 0 dB being a sine of peak `full_scale`."""
+    values = numpy.asarray(record, dtype=float)
+    amplitude = 2 * numpy.abs(numpy.fft.rfft(values - values.mean())) / len(values)
+    return 20 * numpy.log10(numpy.maximum(amplitude[1:], 1e-12) / full_scale)
+
+
 def read_codes(path):
     """Lines 'index code dvalid' of model_tb, in order from 0."""
     codes = []

@@ -5,7 +5,6 @@
 
 import argparse
 import os
-import re
 import sys
 
 import matplotlib
@@ -14,12 +13,12 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 ROOT = os.path.normpath(os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", ".."))
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+import conv_codes  # noqa: E402
 CORNERS = ["tt", "ss_cold", "ff_hot"]
 PLOTS = ["conv", "spectrum", "loop"]
 SIZE = (6.0, 4.0)
 DPI = 100
-LEVEL_LINE = re.compile(r"^level\s+(\S+)\s+LSB\s+code\s+(\d+)\s+ideal\s+(\d+)\s*$")
-PWL_LEVEL = re.compile(r"\+10n\}\s*\{(-?\d+)\*lsb\}")
 
 
 class PlotError(Exception):
@@ -45,62 +44,25 @@ def save(figure, name, out, root):
 # Code error of conv_fast
 # ----------------------------------------------------------------------------
 
-def deck_levels(deck):
-    """Levels in LSB that the deck applies after its warm-up, in the order of the PWL."""
-    with open(need(deck)) as text:
-        body = text.read()
-    warm = re.search(r"^\.param\s+nwarm\s*=\s*(\d+)", body, re.MULTILINE)
-    if not warm:
-        raise PlotError(f"{deck}: no nwarm parameter")
-
-    # the first warm-up level sits at time 0, ahead of the first step
-    levels = [int(value) for value in PWL_LEVEL.findall(body)][int(warm.group(1)) - 1:]
-    if not levels:
-        raise PlotError(f"{deck}: no level list in its PWL source")
-    return levels
-
-
-def read_codes(folder):
-    """(level, code, ideal) that conv_codes printed, from post.log or else run.log."""
-    for name in ("post.log", "run.log"):
-        path = os.path.join(folder, name)
-        if not os.path.isfile(path):
-            continue
-        found = []
-        with open(path) as text:
-            for line in text:
-                match = LEVEL_LINE.match(line)
-                if match:
-                    found.append((float(match.group(1)), int(match.group(2)), int(match.group(3))))
-        if found:
-            return found
-    raise PlotError(f"{folder}: no code lines of conv_codes in post.log or run.log")
-
-
-def code_errors(folder, levels):
-    found = read_codes(folder)
-    if len(found) != len(levels):
-        raise PlotError(f"{folder}: {len(found)} codes where the deck applies {len(levels)} levels")
-    errors = []
-    for level, code, ideal in found:
-        nominal = min(levels, key=lambda candidate: abs(candidate - level))
-        if abs(nominal - level) > 0.5:
-            raise PlotError(f"{folder}: level {level} LSB is none of the deck's levels")
-        errors.append((nominal, code - ideal))
-    if sorted(nominal for nominal, _ in errors) != sorted(levels):
-        raise PlotError(f"{folder}: the codes do not cover the deck's levels once each")
-    return sorted(errors)
+def code_errors(folder):
+    """(level, code error) of every conv_sample line in the run log, checked by conv_codes."""
+    try:
+        with open(need(os.path.join(folder, "run.log"))) as log:
+            samples = conv_codes.parse(log)
+        conv_codes.worst_error(samples)
+    except conv_codes.SampleError as error:
+        raise PlotError(f"{folder}: {error}") from None
+    return sorted((level, int(code) - conv_codes.ideal_code(level)) for _, level, code, _ in samples)
 
 
 def plot_code_error(root, corners, out):
-    levels = deck_levels(os.path.join(ROOT, "benches", "conv_fast.sp"))
     figure, axis = plt.subplots(figsize=SIZE)
     largest = 2
     for offset, corner in enumerate(corners):
         folder = os.path.join(root, "spec", "conv_fast", corner)
         if not os.path.isdir(folder):
             raise PlotError(f"no {folder}")
-        errors = code_errors(folder, levels)
+        errors = code_errors(folder)
         largest = max([largest] + [abs(error) for _, error in errors])
 
         # small offsets keep equal errors of the corners apart
