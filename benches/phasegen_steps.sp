@@ -21,9 +21,29 @@ rclk clk_src clk 50
 * ----------------------------------------------------------------------------
 xdut vpg 0 clk s1 s3 s4 s5 s6 s7 stb cm1 cm1b cm2 cm2b phasegen
 
-* two comparator clock inputs, wire estimate
-cwstb1 stb  0 20f
-cwstb2 stb  0 20f
+* the two comparators on STB, deciding an input held above +Vref/4
+vcip  cip_src 0 {vcm + 0.15}
+vcin  cin_src 0 {vcm - 0.15}
+rcip  cip_src cip 1k
+rcin  cin_src cin 1k
+xladder 0 vrefp vrefn vthp vthn refladder
+xcmphi  vdda 0 cip cin vthp vthn stb chi chib comparator
+xcmplo  vdda 0 cin cip vthp vthn stb clo clob comparator
+
+* digit latch on S7, driving HI and LO of both pairs as in the core
+xdig  vdda 0 s7 chi clo hi lo digitlatch
+
+* reset switches on S3 and S4, set for cycle 3 only
+vwr   wr_src 0 pwl(0 0 850n 0 851n {vdd} 1350n {vdd} 1351n 0)
+rwr   wr_src wr 50
+xrst  vdda 0 wr s3 s4 vcm vcm vcm vcm otareset
+
+* wire estimates of the core
+cwstb  stb  0 8f
+cwchi  chi  0 3f
+cwclo  clo  0 3f
+cwhi   hi   0 6f
+cwlo   lo   0 6f
 * CMFB switch gates, wire estimate
 cwcm1  cm1  0 10f
 cwcm1b cm1b 0 10f
@@ -54,8 +74,6 @@ rwfo  wfo_src  wfo  50
 rwso  wso_src  wso  50
 rwvi  wvi_src  wvi  50
 rwamp wamp_src wamp 50
-rhi   vdda hi 50
-rlo   lo   0  50
 xsw vdda 0 wtc wti wfo wso wvi wamp s1 s3 s4 s5 s6 s7 hi lo
 + vcm vcm vrefp vrefn vcm vcm vcm vcm vcm tp tn sp sn fp fn pairsw
 ctp tp 0 200f
@@ -72,6 +90,7 @@ save vpg vdda clk s1 s3 s4 s5 s6 s7 stb cm1 cm2 i(vpg) i(vdda)
 + xsw.so_n xsw.so_p xsw.dp xsw.dp_b
 + xsw.tc_q xsw.tc_qb xsw.ti_q xsw.ti_qb xsw.fo_q xsw.fo_qb
 + xsw.so_q xsw.so_qb xsw.vi_q xsw.vi_qb xsw.amp_q xsw.amp_qb
++ hi lo xrst.rs_q
 tran 0.2n 2.1u
 let half = 0.5 * v(vpg)[0]
 
@@ -188,6 +207,34 @@ meas tran sep_c3 min sep from=1140n to=1599n
 meas tran sep_c4 min sep from=1640n to=2099n
 let latch_sep = min(min(sep_c2, sep_c3), sep_c4) / v(vdda)[0]
 
+* ----------------------------------------------------------------------------
+* Latch states 40 ns after the edges at 600, 1100 and 1600 ns
+* ----------------------------------------------------------------------------
+* expected Q of TC TI FO SO VI AMP of the exercised pair, then HI, LO and the
+* reset latch, one row per edge
+compose expect values 1 0 1 1 0 0 1 0 0  0 1 1 1 0 0 1 0 1  0 1 1 0 0 1 1 0 0
+let latch_errors = 0
+let row = 0
+foreach edge 640n 1140n 1640n
+  let col = 0
+  foreach node xsw.tc_q xsw.ti_q xsw.fo_q xsw.so_q xsw.vi_q xsw.amp_q hi lo xrst.rs_q
+    let level = -1
+    meas tran level find v($node) at=$edge
+    if level < -0.5
+      echo "error: no level of $node at $edge"
+      quit 1
+    end
+    let state = level gt half
+    let index = 9 * row + col
+    if state ne expect[index]
+      echo "latch_state_error $node at $edge"
+      let latch_errors = latch_errors + 1
+    end
+    let col = col + 1
+  end
+  let row = row + 1
+end
+
 echo "t_s1_ns = $&t_s1"
 echo "t_stb_ns = $&t_stb"
 echo "t_s3_ns = $&t_s3"
@@ -211,5 +258,6 @@ echo "t_dac_on_ns = $&t_dac_on"
 echo "bbm_min_ns = $&bbm_min"
 echo "gate_hold_err_mv = $&hold_err"
 echo "latch_sep_min_frac = $&latch_sep"
+echo "latch_errors = $&latch_errors"
 .endc
 .end

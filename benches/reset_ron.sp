@@ -8,13 +8,17 @@
 * ----------------------------------------------------------------------------
 vdda vdda 0 {vdd}
 
-* S3 resets at 0.1 us (known start) and at 2.3 us, S4 sets at 0.3 us
+* S3 resets at 0.1 us (known start) and at 2.3 us, S4 sets at 0.3 us. S3 at
+* 1.2 us and S4 at 2.45 us come while WR holds the latch's state, so a latch
+* that follows an idle step spoils the on or the off figure.
 vs3 s3_src 0 pwl(0 0
 + 0.100u 0 0.101u {vdd} 0.105u {vdd} 0.106u 0
++ 1.200u 0 1.201u {vdd} 1.205u {vdd} 1.206u 0
 + 2.300u 0 2.301u {vdd} 2.305u {vdd} 2.306u 0)
 vs4 s4_src 0 pwl(0 0
-+ 0.300u 0 0.301u {vdd} 0.305u {vdd} 0.306u 0)
-vwr wr_src 0 pwl(0 0 0.2u 0 0.201u {vdd} 0.4u {vdd} 0.401u 0)
++ 0.300u 0 0.301u {vdd} 0.305u {vdd} 0.306u 0
++ 2.450u 0 2.451u {vdd} 2.455u {vdd} 2.456u 0)
+vwr wr_src 0 pwl(0 0 0.2u 0 0.201u {vdd} 2.2u {vdd} 2.201u 0)
 rs3 s3_src s3 50
 rs4 s4_src s4 50
 rwr wr_src wr 50
