@@ -15,7 +15,8 @@ in fast mode and at 25 kS/s in slow mode, where the analog supply current
 falls by about eight times. One 1.5-bit stage is reused for every digit. The
 stage holds two capacitor pairs in ping-pong around one fully differential
 folded-cascode OTA, so one pair samples the OTA output while the other is
-amplified, and the OTA is never taken out of feedback. Two StrongARM
+amplified. The OTA stays in feedback except at each cycle boundary, where its
+inputs float from step 3 to step 5 (section 6). Two StrongARM
 comparators at plus and minus Vref/4 give each digit, and the sequencer forms
 the code with redundant-digit correction. No trim exists, and the comparator
 offsets are absorbed by the redundancy.
@@ -202,6 +203,21 @@ Step  Event                                                           Plan (ns)
                                                                       edge
 9     residue settled within 0.5 mV (fast mode)                       300
 ====  ==============================================================  ==========
+
+Between step 3 and step 5 no pair is connected to the OTA inputs, which hold
+only their own charge, about 2.6 times Cf. The TI switches of the leaving pair
+open over about 1.5 ns from step 3, and those of the joining pair close at
+step 5. The length of this float, the time from step 3 to step 5 in the
+phasegen_steps testbench (schematic, loaded as in the core), is given in the
+following table.
+
+=========  ==========  ==========  ==========
+Corner     Step 3 (ns) Step 5 (ns) Float (ns)
+=========  ==========  ==========  ==========
+tt         2.60        7.05        4.4
+ss_cold    3.42        9.66        6.2
+ff_hot     2.17        5.75        3.6
+=========  ==========  ==========  ==========
 
 The least gap between successive steps (step_order, at least 0.3 ns), the
 time of step 7 (step_end, at most 40 ns) and the comparator delay

@@ -159,9 +159,10 @@ does about it.
        decks would run far beyond their time.
      - The conversion decks give tran a largest step (parameter tmax,
        10 ns in fast mode and 100 ns in slow mode).
-     - CPU time of each bench, listed in the README; `make accuracy` runs
-       conv_fast and settle with a 1 ns step and gear integration, not yet
-       run
+     - CPU time of each bench, listed in the README; `make accuracy` ran
+       conv_fast and settle with a 1 ns step and gear integration at tt
+       (whole-converter notes, section 8), and the convergence runs of
+       case 25 cover every corner
 
 3 Changes after the first whole-circuit runs
 ============================================
@@ -349,7 +350,8 @@ figure is given.
        in one mismatch sample of five, and the trapezoidal step control of
        the conversion decks is good to about 2 mV per transfer, the size of
        the effect (whole-converter notes, section 8). The traced deck is not
-       kept in the project, and make accuracy has not been run.
+       kept in the project. make accuracy had not been run at the time of
+       this reading; it ran later on commit 3565ca7 at tt.
      - No figure gives the time at which TI is off against S4. At ff_hot S4
        comes 1.80 ns after S3, against a TI opening of about 1.5 ns at tt,
        so FO and the DAC switches may open while the leaving pair is still

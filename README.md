@@ -9,8 +9,11 @@ chip, built at transistor level on SKY130 1.8 V devices. It converts at
 250 kS/s in fast mode and at 25 kS/s in a standby mode of a few tens of
 microwatts. One 1.5-bit stage is reused for every digit. The stage holds two
 capacitor pairs in ping-pong around one fully differential folded-cascode OTA,
-so that one pair samples the OTA output while the other is amplified, and the
-OTA never leaves feedback. A SystemVerilog sequencer sets the pair roles and
+so that one pair samples the OTA output while the other is amplified. The
+OTA stays in feedback except for a few nanoseconds at each cycle boundary,
+when the inputs float between the leaving pair's TI switches opening at step 3
+and the joining pair's closing at step 5 (4.4 ns at tt, 6.2 ns at ss_cold).
+A SystemVerilog sequencer sets the pair roles and
 forms the code with redundant-digit correction.
 
 ## 1 Block diagram
