@@ -205,3 +205,38 @@ Output 12.04 uA at ff_hot with R2 of 8 x 106 um
   The share that balanced ff_hot against ss_cold_rc_low left tt at 10.24 uA
   and only 4 % below the upper bound. R2 was lengthened to 8 x 112 um, which
   centres the spread.
+
+6 Start-up from a supply step
+=============================
+
+A ramp of 10 us lets the start-up latch act while the supply is still low, so
+the current is often in its band before the ramp ends and a time measured from
+the end of the ramp reads zero or less. The bias_start testbench therefore
+also steps the supply from 0 V to the corner's VDD in 100 ns, in both modes
+(copies e and f), and times the last exit from the 5 % band from the instant
+at which the step crosses 1.62 V. The start-up rows (startup_fast,
+startup_slow, bias_ramp_fast and bias_ramp_slow) take the largest of the
+step and the two ramps, where each ramp is timed from its end as before. A
+slow ramp is not timed from its 1.62 V crossing, because at ff_hot the output
+still follows the supply by more than 5 % between 1.62 V and 1.98 V, so the
+time would show the supply term of section 5.2 and not the start-up.
+
+The figures in the following table come from
+`signoff sim signoff/aticyc.toml bias_start --corner C --samples 0` on the
+schematic of the cell, with the OTA as load, at each corner. Negative ramp
+times mean that the current was in its band before the ramp ended.
+
+================== ======= ======= ======= =========
+Figure (us)        tt      ss_cold ff_hot  Limit
+================== ======= ======= ======= =========
+fast_step_us       1.12    1.98    0.86
+slow_step_us       2.71    3.46    2.22
+fast_ramp_10u_us   -0.78   0.33    -1.34
+slow_ramp_10u_us   -0.81   0.74    -1.35
+fast_us            1.12    1.98    0.86    8
+slow_us            2.71    3.46    2.22    80
+================== ======= ======= ======= =========
+
+The step is the harder case for the latch, because VGP and ST rise with the
+supply through CGP and CST within 100 ns. The latch still sets, and the
+current settles within about half a fast conversion.

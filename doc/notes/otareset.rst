@@ -50,7 +50,11 @@ The reset_ron testbench drives the cell alone. WR, S3 and S4 come from
 sources with 1 ns edges and 4 ns steps through 50 ohm. S3 first resets the
 latch to a known state, WR then rises, S4 sets the latch and WR falls again
 before any measurement. Both switches then see one common level on INN and
-INP, with OUTP and OUTN 10 mV above it through ammeters. The level falls from
+INP, with OUTP and OUTN 10 mV above it through ammeters. While the switches
+are on, S3 is pulsed once more with WR still high, and after they are off S4
+is pulsed with WR low, so a latch that follows a step on its idle stack would
+open the switches inside the on-resistance window or close them before the
+off-conductance levels. The level falls from
 1.25 V to 0.35 V over 1.6 us, and the largest resistance of either switch
 between 0.4 V and 1.2 V is reported. S3 then resets the latch with WR low.
 The off conductance is taken at 1.2 V, 0.8 V and 0.4 V as the change of
@@ -58,8 +62,10 @@ current between 0 V and 10 mV across the switch, and the run stops with an
 error above 1 uS. The measures of the gate edges stop the run as well if the
 latch does not flip.
 
-The results are given in the following table. The delays run from the middle
-of the step edge to the nMOS gate crossing half the supply.
+The results are given in the following table, from
+`signoff sim signoff/aticyc.toml reset_ron --corner C --samples 0` with the
+idle steps in place (schematic). The delays run from the middle of the step
+edge to the nMOS gate crossing half the supply.
 
 .. list-table::
    :header-rows: 1
@@ -85,8 +91,8 @@ of the step edge to the nMOS gate crossing half the supply.
      - 0.16
      -
    * - open_delay_ns
-     - 0.37
-     - 0.55
+     - 0.33
+     - 0.54
      - 0.24
      -
 

@@ -150,13 +150,24 @@ the swlatch cell.
 ==============
 
 The phasegen testbench drives phasegen from a 2 MHz clock through 50 ohm and
-loads it with two pairsw cells. One pair is taken through track, sample, hold
-and amplify. The latch margin is the least difference between q and qb of the
+loads it as the core does: two pairsw cells, the otareset cell, the digit
+latch on S7 and both comparators with the ladder on STB, with the core's wire
+estimates. The comparators see an input held above +Vref/4, so the digit
+latch drives HI and LO of both pairs with d = +1. One pair is taken through
+track, sample, hold and amplify, and WR is high for cycle 3 only. The states
+of the six latches of that pair, of HI, LO and the reset latch are read
+40 ns after each of three rising edges and compared with the roles presented,
+and latch_errors counts those that differ (row latch_state, 0). The least
+step width has a row of its own (step_width, at least 2 ns), about four
+times the time a latch takes to flip after its step crosses half the supply
+(0.1 ns to 0.5 ns at ss_cold). The latch margin is the least difference between q and qb of the
 six latches of that pair, from 40 ns after each rising edge to the next,
 relative to the supply. It includes the dip of qb when W rises at the falling
 edge and the clamp releases the middle node of the set stack. The pairsw
 testbench measures the switch resistance of each group over 0.4 V to 1.2 V.
-The results are given in the following table.
+The results are given in the following table. The phasegen figures come from
+`signoff sim signoff/aticyc.toml phasegen_steps --corner C --samples 0` with
+the loads above (schematic).
 
 .. list-table::
    :header-rows: 1
@@ -167,39 +178,44 @@ The results are given in the following table.
      - ff_hot
      - Limit
    * - gap_min_ns
-     - 0.95
-     - 1.15
-     - 0.84
+     - 0.87
+     - 1.02
+     - 0.81
      - at least 0.3
    * - t_s7_ns
-     - 20.5
-     - 28.3
-     - 16.9
+     - 20.6
+     - 28.5
+     - 17.0
      - at most 40
    * - width_min_ns
-     - 3.70
-     - 5.13
-     - 2.88
-     -
+     - 3.71
+     - 5.14
+     - 2.94
+     - at least 2
+   * - latch_errors
+     - 0
+     - 0
+     - 0
+     - 0
    * - t_tc_off_ns
-     - 0.64
-     - 0.95
-     - 0.51
+     - 0.57
+     - 0.83
+     - 0.46
      -
    * - bbm_min_ns
-     - 2.14
-     - 2.99
-     - 1.55
+     - 2.17
+     - 3.05
+     - 1.76
      -
    * - latch_sep_min_frac
-     - 0.949
+     - 0.944
      - 0.960
      - 0.909
-     -
+     - at least 0.8
    * - idd_ua, phasegen
      - 2.18
-     - 1.73
-     - 4.06
+     - 1.72
+     - 4.03
      -
    * - ron_loop_kohm
      - 0.53
