@@ -237,6 +237,10 @@ fast_us            1.12    1.98    0.86    8
 slow_us            2.71    3.46    2.22    80
 ================== ======= ======= ======= =========
 
+The testbench runs with a 1 us largest step. The same deck at ss_cold with a
+50 ns largest step gave 1.86 us and 3.38 us for the steps and 0.21 us and
+0.67 us for the 10 us ramps, so the 1 us step reads about 0.1 us long.
+
 The step is the harder case for the latch, because VGP and ST rise with the
 supply through CGP and CST within 100 ns. The latch still sets, and the
 current settles within about half a fast conversion.
