@@ -11,6 +11,9 @@
 .include $ROOT/build/xschem/swlatch.spice
 .include $ROOT/build/xschem/caparray.spice
 .include $ROOT/build/xschem/otareset.spice
+.include $ROOT/build/xschem/comparator.spice
+.include $ROOT/build/xschem/refladder.spice
+.include $ROOT/build/xschem/bias.spice
 
 * ----------------------------------------------------------------------------
 * Supplies, references and bias
@@ -23,8 +26,9 @@ rrefp vrefp_src vrefp 100
 rrefn vrefn_src vrefn 100
 rcm   vcm_src   vcm   100
 
-* bias block output, 10 uA fast and 1 uA slow
-iota  vdda ibias {slow > 0.5 ? 1u : 10u}
+* mode through the bias cell, as the sequencer's SLOWQ drives it
+vslowq slowq_src 0 {slow > 0.5 ? vdd : 0}
+rslowq slowq_src slowq 1k
 
 rinp  vcm vinp 10k
 rinn  vcm vinn 10k
@@ -37,11 +41,12 @@ vstep step 0 {vdd}
 vhi   hi   0 0
 vlo   lo   0 0
 
-* CMFB starts in CM2
+* CMFB starts in CM2; CM2 and the strobe are high while CLK is high
 vcm1  cm1  0 0
 vcm1b cm1b 0 {vdd}
 vcm2  cm2  0 {vdd}
 vcm2b cm2b 0 0
+vstb  stb  0 {vdd}
 
 * roles, set per configuration in the control section
 vwatc  watc  0 0
@@ -70,11 +75,10 @@ xswb  vdda 0 wbtc wbti wbfo wbso wbvi wbamp step step step step step step hi lo
 +     vcm vcm vrefp vrefn vcm sinp sinn outp outn tbp tbn sbp sbn fbp fbn pairsw
 xrst  vdda 0 wr step step sinp sinn outp outn otareset
 
-* wires between blocks and the two comparator inputs on each output
-cwop  outp 0 12f
-cwon  outn 0 12f
-ccmpp outp 0 10f
-ccmpn outn 0 10f
+* comparators, ladder, bias cell and the core's wires on the outputs
+.include $ROOT/benches/stage_load.spice
+
+* wires on the summing nodes, and the crossing of the reset leaf
 cwip  sinp 0 4f
 cwin  sinn 0 4f
 cwrp  sinp 0 3f
@@ -104,10 +108,10 @@ bcm   cmx 0 v = v(vbcm) + 0.5 * (v(outp) + v(outn)) - v(vcm)
 lcm   cmx cmc_fb 1e12
 
 .control
-save v(outp) v(outn) v(cmc_ota) v(cmc_fb) i(vbc)
+save v(outp) v(outn) v(cmc_ota) v(cmc_fb) i(vbc) i(viota)
 +    v(xswa.tc_q) v(xswa.ti_q) v(xswa.fo_q) v(xswa.so_q) v(xswa.vi_q) v(xswa.amp_q)
 +    v(xswb.tc_q) v(xswb.ti_q) v(xswb.fo_q) v(xswb.so_q) v(xswb.vi_q) v(xswb.amp_q)
-+    v(xrst.rs_n) v(xrst.rs_p) v(vdda)
++    v(xrst.rs_n) v(xrst.rs_p) v(vdda) v(slowq)
 
 op
 let vdd = v(vdda)
@@ -198,6 +202,19 @@ foreach cfg 0 1 2 3
   let vocm = (v(outp) + v(outn)) / 2
   echo "configuration $cfg : output common mode $&vocm V"
 
+  * The bias cell has a zero-current state that an operating point can land
+  * on, so its output is checked against the mode that SLOWQ sets.
+  let inom = 10e-6
+  if v(slowq) gt $vddv / 2
+    let inom = 1e-6
+  end
+  let ibias_ua = i(viota) * 1e6
+  echo "configuration $cfg : bias $&ibias_ua uA"
+  if abs(i(viota) / inom - 1) gt 0.5
+    echo "bias cell not started in configuration $cfg"
+    set fails = 1
+  end
+
   * --- CMFB frozen in CM2 then in CM1
   foreach ph 2 1
     if $ph = 1
@@ -205,6 +222,7 @@ foreach cfg 0 1 2 3
       alter @vcm1b[dc] = 0
       alter @vcm2[dc] = 0
       alter @vcm2b[dc] = $vddv
+      alter @vstb[dc] = 0
     end
     alter @vbc[acmag] = 1
     ac dec 20 10 10g
@@ -241,6 +259,7 @@ foreach cfg 0 1 2 3
   alter @vcm1b[dc] = $vddv
   alter @vcm2[dc] = $vddv
   alter @vcm2b[dc] = 0
+  alter @vstb[dc] = $vddv
   destroy all
 end
 

@@ -10,6 +10,9 @@
 .include $ROOT/build/xschem/pairsw.spice
 .include $ROOT/build/xschem/swlatch.spice
 .include $ROOT/build/xschem/otareset.spice
+.include $ROOT/build/xschem/comparator.spice
+.include $ROOT/build/xschem/refladder.spice
+.include $ROOT/build/xschem/bias.spice
 
 * ----------------------------------------------------------------------------
 * Supplies, references and bias
@@ -22,8 +25,9 @@ rrefp vrefp_src vrefp 100
 rrefn vrefn_src vrefn 100
 rcm   vcm_src   vcm   100
 
-* bias block output, 10 uA fast and 1 uA slow
-iota  vdda ibias {slow > 0.5 ? 1u : 10u}
+* mode through the bias cell, as the sequencer's SLOWQ drives it
+vslowq slowq_src 0 {slow > 0.5 ? vdd : 0}
+rslowq slowq_src slowq 1k
 
 rinp  vcm vinp 10k
 rinn  vcm vinn 10k
@@ -37,10 +41,12 @@ vstep  step  0 {vdd}
 vhi    hi    0 0
 vlo    lo    0 0
 
+* CMFB phase and strobe, CM2 and the strobe high while CLK is high
 vcm1   cm1   0 0
 vcm1b  cm1b  0 {vdd}
 vcm2   cm2   0 {vdd}
 vcm2b  cm2b  0 0
+vstb   stb   0 {vdd}
 
 vwatc  watc  0 0
 vwati  wati  0 {vdd}
@@ -68,11 +74,10 @@ xswb  vdda 0 wbtc wbti wbfo wbso wbvi wbamp step step step step step step hi lo
 +     vcm vcm vrefp vrefn vcm sinp sinn outp outn tbp tbn sbp sbn fbp fbn pairsw
 xrst  vdda 0 wr step step sinp sinn outp outn otareset
 
-* wires between blocks and the two comparator inputs on each output
-cwop  outp 0 12f
-cwon  outn 0 12f
-ccmpp outp 0 10f
-ccmpn outn 0 10f
+* comparators, ladder, bias cell and the core's wires on the outputs
+.include $ROOT/benches/stage_load.spice
+
+* wires on the summing nodes, and the crossing of the reset leaf
 cwip  sinp 0 4f
 cwin  sinn 0 4f
 cwrp  sinp 0 3f
@@ -94,46 +99,77 @@ lcm   cmx cmc_fb 1e12
 vbc   cmc_ota cmc_fb 0
 
 .control
-save v(inp) v(inn) v(outp) v(outn) v(vcm) v(vdda)
+save v(inp) v(inn) v(outp) v(outn) v(vcm) v(vdda) v(slowq) i(viota)
 +    v(xswa.ti_q) v(xswa.fo_q) v(xswa.amp_q) v(xswa.tc_q) v(xswa.so_q) v(xswa.vi_q)
 +    v(xswb.tc_q) v(xswb.fo_q) v(xswb.so_q) v(xswb.ti_q) v(xswb.amp_q) v(xswb.vi_q)
 +    v(xrst.rs_n)
 
-* operating point and switch states
 op
-let vddv = v(vdda)
-let hi = vddv / 2
-let on = (v(xswa.ti_q) gt hi) + (v(xswa.fo_q) gt hi) + (v(xswa.amp_q) gt hi)
-let on = on + (v(xswb.tc_q) gt hi) + (v(xswb.fo_q) gt hi) + (v(xswb.so_q) gt hi)
-let off = (v(xswa.tc_q) lt hi) + (v(xswa.so_q) lt hi) + (v(xswa.vi_q) lt hi)
-let off = off + (v(xswb.ti_q) lt hi) + (v(xswb.amp_q) lt hi) + (v(xswb.vi_q) lt hi)
-let off = off + (v(xrst.rs_n) lt hi)
-let vocm = 0.5 * (v(outp) + v(outn))
-let cm_error_mv = (vocm - v(vcm)) * 1e3
-let vod_mv = (v(outp) - v(outn)) * 1e3
-print vocm cm_error_mv
+let vdd = v(vdda)
+set vddv = "$&vdd"
 set fails = 0
-if on + off ne 13
-  echo "switch states wrong"
-  set fails = 1
-end
-if abs(cm_error_mv) gt 20
-  echo "output common mode not at VCM"
-  set fails = 1
-end
+set worst = 1e3
+destroy all
 
-* open-loop gain at 10 Hz
-ac dec 10 10 1k
-let gain = db((v(outp) - v(outn)) / (v(inp) - v(inn)))
-let gain_db = gain[0]
-let f0 = frequency[0]
-if abs(real(f0) - 10) gt 0.01
-  echo "gain not taken at 10 Hz"
-  set fails = 1
+* worst of the two CMFB phases, each with the strobe at its level
+foreach ph 2 1
+  if $ph = 1
+    alter @vcm1[dc] = $vddv
+    alter @vcm1b[dc] = 0
+    alter @vcm2[dc] = 0
+    alter @vcm2b[dc] = $vddv
+    alter @vstb[dc] = 0
+  end
+
+  * --- operating point, switch states and bias current
+  op
+  let hi = $vddv / 2
+  let on = (v(xswa.ti_q) gt hi) + (v(xswa.fo_q) gt hi) + (v(xswa.amp_q) gt hi)
+  let on = on + (v(xswb.tc_q) gt hi) + (v(xswb.fo_q) gt hi) + (v(xswb.so_q) gt hi)
+  let off = (v(xswa.tc_q) lt hi) + (v(xswa.so_q) lt hi) + (v(xswa.vi_q) lt hi)
+  let off = off + (v(xswb.ti_q) lt hi) + (v(xswb.amp_q) lt hi) + (v(xswb.vi_q) lt hi)
+  let off = off + (v(xrst.rs_n) lt hi)
+  let vocm = 0.5 * (v(outp) + v(outn))
+  let cm_error_mv = (vocm - v(vcm)) * 1e3
+  if on + off ne 13
+    echo "switch states wrong in CM$ph"
+    set fails = 1
+  end
+  if abs(cm_error_mv) gt 20
+    echo "output common mode not at VCM in CM$ph"
+    set fails = 1
+  end
+
+  * The bias cell has a zero-current state that an operating point can land
+  * on, so its output is checked against the mode that SLOWQ sets.
+  let inom = 10e-6
+  if v(slowq) gt hi
+    let inom = 1e-6
+  end
+  let ibias_ua = i(viota) * 1e6
+  if abs(i(viota) / inom - 1) gt 0.5
+    echo "bias cell not started in CM$ph"
+    set fails = 1
+  end
+
+  * --- open-loop gain at 10 Hz
+  ac dec 10 10 1k
+  let gain = db((v(outp) - v(outn)) / (v(inp) - v(inn)))
+  let gain_ph = gain[0]
+  let f0 = frequency[0]
+  if abs(real(f0) - 10) gt 0.01
+    echo "gain not taken at 10 Hz"
+    set fails = 1
+  end
+  echo "CM$ph : bias $&ibias_ua uA, common-mode error $&cm_error_mv mV, gain $&gain_ph dB"
+  if gain_ph lt $worst
+    set worst = "$&gain_ph"
+  end
+  destroy all
 end
 
 if $fails = 0
-  echo "gain_db = $&gain_db"
+  echo "gain_db = $worst"
 end
 .endc
 

@@ -15,8 +15,9 @@ rrefp vrefp_src vrefp 100
 rrefn vrefn_src vrefn 100
 rcm   vcm_src   vcm   100
 
-* bias block output, 10 uA fast and 1 uA slow
-iota  vdda ibias 10u
+* mode through the bias cell, as the sequencer's SLOWQ drives it
+vslowq slowq_src 0 0
+rslowq slowq_src slowq 1k
 
 * input held at the common mode through its source resistance
 rinp  vcm vinp 10k
@@ -30,11 +31,13 @@ vstep step 0 {vdd}
 vhi   hi   0 0
 vlo   lo   0 0
 
-* CMFB in its CM2 phase (sense and refresh capacitors on the outputs)
+* CMFB phase and strobe, set per phase in the control section: CM2 and the
+* strobe are high while CLK is high, CM1 while it is low
 vcm1  cm1  0 0
 vcm1b cm1b 0 {vdd}
 vcm2  cm2  0 {vdd}
 vcm2b cm2b 0 0
+vstb  stb  0 {vdd}
 
 * roles, set per configuration in the control section
 vwatc  watc  0 0
@@ -63,11 +66,10 @@ xswb  vdda 0 wbtc wbti wbfo wbso wbvi wbamp step step step step step step hi lo
 +     vcm vcm vrefp vrefn vcm sinp sinn outp outn tbp tbn sbp sbn fbp fbn pairsw
 xrst  vdda 0 wr step step sinp sinn outp outn otareset
 
-* wires between blocks and the two comparator inputs on each output
-cwop  outp 0 12f
-cwon  outn 0 12f
-ccmpp outp 0 10f
-ccmpn outn 0 10f
+* comparators, ladder, bias cell and the core's wires on the outputs
+.include $ROOT/benches/stage_load.spice
+
+* wires on the summing nodes, and the crossing of the reset leaf
 cwip  sinp 0 4f
 cwin  sinn 0 4f
 cwrp  sinp 0 3f
@@ -99,7 +101,7 @@ lcm   cmx cmc_fb 1e12
 
 .control
 save v(inp) v(inn) v(sinp) v(sinn) v(outp) v(outn) v(cmc_ota) v(cmc_fb)
-+    i(vbp) i(vbn) i(vbc) v(vbcm) v(vdda)
++    i(vbp) i(vbn) i(vbc) i(viota) v(vbcm) v(vdda)
 +    v(xswa.tc_q) v(xswa.ti_q) v(xswa.fo_q) v(xswa.so_q) v(xswa.vi_q) v(xswa.amp_q)
 +    v(xswb.tc_q) v(xswb.ti_q) v(xswb.fo_q) v(xswb.so_q) v(xswb.vi_q) v(xswb.amp_q)
 +    v(xrst.rs_n) v(xrst.rs_p)
@@ -114,9 +116,11 @@ destroy all
 * cycle 1, 2 amplify of cycle 6, 3 reset of cycle 7
 foreach mode 0 1
   if $mode = 0
-    alter @iota[dc] = 10u
+    alter @vslowq[dc] = 0
+    set inom = 10e-6
   else
-    alter @iota[dc] = 1u
+    alter @vslowq[dc] = $vddv
+    set inom = 1e-6
   end
 
   foreach cfg 0 1 2 3
@@ -169,96 +173,142 @@ foreach mode 0 1
     alter @vhp[dc] = 0
     alter @vhn[dc] = 0
 
-    * --- operating point and switch states
-    op
-    let qa = vector(6)
-    let qb = vector(6)
-    let qa[0] = v(xswa.tc_q)
-    let qa[1] = v(xswa.ti_q)
-    let qa[2] = v(xswa.fo_q)
-    let qa[3] = v(xswa.so_q)
-    let qa[4] = v(xswa.vi_q)
-    let qa[5] = v(xswa.amp_q)
-    let qb[0] = v(xswb.tc_q)
-    let qb[1] = v(xswb.ti_q)
-    let qb[2] = v(xswb.fo_q)
-    let qb[3] = v(xswb.so_q)
-    let qb[4] = v(xswb.vi_q)
-    let qb[5] = v(xswb.amp_q)
-    let wa = vector(6)
-    let wb = vector(6)
-    foreach k 1 2 3 4 5 6
-      let wa[$k - 1] = $ra[$k]
-      let wb[$k - 1] = $rb[$k]
-    end
-    let bad = mean(abs((qa gt $vddv / 2) - wa)) + mean(abs((qb gt $vddv / 2) - wb))
-    let bad = bad + abs((v(xrst.rs_n) gt $vddv / 2) - $rr)
-    let bad = bad + abs((v(xrst.rs_p) lt $vddv / 2) - $rr)
-    if bad gt 0
-      echo "switch states wrong in mode $mode configuration $cfg"
-      set fails = 1
-    end
-    let vocm = (v(outp) + v(outn)) / 2
-    print vocm
-
-    * --- differential loop, voltage then current injection
-    alter @vbp[acmag] = 0.5
-    alter @vbn[acmag] = 0.5
-    alter @vbn[acphase] = 180
-    alter @ibp[acmag] = 0
-    alter @ibn[acmag] = 0
-    ac dec 20 10 10g
-    let tv = -(v(sinp) - v(sinn)) / (v(inp) - v(inn))
-    let gain = db((v(outp) - v(outn)) / (v(inp) - v(inn)))
-    set pv = $curplot
-    alter @vbp[acmag] = 0
-    alter @vbn[acmag] = 0
-    alter @ibp[acmag] = 0.5
-    alter @ibn[acmag] = 0.5
-    alter @ibn[acphase] = 180
-    ac dec 20 10 10g
-    let ia = i(vbp) - i(vbn)
-    let ti = ia / (1 - ia)
-    let t = ({$pv}.tv * ti - 1) / ({$pv}.tv + ti + 2)
-    let tph = 180 / pi * cph(t)
-    let tdb = db(t)
-    if $cfg = 1
-      if $mode = 0
-        wrdata loop_gain_fast.dat tdb tph
-      end
-    end
-    let fu_dm = -1
-    meas ac fu_dm when tdb=0 fall=1
-    if fu_dm lt 0
-      echo "no crossover in mode $mode configuration $cfg"
-      set fails = 1
-    end
-    meas ac ph_dm find tph at=fu_dm
-    let pm_dm = 180 + ph_dm
-    let a0 = {$pv}.gain[0]
-    let again = {$pv}.gain
-    meas ac a_mid find again at=100k
-    meas ac t_mid find tdb at=100k
-    let t0_dm = a0 + t_mid - a_mid
-    set a{$mode}{$cfg} = "$&a0"
-    set t{$mode}{$cfg} = "$&t0_dm"
-    set f{$mode}{$cfg} = "$&fu_dm"
-    set p{$mode}{$cfg} = "$&pm_dm"
-    echo "mode $mode configuration $cfg : gain $&a0 dB, loop gain $&t0_dm dB, crossover $&fu_dm Hz, pm $&pm_dm deg"
-    alter @ibp[acmag] = 0
-    alter @ibn[acmag] = 0
-    alter @ibn[acphase] = 0
-    alter @vbn[acphase] = 0
-
-    * --- common-mode loop, CMFB frozen in CM2 then in CM1
+    * worst of the two CMFB phases, each with the strobe at its level
+    set aw = 1e3
+    set tw = 1e3
+    set fw = 1e12
+    set pw = 360
     set cmw = 360
     foreach ph 2 1
-      if $ph = 1
+      if $ph = 2
+        alter @vcm1[dc] = 0
+        alter @vcm1b[dc] = $vddv
+        alter @vcm2[dc] = $vddv
+        alter @vcm2b[dc] = 0
+        alter @vstb[dc] = $vddv
+      else
         alter @vcm1[dc] = $vddv
         alter @vcm1b[dc] = 0
         alter @vcm2[dc] = 0
         alter @vcm2b[dc] = $vddv
+        alter @vstb[dc] = 0
       end
+
+      * --- operating point, switch states and bias current
+      op
+      let qa = vector(6)
+      let qb = vector(6)
+      let qa[0] = v(xswa.tc_q)
+      let qa[1] = v(xswa.ti_q)
+      let qa[2] = v(xswa.fo_q)
+      let qa[3] = v(xswa.so_q)
+      let qa[4] = v(xswa.vi_q)
+      let qa[5] = v(xswa.amp_q)
+      let qb[0] = v(xswb.tc_q)
+      let qb[1] = v(xswb.ti_q)
+      let qb[2] = v(xswb.fo_q)
+      let qb[3] = v(xswb.so_q)
+      let qb[4] = v(xswb.vi_q)
+      let qb[5] = v(xswb.amp_q)
+      let wa = vector(6)
+      let wb = vector(6)
+      foreach k 1 2 3 4 5 6
+        let wa[$k - 1] = $ra[$k]
+        let wb[$k - 1] = $rb[$k]
+      end
+      let bad = mean(abs((qa gt $vddv / 2) - wa)) + mean(abs((qb gt $vddv / 2) - wb))
+      let bad = bad + abs((v(xrst.rs_n) gt $vddv / 2) - $rr)
+      let bad = bad + abs((v(xrst.rs_p) lt $vddv / 2) - $rr)
+      if bad gt 0
+        echo "switch states wrong in mode $mode configuration $cfg CM$ph"
+        set fails = 1
+      end
+
+      * The bias cell has a zero-current state that an operating point can
+      * land on, so its output is checked in every run.
+      let ibias_ua = i(viota) * 1e6
+      if abs(i(viota) / $inom - 1) gt 0.5
+        echo "bias cell not started in mode $mode configuration $cfg CM$ph: $&ibias_ua uA"
+        set fails = 1
+      end
+      let vocm = (v(outp) + v(outn)) / 2
+      echo "mode $mode configuration $cfg CM$ph : bias $&ibias_ua uA, output common mode $&vocm V"
+
+      * --- differential loop, voltage then current injection
+      alter @vbp[acmag] = 0.5
+      alter @vbn[acmag] = 0.5
+      alter @vbn[acphase] = 180
+      alter @ibp[acmag] = 0
+      alter @ibn[acmag] = 0
+      ac dec 20 10 10g
+      let tv = -(v(sinp) - v(sinn)) / (v(inp) - v(inn))
+      let gain = db((v(outp) - v(outn)) / (v(inp) - v(inn)))
+      set pv = $curplot
+      alter @vbp[acmag] = 0
+      alter @vbn[acmag] = 0
+      alter @ibp[acmag] = 0.5
+      alter @ibn[acmag] = 0.5
+      alter @ibn[acphase] = 180
+      ac dec 20 10 10g
+      let ia = i(vbp) - i(vbn)
+      let ti = ia / (1 - ia)
+      let t = ({$pv}.tv * ti - 1) / ({$pv}.tv + ti + 2)
+      let tph = 180 / pi * cph(t)
+      let tdb = db(t)
+      if $cfg = 1
+        if $mode = 0
+          if $ph = 1
+            wrdata loop_gain_fast.dat tdb tph
+          end
+        end
+      end
+      let fu_dm = -1
+      meas ac fu_dm when tdb=0 fall=1
+      if fu_dm lt 0
+        echo "no crossover in mode $mode configuration $cfg CM$ph"
+        set fails = 1
+      end
+      let ph_dm = 1e9
+      meas ac ph_dm find tph at=fu_dm
+      if ph_dm gt 1e8
+        echo "no phase at the crossover in mode $mode configuration $cfg CM$ph"
+        set fails = 1
+      end
+      let pm_dm = 180 + ph_dm
+      let a0 = {$pv}.gain[0]
+      let again = {$pv}.gain
+      let a_mid = 1e9
+      let t_mid = 1e9
+      meas ac a_mid find again at=100k
+      meas ac t_mid find tdb at=100k
+      if a_mid gt 1e8
+        echo "no gain at 100 kHz in mode $mode configuration $cfg CM$ph"
+        set fails = 1
+      end
+      if t_mid gt 1e8
+        echo "no loop gain at 100 kHz in mode $mode configuration $cfg CM$ph"
+        set fails = 1
+      end
+      let t0_dm = a0 + t_mid - a_mid
+      echo "mode $mode configuration $cfg CM$ph : gain $&a0 dB, loop gain $&t0_dm dB, crossover $&fu_dm Hz, pm $&pm_dm deg"
+      if a0 lt $aw
+        set aw = "$&a0"
+      end
+      if t0_dm lt $tw
+        set tw = "$&t0_dm"
+      end
+      if fu_dm lt $fw
+        set fw = "$&fu_dm"
+      end
+      if pm_dm lt $pw
+        set pw = "$&pm_dm"
+      end
+      alter @ibp[acmag] = 0
+      alter @ibn[acmag] = 0
+      alter @ibn[acphase] = 0
+      alter @vbn[acphase] = 0
+
+      * --- common-mode loop
       alter @vbc[acmag] = 1
       ac dec 20 10 10g
       let tvc = -v(cmc_fb) / v(cmc_ota)
@@ -276,7 +326,12 @@ foreach mode 0 1
         echo "no common-mode crossover in mode $mode configuration $cfg CM$ph"
         set fails = 1
       end
+      let ph_cm = 1e9
       meas ac ph_cm find tcph at=fu_cm
+      if ph_cm gt 1e8
+        echo "no common-mode phase at the crossover in mode $mode configuration $cfg CM$ph"
+        set fails = 1
+      end
       meas ac t_cm find tcdb at=1k
       let pm_cm = 180 + ph_cm
       alter @ibc[acmag] = 0
@@ -284,46 +339,69 @@ foreach mode 0 1
       if pm_cm lt $cmw
         set cmw = "$&pm_cm"
       end
+      destroy all
     end
-    alter @vcm1[dc] = 0
-    alter @vcm1b[dc] = $vddv
-    alter @vcm2[dc] = $vddv
-    alter @vcm2b[dc] = 0
 
+    set a{$mode}{$cfg} = $aw
+    set t{$mode}{$cfg} = $tw
+    set f{$mode}{$cfg} = $fw
+    set p{$mode}{$cfg} = $pw
     set c{$mode}{$cfg} = $cmw
-    destroy all
   end
 end
 
-* --- output held at +0.7 V and -0.7 V differential, amplify of cycle 6
+* --- output held at +0.7 V and -0.7 V differential, amplify of cycle 6, fast
 * The reset of the last configuration must be released first, or its switches
 * short the held offset.
-alter @iota[dc] = 10u
+alter @vslowq[dc] = 0
 alter @vwbtc[dc] = 0
 alter @vwbti[dc] = $vddv
 alter @vwbso[dc] = 0
 alter @vwbamp[dc] = $vddv
 alter @vwr[dc] = 0
-foreach side 1 2
-  let hp = 0.35 * (3 - 2 * $side)
-  let hn = -hp
-  alter @vhp[dc] = $&hp
-  alter @vhn[dc] = $&hn
-  op
-  let vod = v(outp) - v(outn)
-  print vod
-  alter @vbp[acmag] = 0.5
-  alter @vbn[acmag] = 0.5
-  alter @vbn[acphase] = 180
-  if abs(abs(vod) - 0.7) gt 0.01
-    echo "output not held at 0.7 V differential"
-    set fails = 1
+set sw = 1e3
+foreach ph 2 1
+  if $ph = 2
+    alter @vcm1[dc] = 0
+    alter @vcm1b[dc] = $vddv
+    alter @vcm2[dc] = $vddv
+    alter @vcm2b[dc] = 0
+    alter @vstb[dc] = $vddv
+  else
+    alter @vcm1[dc] = $vddv
+    alter @vcm1b[dc] = 0
+    alter @vcm2[dc] = 0
+    alter @vcm2b[dc] = $vddv
+    alter @vstb[dc] = 0
   end
-  ac dec 10 10 100
-  let gain = db((v(outp) - v(outn)) / (v(inp) - v(inn)))
-  let a0 = gain[0]
-  set s{$side} = "$&a0"
-  destroy all
+  foreach side 1 2
+    let hp = 0.35 * (3 - 2 * $side)
+    let hn = -hp
+    alter @vhp[dc] = $&hp
+    alter @vhn[dc] = $&hn
+    op
+    let vod = v(outp) - v(outn)
+    set held = "$&vod"
+    if abs(abs(vod) - 0.7) gt 0.01
+      echo "output not held at 0.7 V differential, CM$ph"
+      set fails = 1
+    end
+    if abs(i(viota) / 10e-6 - 1) gt 0.5
+      echo "bias cell not started with the output held, CM$ph"
+      set fails = 1
+    end
+    alter @vbp[acmag] = 0.5
+    alter @vbn[acmag] = 0.5
+    alter @vbn[acphase] = 180
+    ac dec 10 10 100
+    let gain = db((v(outp) - v(outn)) / (v(inp) - v(inn)))
+    let a0 = gain[0]
+    echo "output held at $held V, CM$ph : gain $&a0 dB"
+    if a0 lt $sw
+      set sw = "$&a0"
+    end
+    destroy all
+  end
 end
 
 * ----------------------------------------------------------------------------
@@ -338,31 +416,26 @@ if $fails = 0
   let g[2] = $a02
   let g[3] = $a03
   let gain_fast_db = vecmin(g)
-  let g = vector(4)
   let g[0] = $a10
   let g[1] = $a11
   let g[2] = $a12
   let g[3] = $a13
   let gain_slow_db = vecmin(g)
-  let g = vector(4)
   let g[0] = $p00
   let g[1] = $p01
   let g[2] = $p02
   let g[3] = $p03
   let pm_fast_deg = vecmin(g)
-  let g = vector(4)
   let g[0] = $p10
   let g[1] = $p11
   let g[2] = $p12
   let g[3] = $p13
   let pm_slow_deg = vecmin(g)
-  let g = vector(4)
   let g[0] = $c00
   let g[1] = $c01
   let g[2] = $c02
   let g[3] = $c03
   let cm_pm_fast_deg = vecmin(g)
-  let g = vector(4)
   let g[0] = $c10
   let g[1] = $c11
   let g[2] = $c12
@@ -374,14 +447,16 @@ if $fails = 0
   let g[0] = $t01
   let g[1] = $t02
   let loop_gain_fast_db = vecmin(g)
-  let g = vector(2)
+  let g[0] = $t11
+  let g[1] = $t12
+  let loop_gain_slow_db = vecmin(g)
   let g[0] = $f01
   let g[1] = $f02
   let fcl_fast_mhz = vecmin(g) / 1e6
-  let g = vector(2)
-  let g[0] = $s1
-  let g[1] = $s2
-  let gain_swing_fast_db = vecmin(g)
+  let g[0] = $f11
+  let g[1] = $f12
+  let fcl_slow_mhz = vecmin(g) / 1e6
+  let gain_swing_fast_db = $sw
 
   echo "gain_fast_db = $&gain_fast_db"
   echo "gain_slow_db = $&gain_slow_db"
@@ -390,7 +465,9 @@ if $fails = 0
   echo "cm_pm_fast_deg = $&cm_pm_fast_deg"
   echo "cm_pm_slow_deg = $&cm_pm_slow_deg"
   echo "loop_gain_fast_db = $&loop_gain_fast_db"
+  echo "loop_gain_slow_db = $&loop_gain_slow_db"
   echo "fcl_fast_mhz = $&fcl_fast_mhz"
+  echo "fcl_slow_mhz = $&fcl_slow_mhz"
   echo "gain_swing_fast_db = $&gain_swing_fast_db"
 end
 .endc
