@@ -151,6 +151,7 @@ foreach ph 2 1
     echo "bias cell not started in CM$ph"
     set fails = 1
   end
+  echo "CM$ph : bias $&ibias_ua uA, common-mode error $&cm_error_mv mV"
 
   * --- open-loop gain at 10 Hz
   ac dec 10 10 1k
@@ -161,7 +162,7 @@ foreach ph 2 1
     echo "gain not taken at 10 Hz"
     set fails = 1
   end
-  echo "CM$ph : bias $&ibias_ua uA, common-mode error $&cm_error_mv mV, gain $&gain_ph dB"
+  echo "CM$ph : gain $&gain_ph dB"
   if gain_ph lt $worst
     set worst = "$&gain_ph"
   end

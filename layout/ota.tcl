@@ -122,12 +122,12 @@ lappend rows [list tap VSSA]
 # nMOS cascodes and bias
 lappend rows [list n {gap 2} {NB1 SP|SN OUTP|OUTN IBIAS RS RF VSSA NB8 VBNC VBCM RN NB4 VBP} [list \
     [list mb2   2 0.75 [repeatFingers NB1 VBNC IBIAS 16]] \
-    [list mr3   2 0.5  [repeatFingers RS VBNC RF 2]] \
-    [list mnc1  2 0.5  [repeatFingers SP VBNC OUTP 8]] \
-    [list mnc2  2 0.5  [repeatFingers SN VBNC OUTN 8]] \
+    [list mr3   2 1    [repeatFingers RS VBNC RF 4]] \
+    [list mnc1  2 1    [repeatFingers SP VBNC OUTP 16]] \
+    [list mnc2  2 1    [repeatFingers SN VBNC OUTN 16]] \
     [list mb8   2 0.75 [repeatFingers NB8 VBNC VBNC 4]] \
     [list mb9   0.5 6  [repeatFingers VSSA VBNC NB8 1]] \
-    [list mr5   2 0.5  [repeatFingers RN VBNC VBCM 2]] \
+    [list mr5   2 1    [repeatFingers RN VBNC VBCM 4]] \
     [list mb4   2 0.75 [repeatFingers NB4 VDDA VBP 4]]]]
 # input pair, dummies on TAIL
 lappend rows [list n all {FN TAIL FP} \

@@ -31,12 +31,12 @@ C {lab_pin.sym} 20 430 0 1 {name=l10 lab=TAIL}
 C {lab_pin.sym} -20 400 0 0 {name=l11 lab=INN}
 C {lab_pin.sym} 20 400 0 1 {name=l12 lab=VSSA}
 T {input pair, 120 um2, weak inversion} -60 445 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=MNC1 L=0.5 W=16 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=MNC1 L=1 W=32 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 570 0 1 {name=l13 lab=OUTP}
 C {lab_pin.sym} 20 630 0 1 {name=l14 lab=SP}
 C {lab_pin.sym} -20 600 0 0 {name=l15 lab=VBNC}
 C {lab_pin.sym} 20 600 0 1 {name=l16 lab=VSSA}
-T {NMOS cascode, short L for SP pole} -60 645 0 0 0.2 0.2 {}
+T {NMOS cascode, 32/1 for slow-mode gain} -60 645 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 800 0 0 {name=MN1 L=9 W=32 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 770 0 1 {name=l17 lab=SP}
 C {lab_pin.sym} 20 830 0 1 {name=l18 lab=VSSA}
@@ -61,12 +61,12 @@ C {lab_pin.sym} 280 430 0 1 {name=l30 lab=TAIL}
 C {lab_pin.sym} 240 400 0 0 {name=l31 lab=INP}
 C {lab_pin.sym} 280 400 0 1 {name=l32 lab=VSSA}
 T {input pair, 120 um2, weak inversion} 200 445 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 260 600 0 0 {name=MNC2 L=0.5 W=16 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 260 600 0 0 {name=MNC2 L=1 W=32 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 280 570 0 1 {name=l33 lab=OUTN}
 C {lab_pin.sym} 280 630 0 1 {name=l34 lab=SN}
 C {lab_pin.sym} 240 600 0 0 {name=l35 lab=VBNC}
 C {lab_pin.sym} 280 600 0 1 {name=l36 lab=VSSA}
-T {NMOS cascode, short L for SP pole} 200 645 0 0 0.2 0.2 {}
+T {NMOS cascode, 32/1 for slow-mode gain} 200 645 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 260 800 0 0 {name=MN2 L=9 W=32 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 280 770 0 1 {name=l37 lab=SN}
 C {lab_pin.sym} 280 830 0 1 {name=l38 lab=VSSA}
@@ -164,7 +164,7 @@ C {lab_pin.sym} 1420 830 0 1 {name=l102 lab=VBCM}
 C {lab_pin.sym} 1380 800 0 0 {name=l103 lab=VBPC}
 C {lab_pin.sym} 1420 800 0 1 {name=l104 lab=VDDA}
 T {replica PMOS cascode} 1340 845 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1660 0 0 0 {name=MR3 L=0.5 W=4 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1660 0 0 0 {name=MR3 L=1 W=8 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1680 -30 0 1 {name=l105 lab=RF}
 C {lab_pin.sym} 1680 30 0 1 {name=l106 lab=RS}
 C {lab_pin.sym} 1640 0 0 0 {name=l107 lab=VBNC}
@@ -176,7 +176,7 @@ C {lab_pin.sym} 1680 230 0 1 {name=l110 lab=VSSA}
 C {lab_pin.sym} 1640 200 0 0 {name=l111 lab=IBIAS}
 C {lab_pin.sym} 1680 200 0 1 {name=l112 lab=VSSA}
 T {replica input current, 3.54 uA, trims VBCM} 1600 245 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1660 400 0 0 {name=MR5 L=0.5 W=4 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1660 400 0 0 {name=MR5 L=1 W=8 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1680 370 0 1 {name=l113 lab=VBCM}
 C {lab_pin.sym} 1680 430 0 1 {name=l114 lab=RN}
 C {lab_pin.sym} 1640 400 0 0 {name=l115 lab=VBNC}
