@@ -14,8 +14,9 @@ rrefp vrefp_src vrefp 100
 rrefn vrefn_src vrefn 100
 rcm   vcm_src   vcm   100
 
-* bias block output, 10 uA fast and 1 uA slow
-iota  vdda ibias 10u
+* mode through the bias cell, as the sequencer's SLOWQ drives it
+vslowq slowq_src 0 0
+rslowq slowq_src slowq 1k
 
 rinp  vcm vinp 10k
 rinn  vcm vinn 10k
@@ -28,10 +29,13 @@ vstep step 0 {vdd}
 vhi   hi   0 0
 vlo   lo   0 0
 
+* CMFB phase and strobe, set per phase in the control section: CM2 and the
+* strobe are high while CLK is high, CM1 while it is low
 vcm1  cm1  0 0
 vcm1b cm1b 0 {vdd}
 vcm2  cm2  0 {vdd}
 vcm2b cm2b 0 0
+vstb  stb  0 {vdd}
 
 vwatc  watc  0 0
 vwati  wati  0 0
@@ -59,11 +63,10 @@ xswb  vdda 0 wbtc wbti wbfo wbso wbvi wbamp step step step step step step hi lo
 +     vcm vcm vrefp vrefn vcm sinp sinn outp outn tbp tbn sbp sbn fbp fbn pairsw
 xrst  vdda 0 wr step step sinp sinn outp outn otareset
 
-* wires between blocks and the two comparator inputs on each output
-cwop  outp 0 12f
-cwon  outn 0 12f
-ccmpp outp 0 10f
-ccmpn outn 0 10f
+* comparators, ladder, bias cell and the core's wires on the outputs
+.include $ROOT/benches/stage_load.spice
+
+* wires on the summing nodes, and the crossing of the reset leaf
 cwip  sinp 0 4f
 cwin  sinn 0 4f
 cwrp  sinp 0 3f
@@ -102,10 +105,12 @@ destroy all
 foreach mode 0 1
   if $mode = 0
     set mn = fast
-    alter @iota[dc] = 10u
+    alter @vslowq[dc] = 0
+    set inom = 10e-6
   else
     set mn = slow
-    alter @iota[dc] = 1u
+    alter @vslowq[dc] = $vddv
+    set inom = 1e-6
   end
 
   foreach cfg 0 1
@@ -145,82 +150,139 @@ foreach mode 0 1
     let w = $rb[6] * $vddv
     alter @vwbamp[dc] = $&w
 
-    * --- operating point, switch states and offset
-    op
-    let qa = vector(6)
-    let qb = vector(6)
-    let qa[0] = v(xswa.tc_q)
-    let qa[1] = v(xswa.ti_q)
-    let qa[2] = v(xswa.fo_q)
-    let qa[3] = v(xswa.so_q)
-    let qa[4] = v(xswa.vi_q)
-    let qa[5] = v(xswa.amp_q)
-    let qb[0] = v(xswb.tc_q)
-    let qb[1] = v(xswb.ti_q)
-    let qb[2] = v(xswb.fo_q)
-    let qb[3] = v(xswb.so_q)
-    let qb[4] = v(xswb.vi_q)
-    let qb[5] = v(xswb.amp_q)
-    let wa = vector(6)
-    let wb = vector(6)
-    foreach k 1 2 3 4 5 6
-      let wa[$k - 1] = $ra[$k]
-      let wb[$k - 1] = $rb[$k]
-    end
-    let bad = mean(abs((qa gt $vddv / 2) - wa)) + mean(abs((qb gt $vddv / 2) - wb))
-    let bad = bad + (v(xrst.rs_n) gt $vddv / 2)
-    if bad gt 0
-      echo "stage_fault: switch states wrong, $mn $cn"
-      set fails = 1
-    end
-    let vos_mv = (v(outp) - v(outn)) * 1e3
-    echo "vos_{$mn}_{$cn}_mv = $&vos_mv"
+    * worst of the two CMFB phases, each with the strobe at its level
+    set vosw = 0
+    set aw = 1e3
+    set bw = 1e3
+    set fw = 1e12
+    set nw = 0
+    foreach ph 2 1
+      if $ph = 2
+        alter @vcm1[dc] = 0
+        alter @vcm1b[dc] = $vddv
+        alter @vcm2[dc] = $vddv
+        alter @vcm2b[dc] = 0
+        alter @vstb[dc] = $vddv
+      else
+        alter @vcm1[dc] = $vddv
+        alter @vcm1b[dc] = 0
+        alter @vcm2[dc] = 0
+        alter @vcm2b[dc] = $vddv
+        alter @vstb[dc] = 0
+      end
 
-    * --- differential loop, voltage then current injection
-    alter @vbp[acmag] = 0.5
-    alter @vbn[acmag] = 0.5
-    alter @vbn[acphase] = 180
-    ac dec 20 10 10g
-    let tv = -(v(sinp) - v(sinn)) / (v(inp) - v(inn))
-    let gain = db((v(outp) - v(outn)) / (v(inp) - v(inn)))
-    set pv = $curplot
-    alter @vbp[acmag] = 0
-    alter @vbn[acmag] = 0
-    alter @ibp[acmag] = 0.5
-    alter @ibn[acmag] = 0.5
-    alter @ibn[acphase] = 180
-    ac dec 20 10 10g
-    let ia = i(vbp) - i(vbn)
-    let ti = ia / (1 - ia)
-    let t = ({$pv}.tv * ti - 1) / ({$pv}.tv + ti + 2)
-    let tdb = db(t)
-    let fu = -1
-    meas ac fu when tdb=0 fall=1
-    if fu lt 0
-      echo "stage_fault: no crossover, $mn $cn"
-      set fails = 1
+      * --- operating point, switch states, bias current and offset
+      op
+      let qa = vector(6)
+      let qb = vector(6)
+      let qa[0] = v(xswa.tc_q)
+      let qa[1] = v(xswa.ti_q)
+      let qa[2] = v(xswa.fo_q)
+      let qa[3] = v(xswa.so_q)
+      let qa[4] = v(xswa.vi_q)
+      let qa[5] = v(xswa.amp_q)
+      let qb[0] = v(xswb.tc_q)
+      let qb[1] = v(xswb.ti_q)
+      let qb[2] = v(xswb.fo_q)
+      let qb[3] = v(xswb.so_q)
+      let qb[4] = v(xswb.vi_q)
+      let qb[5] = v(xswb.amp_q)
+      let wa = vector(6)
+      let wb = vector(6)
+      foreach k 1 2 3 4 5 6
+        let wa[$k - 1] = $ra[$k]
+        let wb[$k - 1] = $rb[$k]
+      end
+      let bad = mean(abs((qa gt $vddv / 2) - wa)) + mean(abs((qb gt $vddv / 2) - wb))
+      let bad = bad + (v(xrst.rs_n) gt $vddv / 2)
+      if bad gt 0
+        echo "stage_fault: switch states wrong, $mn $cn CM$ph"
+        set fails = 1
+      end
+
+      * The bias cell has a zero-current state that an operating point can
+      * land on, so its output is checked in every run.
+      if abs(i(viota) / $inom - 1) gt 0.5
+        echo "stage_fault: bias cell not started, $mn $cn CM$ph"
+        set fails = 1
+      end
+      let vos_mv = (v(outp) - v(outn)) * 1e3
+      if abs(vos_mv) ge abs($vosw)
+        set vosw = "$&vos_mv"
+      end
+
+      * --- differential loop, voltage then current injection
+      alter @vbp[acmag] = 0.5
+      alter @vbn[acmag] = 0.5
+      alter @vbn[acphase] = 180
+      ac dec 20 10 10g
+      let tv = -(v(sinp) - v(sinn)) / (v(inp) - v(inn))
+      let gain = db((v(outp) - v(outn)) / (v(inp) - v(inn)))
+      set pv = $curplot
+      alter @vbp[acmag] = 0
+      alter @vbn[acmag] = 0
+      alter @ibp[acmag] = 0.5
+      alter @ibn[acmag] = 0.5
+      alter @ibn[acphase] = 180
+      ac dec 20 10 10g
+      let ia = i(vbp) - i(vbn)
+      let ti = ia / (1 - ia)
+      let t = ({$pv}.tv * ti - 1) / ({$pv}.tv + ti + 2)
+      let tdb = db(t)
+      let fu = -1
+      meas ac fu when tdb=0 fall=1
+      if fu lt 0
+        echo "stage_fault: no crossover, $mn $cn CM$ph"
+        set fails = 1
+      end
+      let a0 = {$pv}.gain[0]
+      let again = {$pv}.gain
+      let a_mid = 1e9
+      let t_mid = 1e9
+      meas ac a_mid find again at=100k
+      meas ac t_mid find tdb at=100k
+      if a_mid gt 1e8
+        echo "stage_fault: no gain at 100 kHz, $mn $cn CM$ph"
+        set fails = 1
+      end
+      if t_mid gt 1e8
+        echo "stage_fault: no loop gain at 100 kHz, $mn $cn CM$ph"
+        set fails = 1
+      end
+      let beta = 10 ^ ((t_mid - a_mid) / 20)
+      if a0 lt $aw
+        set aw = "$&a0"
+      end
+      if beta lt $bw
+        set bw = "$&beta"
+      end
+      if fu lt $fw
+        set fw = "$&fu"
+      end
+      alter @ibp[acmag] = 0
+      alter @ibn[acmag] = 0
+      alter @ibn[acphase] = 0
+      alter @vbn[acphase] = 0
+
+      * --- output noise of the amplify phase, as the next pair samples it
+      if $cfg = 1
+        noise v(outp, outn) vbp dec 20 100 10g
+        let noise_uv = onoise_total * 1e6
+        if noise_uv gt $nw
+          set nw = "$&noise_uv"
+        end
+      end
+      destroy all
     end
-    let a0 = {$pv}.gain[0]
-    let again = {$pv}.gain
-    meas ac a_mid find again at=100k
-    meas ac t_mid find tdb at=100k
-    let beta = 10 ^ ((t_mid - a_mid) / 20)
-    let fu_mhz = fu / 1e6
-    echo "a_{$mn}_{$cn}_db = $&a0"
-    echo "beta_{$mn}_{$cn} = $&beta"
+
+    let fu_mhz = $fw / 1e6
+    echo "vos_{$mn}_{$cn}_mv = $vosw"
+    echo "a_{$mn}_{$cn}_db = $aw"
+    echo "beta_{$mn}_{$cn} = $bw"
     echo "fcl_{$mn}_{$cn}_mhz = $&fu_mhz"
-    alter @ibp[acmag] = 0
-    alter @ibn[acmag] = 0
-    alter @ibn[acphase] = 0
-    alter @vbn[acphase] = 0
-
-    * --- output noise of the amplify phase, as the next pair samples it
     if $cfg = 1
-      noise v(outp, outn) vbp dec 20 100 10g
-      let noise_uv = onoise_total * 1e6
-      echo "noise_{$mn}_uv = $&noise_uv"
+      echo "noise_{$mn}_uv = $nw"
     end
-    destroy all
   end
 end
 
