@@ -16,8 +16,10 @@
 vdd     vdd       0  {vdd}
 vrefp   refp_src  0  {vrefp}
 vrefn   refn_src  0  {vrefn}
+vcm     cm_src    0  {vcm}
 rrefp   refp_src  refp  100
 rrefn   refn_src  refn  100
+rcm     cm_src    cm    100
 
 * 2 MHz, rising edges at 200 ns + k 500 ns
 vstb    stb_src   0  pulse(0 {vdd} 200n 1n 1n 249n 500n)
@@ -56,7 +58,7 @@ cwon    outn      0     12f
 * Ladder and comparators, connected as in the core
 * ----------------------------------------------------------------------------
 
-xladder 0    refp refn vthp vthn                  refladder
+xladder 0    refp refn cm vthp vthn               refladder
 xcmphi  vdd  0    outp outn vthp vthn stb hi hib  comparator
 xcmplo  vdd  0    outn outp vthp vthn stb lo lob  comparator
 

@@ -22,7 +22,7 @@ xswb   VDDA VSSA WBTC WBTI WBFO WBSO WBVI WBAMP S1 S3 S4 S5 S6 S7 HI LO
 xrst   VDDA VSSA WR S3 S4 INP INN OUTP OUTN otareset
 
 * decision
-xladder VSSA VREFP VREFN VTHP VTHN refladder
+xladder VSSA VREFP VREFN VCM VTHP VTHN refladder
 xcmphi VDDA VSSA OUTP OUTN VTHP VTHN STB CHI CHIB comparator
 xcmplo VDDA VSSA OUTN OUTP VTHP VTHN STB CLO CLOB comparator
 

@@ -7,9 +7,10 @@ E {}
 C {iopin.sym} -400 -300 0 0 {name=p1 lab=VSSA}
 C {ipin.sym} -400 -260 0 0 {name=p2 lab=VREFP}
 C {ipin.sym} -400 -220 0 0 {name=p3 lab=VREFN}
-C {opin.sym} -400 -180 0 0 {name=p4 lab=VTHP}
-C {opin.sym} -400 -140 0 0 {name=p5 lab=VTHN}
-T {ladder, eight equal units} -80 -110 0 0 0.35 0.35 {}
+C {ipin.sym} -400 -180 0 0 {name=p6 lab=VCM}
+C {opin.sym} -400 -140 0 0 {name=p4 lab=VTHP}
+C {opin.sym} -400 -100 0 0 {name=p5 lab=VTHN}
+T {two ladders from VCM, four equal units each} -80 -110 0 0 0.35 0.35 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 0 0 0 0 {name=R1 L=60 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 0 -30 0 1 {name=l1 lab=VREFP}
 C {lab_pin.sym} 0 30 0 1 {name=l2 lab=N1}
@@ -27,11 +28,11 @@ C {lab_pin.sym} 480 0 0 0 {name=l9 lab=VSSA}
 T {100 mV, 1.65 uA} 440 45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 750 0 0 0 {name=R4 L=60 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 750 -30 0 1 {name=l10 lab=VTHP}
-C {lab_pin.sym} 750 30 0 1 {name=l11 lab=N4}
+C {lab_pin.sym} 750 30 0 1 {name=l11 lab=VCM}
 C {lab_pin.sym} 730 0 0 0 {name=l12 lab=VSSA}
 T {100 mV, 1.65 uA} 690 45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1000 0 0 0 {name=R5 L=60 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 1000 -30 0 1 {name=l13 lab=N4}
+C {lab_pin.sym} 1000 -30 0 1 {name=l13 lab=VCM}
 C {lab_pin.sym} 1000 30 0 1 {name=l14 lab=VTHN}
 C {lab_pin.sym} 980 0 0 0 {name=l15 lab=VSSA}
 T {100 mV, 1.65 uA} 940 45 0 0 0.2 0.2 {}
