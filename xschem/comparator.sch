@@ -93,37 +93,37 @@ C {lab_pin.sym} 0 970 0 1 {name=l49 lab=INP}
 C {lab_pin.sym} 0 1030 0 1 {name=l50 lab=GP}
 C {lab_pin.sym} -20 1000 0 0 {name=l51 lab=VSSA}
 T {about 22 kohm} -60 1045 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1200 0 0 {name=C1 model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1200 0 0 {name=C1 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 1170 0 1 {name=l52 lab=GP}
 C {lab_pin.sym} 0 1230 0 1 {name=l53 lab=VSSA}
-T {about 100 fF, holds kick charge} -60 1245 0 0 0.2 0.2 {}
+T {about 54 fF, holds kick charge} -60 1245 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 250 1000 0 0 {name=R2 L=24 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 250 970 0 1 {name=l54 lab=REFN}
 C {lab_pin.sym} 250 1030 0 1 {name=l55 lab=GRN}
 C {lab_pin.sym} 230 1000 0 0 {name=l56 lab=VSSA}
 T {about 22 kohm} 190 1045 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 250 1200 0 0 {name=C2 model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 250 1200 0 0 {name=C2 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 250 1170 0 1 {name=l57 lab=GRN}
 C {lab_pin.sym} 250 1230 0 1 {name=l58 lab=VSSA}
-T {about 100 fF, holds kick charge} 190 1245 0 0 0.2 0.2 {}
+T {about 54 fF, holds kick charge} 190 1245 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 500 1000 0 0 {name=R3 L=24 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 500 970 0 1 {name=l59 lab=REFP}
 C {lab_pin.sym} 500 1030 0 1 {name=l60 lab=GRP}
 C {lab_pin.sym} 480 1000 0 0 {name=l61 lab=VSSA}
 T {about 22 kohm} 440 1045 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 500 1200 0 0 {name=C3 model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 500 1200 0 0 {name=C3 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 500 1170 0 1 {name=l62 lab=GRP}
 C {lab_pin.sym} 500 1230 0 1 {name=l63 lab=VSSA}
-T {about 100 fF, holds kick charge} 440 1245 0 0 0.2 0.2 {}
+T {about 54 fF, holds kick charge} 440 1245 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 750 1000 0 0 {name=R4 L=24 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 750 970 0 1 {name=l64 lab=INN}
 C {lab_pin.sym} 750 1030 0 1 {name=l65 lab=GN}
 C {lab_pin.sym} 730 1000 0 0 {name=l66 lab=VSSA}
 T {about 22 kohm} 690 1045 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 750 1200 0 0 {name=C4 model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 750 1200 0 0 {name=C4 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 750 1170 0 1 {name=l67 lab=GN}
 C {lab_pin.sym} 750 1230 0 1 {name=l68 lab=VSSA}
-T {about 100 fF, holds kick charge} 690 1245 0 0 0.2 0.2 {}
+T {about 54 fF, holds kick charge} 690 1245 0 0 0.2 0.2 {}
 T {kickback dummies} -80 1290 0 0 0.35 0.35 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1400 0 0 {name=M26 L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 1370 0 1 {name=l69 lab=KC}
