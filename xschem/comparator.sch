@@ -63,30 +63,30 @@ C {lab_pin.sym} 770 400 0 1 {name=l31 lab=VDDA}
 C {lab_pin.sym} 730 400 0 0 {name=l32 lab=CLK}
 T {drain reset, no memory} 690 445 0 0 0.2 0.2 {}
 T {input and reference pairs} -80 490 0 0 0.35 0.35 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 600 0 0 {name=M1 L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 600 0 0 {name=M1 L=2 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 570 0 1 {name=l33 lab=DL}
 C {lab_pin.sym} 20 630 0 1 {name=l34 lab=TAIL}
 C {lab_pin.sym} 20 600 0 1 {name=l35 lab=VSSA}
 C {lab_pin.sym} -20 600 0 0 {name=l36 lab=GP}
-T {1 um2, 3.4 mV sigma} -60 645 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 250 600 0 0 {name=M2 L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {1 um2, narrow for overdrive} -60 645 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 250 600 0 0 {name=M2 L=2 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 270 570 0 1 {name=l37 lab=DL}
 C {lab_pin.sym} 270 630 0 1 {name=l38 lab=TAIL}
 C {lab_pin.sym} 270 600 0 1 {name=l39 lab=VSSA}
 C {lab_pin.sym} 230 600 0 0 {name=l40 lab=GRN}
 T {same as signal pair} 190 645 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 600 0 0 {name=M3 L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 600 0 0 {name=M3 L=2 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 520 570 0 1 {name=l41 lab=DR}
 C {lab_pin.sym} 520 630 0 1 {name=l42 lab=TAIL}
 C {lab_pin.sym} 520 600 0 1 {name=l43 lab=VSSA}
 C {lab_pin.sym} 480 600 0 0 {name=l44 lab=GRP}
 T {same as signal pair} 440 645 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 750 600 0 0 {name=M4 L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 750 600 0 0 {name=M4 L=2 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 770 570 0 1 {name=l45 lab=DR}
 C {lab_pin.sym} 770 630 0 1 {name=l46 lab=TAIL}
 C {lab_pin.sym} 770 600 0 1 {name=l47 lab=VSSA}
 C {lab_pin.sym} 730 600 0 0 {name=l48 lab=GN}
-T {1 um2, 3.4 mV sigma} 690 645 0 0 0.2 0.2 {}
+T {1 um2, narrow for overdrive} 690 645 0 0 0.2 0.2 {}
 T {input isolation} -80 890 0 0 0.35 0.35 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 0 1000 0 0 {name=R1 L=24 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 0 970 0 1 {name=l49 lab=INP}
@@ -125,25 +125,25 @@ C {lab_pin.sym} 750 1170 0 1 {name=l67 lab=GN}
 C {lab_pin.sym} 750 1230 0 1 {name=l68 lab=VSSA}
 T {about 54 fF, holds kick charge} 690 1245 0 0 0.2 0.2 {}
 T {kickback dummies} -80 1290 0 0 0.35 0.35 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1400 0 0 {name=M26 L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1400 0 0 {name=M26 L=2 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 1370 0 1 {name=l69 lab=KC}
 C {lab_pin.sym} 20 1430 0 1 {name=l70 lab=KC}
 C {lab_pin.sym} 20 1400 0 1 {name=l71 lab=VSSA}
 C {lab_pin.sym} -20 1400 0 0 {name=l72 lab=GP}
 T {cancels channel charge} -60 1445 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 250 1400 0 0 {name=M27 L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 250 1400 0 0 {name=M27 L=2 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 270 1370 0 1 {name=l73 lab=KC}
 C {lab_pin.sym} 270 1430 0 1 {name=l74 lab=KC}
 C {lab_pin.sym} 270 1400 0 1 {name=l75 lab=VSSA}
 C {lab_pin.sym} 230 1400 0 0 {name=l76 lab=GRN}
 T {cancels channel charge} 190 1445 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 1400 0 0 {name=M28 L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 1400 0 0 {name=M28 L=2 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 520 1370 0 1 {name=l77 lab=KC}
 C {lab_pin.sym} 520 1430 0 1 {name=l78 lab=KC}
 C {lab_pin.sym} 520 1400 0 1 {name=l79 lab=VSSA}
 C {lab_pin.sym} 480 1400 0 0 {name=l80 lab=GRP}
 T {cancels channel charge} 440 1445 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 750 1400 0 0 {name=M29 L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 750 1400 0 0 {name=M29 L=2 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 770 1370 0 1 {name=l81 lab=KC}
 C {lab_pin.sym} 770 1430 0 1 {name=l82 lab=KC}
 C {lab_pin.sym} 770 1400 0 1 {name=l83 lab=VSSA}
@@ -173,12 +173,12 @@ C {lab_pin.sym} 1270 1630 0 1 {name=l98 lab=VSSA}
 C {lab_pin.sym} 1270 1600 0 1 {name=l99 lab=VSSA}
 C {lab_pin.sym} 1230 1600 0 0 {name=l100 lab=CLKB}
 T {drives dummy channels} 1190 1645 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 375 800 0 0 {name=M5 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 375 800 0 0 {name=M5 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 395 770 0 1 {name=l101 lab=TAIL}
 C {lab_pin.sym} 395 830 0 1 {name=l102 lab=VSSA}
 C {lab_pin.sym} 395 800 0 1 {name=l103 lab=VSSA}
 C {lab_pin.sym} 355 800 0 0 {name=l104 lab=CLK}
-T {tail switch} 315 845 0 0 0.2 0.2 {}
+T {tail switch, strong} 315 845 0 0 0.2 0.2 {}
 T {output buffers and SR latch} 1040 90 0 0 0.35 0.35 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1100 200 0 0 {name=M14 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1120 170 0 1 {name=l105 lab=VDDA}

@@ -1,3 +1,7 @@
+.. ----------------------------------------------------------------------------
+.. comparator.rst : design notes of the comparator and its thresholds
+.. ----------------------------------------------------------------------------
+
 =========================================
 Comparator and threshold ladder
 =========================================
@@ -15,7 +19,7 @@ while CLK is low and the StrongARM is reset. The strobe is the rising edge of
 CLK (STB in the core).
 
 Every gate of the four input devices is fed through its own poly resistor of
-about 22 kohm and loaded by a MIM capacitor of about 100 fF. The channel
+about 22 kohm and loaded by a MIM capacitor of about 54 fF. The channel
 charge that the input devices draw at the strobe comes from these local
 capacitors, so the signal and the reference inputs see the same kick whatever
 the source impedance outside. Four dummy devices, one on each gate node, have
@@ -23,10 +27,17 @@ their source and drain on a local copy of the clock (KC). Their channels
 vanish as the input channels form, so the net charge left on the inputs after
 a decision is about 0.2 fC.
 
-The ladder is eight equal high-resistance poly units from VREFP to VREFN, so
-each unit drops 100 mV. VTHP is tapped three units below VREFP and VTHN two
-units further down. Each tap has a MIM capacitor to VSSA and a third one joins
-the taps, which halves the differential kick for the same area.
+The taps come from two ladders of four equal units, from VREFP to VCM and
+from VCM to VREFN, with VTHP one unit above VCM and VTHN one unit below it
+(threshold ladder notes). Their difference is Vref/4 and their common mode
+follows VCM, as the OTA outputs do. Each tap has a MIM capacitor to VSSA and
+a third one joins the taps, which halves the differential kick for the same
+area.
+
+Each OTA output drives two comparator inputs, so it is loaded by two 22 kohm
+resistors, each into about 54 fF of MIM and the gates of one input device and
+one dummy (1 um2 each), where the first design had about 102 fF of MIM behind
+each resistor.
 
 The ports are listed in the following table.
 
@@ -58,6 +69,9 @@ The ports are listed in the following table.
      - VREFP, VREFN
      - 1.2 V and 0.4 V references
    * - refladder
+     - VCM
+     - 0.8 V common mode
+   * - refladder
      - VTHP, VTHN
      - 0.9 V and 0.7 V
 
@@ -73,28 +87,24 @@ The main devices are sized as in the following table.
      - Size (um)
      - Reason
    * - input and reference pairs
-     - LVT, W 2, L 0.5
+     - LVT, W 0.5, L 2
      - 1 um2 each gives about 3.4 mV threshold sigma, so the input-referred
-       sigma of four devices is about 7 mV
+       sigma of four devices is about 7 mV; the low W/L keeps a large
+       overdrive, which halves the threshold shift with the common mode
+       (section 5)
    * - tail switch
-     - W 1, L 0.5
-     - resolves 1 mV in about 2 ns at ss_cold
+     - W 2, L 0.15
+     - pulls the tail low early in the decision, resolves 1 mV in 5 ns at
+       ss_cold
    * - gate resistors
      - high-resistance poly 0.35, L 24
-     - 2.4 ns with the local capacitor, settled long before the next strobe
+     - 1.2 ns with the local capacitor, settled long before the next strobe
    * - gate capacitors
-     - MIM 7 x 7
-     - about 100 fF, keeps the kick local during the decision
+     - MIM 5 x 5
+     - about 54 fF, keeps the kick local during the decision
    * - dummies
-     - LVT, W 2, L 0.5
+     - LVT, W 0.5, L 2
      - same channel charge as the input devices
-   * - ladder units
-     - high-resistance poly 0.35, L 60
-     - 1.65 uA at tt, 1.81 uA at ff_hot
-   * - tap capacitors
-     - MIM 12 x 12, three
-     - tap time constant below 100 ns, so the tap recovers within the
-       250 ns between the reset and the next strobe
 
 3 Verification
 ==============
