@@ -110,13 +110,15 @@ The main devices are sized as in the following table.
 ==============
 
 The testbench holds both comparators, connected as in the core, with the
-ladder fed from VREFP and VREFN through 100 ohm and STB through 50 ohm with
-1 ns edges at 2 MHz. Each OTA output is represented by 5 kohm and its lightest
-load, 120 fF in the hold of cycle 0, with 12 fF of wire. Q carries 20 fF.
-Twelve strobes cover 1 mV overdrive on both sides of both thresholds, full
-scale of both signs, and a 1 mV input of opposite sign after full scale. A
-decision is counted wrong if Q or QB is wrong 20 ns after the strobe or just
-before the next one. The results are given in the following table.
+ladder fed from VREFP, VREFN and VCM through 100 ohm and STB through 50 ohm
+with 1 ns edges at 2 MHz. Each OTA output is represented by 5 kohm and its
+lightest load, 120 fF in the hold of cycle 0, with 12 fF of wire. Q carries
+20 fF. Twelve strobes cover 1 mV overdrive on both sides of both thresholds,
+full scale of both signs, and a 1 mV input of opposite sign after full scale.
+A decision is counted wrong if Q or QB is wrong 20 ns after the strobe or just
+before the next one. The results of the present schematic are given in the
+following table (`signoff sim signoff/aticyc.toml comparator --corner NAME
+--samples 0`, schematic).
 
 .. list-table::
    :header-rows: 1
@@ -127,9 +129,9 @@ before the next one. The results are given in the following table.
      - ff_hot
      - Limit
    * - delay_ns
-     - 1.38
-     - 2.06
-     - 1.07
+     - 2.36
+     - 5.01
+     - 1.79
      - 15
    * - errors
      - 0
@@ -137,14 +139,14 @@ before the next one. The results are given in the following table.
      - 0
      - 0
    * - kick_mv, differential at the OTA outputs
-     - 0.25
-     - 0.38
-     - 0.37
+     - 1.37
+     - 0.97
+     - 2.28
      -
    * - kick_fc, net differential charge per strobe
-     - 0.22
-     - 0.21
-     - 0.23
+     - 0.34
+     - 0.33
+     - 0.34
      -
    * - ladder_ua
      - 1.65
@@ -152,12 +154,15 @@ before the next one. The results are given in the following table.
      - 1.81
      - 2
    * - idd_ua, both comparators
-     - 0.45
-     - 0.39
-     - 0.77
+     - 0.36
+     - 0.30
+     - 0.71
      - 1
 
-The offset under mismatch has not been simulated yet.
+The kick is larger than with the first input pair (0.25 mV to 0.38 mV). It
+comes after the sampling instant of step 1, so it does not alter a sampled
+charge. The effective threshold inside the core, with the
+kick and the strobe timing of the core, is given in section 6.
 
 4 Design failures
 =================
@@ -184,41 +189,126 @@ At the default reltol the step control tolerates about 1.8 mV on a 1.8 V node,
 which is more than the overdrive under test. The testbench sets reltol to
 1e-5. Its CPU time at tt is about 5 s.
 
+The first in-core threshold testbench alternated the reset of cycle 7 with
+the hold of cycle 0 and searched on the hold strobes. At tt it gave 200.3 mV
+and -196.8 mV with the outputs within 1.4 mV of VCM. The last digit, which
+has no redundancy, is decided on an amplify strobe, where the output common
+mode can differ, so the testbench now searches on the amplify of pair B with
+pair A tracking, as in cycle 6.
+
+At the default reltol (1e-3) the in-core testbench put the upper threshold at
+188.4 mV at tt, where reltol 1e-4 gives 200.4 mV, because the step control
+decides the StrongARM latch, as in the settling testbench (whole-converter
+notes, section 12). The testbench runs at reltol 1e-4.
+
 5 Threshold against the input common mode
 =========================================
 
 The signal pair and the reference pair share one tail, so the decision
-compares sums of two device currents whose curvature is strong where the
-inputs sit. Before the strobe the tail node floats up to about 0.5 V, and the
-input devices start the integration near weak inversion. The threshold then
-moves when the common mode of INP and INN departs from that of the taps
-(0.8 V). It was measured with a scratch deck that ramps INP - INN through
-the threshold by 2 mV for each strobe at 5 MHz (reltol 1e-5, signoff sim at
-ss_cold with vcm set by --at), as given in the following table.
+compares sums of two device currents, each pair carrying 200 mV of
+differential input at the threshold. When the common mode of INP and INN
+departs from that of the taps, the pair with the higher common mode takes
+more of the tail current and with it more transconductance, and the threshold
+moves. The shift falls with the overdrive of the input devices during the
+integration. It was measured with a scratch deck that holds the taps at
+0.8 V plus or minus 0.1 V and ramps INP - INN through the upper threshold by
+1 mV for each strobe at 5 MHz (reltol 1e-5, signoff sim at ss_cold with the
+input common mode set by --at, schematic), as given in the following table.
 
 .. list-table::
    :header-rows: 1
 
    * - Input common mode
-     - Threshold shift, tail switch W 1 L 0.5
-     - Threshold shift, tail switch W 4 L 0.15
+     - First pair (W 2 L 0.5, tail W 1 L 0.5, 102 fF)
+     - W 0.5 L 2 pairs, separate tails W 2 L 0.15, 102 fF
+     - Present (W 0.5 L 2, tail W 2 L 0.15, 54 fF)
    * - 0.75 V
-     - +97 mV
-     - +83 mV
-   * - 0.80 V
-     - -1.4 mV
-     - -1.4 mV
+     - +99.5 mV
+     - +44.5 mV
+     - +48.5 mV
    * - 0.85 V
      - -78 mV
-     - -56 mV
+     - -28.5 mV
+     - -31.5 mV
 
-The shift is about 2 mV for each millivolt of common-mode difference. Inside
-the converter the OTA outputs sit within 3 mV of VCM at the strobe of
-cycle 0 and within about 25 mV of it in later holds, so the threshold moves
-by up to about 6 mV and 50 mV, inside the redundancy of the 1.5-bit stage
-(plus or minus Vref/4). A stronger tail switch gave only a quarter less shift,
-and it was not kept. A threshold that follows the output common mode needs a
-different input stage (for example switched-capacitor thresholds, or taps
-tied to VCM), and is not built. The comparator testbench at 1 mV overdrive
-therefore fails at the input common-mode crossings, which are listed in
-signoff/pending.
+The first pair shifted about 1.8 mV for each millivolt of common-mode
+difference, the present one about 0.8 mV. Separate tails for the signal and
+the reference pair gave little more and were not kept. A tail switch of W 4
+L 0.15 with the first pair cut the shift by only a quarter, because the
+first pairs (W/L 4) ran at a small overdrive whatever the tail.
+
+Two common-mode differences reach the comparators in the core. The tap common
+mode is now VCM plus a quarter of the offset of the references from VCM
+(threshold ladder notes), 12.5 mV at the vcm crossings, where the single
+ladder from VREFP to VREFN left 50 mV. The OTA outputs sit 12 mV to 16 mV
+above VCM at the amplify strobe at ss_cold (section 6), which the taps do
+not follow. A threshold that follows the output common mode itself would need
+switched-capacitor thresholds, and is not built.
+
+6 Threshold inside the core
+===========================
+
+The testbench cmp_threshold finds the effective threshold of each comparator
+on the stage as the core has it: OTA, CMFB, capacitor array, pair switches,
+reset switches, bias cell, ladder, both comparators, digit latch and phase
+generator, with the inputs through 10 kohm, the references and VCM through
+100 ohm and the clock through 50 ohm with 1 ns edges at 2 MHz. Fixed role
+sources, changed at the falling edges, repeat three cycles: the reset of
+cycle 7 with pair A tracking, the hold of cycle 0 with pair B sampling the
+held input, and the amplify of pair B with pair A tracking, as in cycle 6,
+whose strobe gives the last digit, which has no redundancy. The input sits
+near half a threshold, so the hold takes digit 0 (the testbench checks this)
+and the amplify strobe decides on twice the input.
+
+After each amplify decision, latched in the digit latch at step 7, a
+behavioural accumulator moves the input by a step against the decision, and
+the input settles through its 10 kohm before pair A samples it. The step
+starts at 32 mV and halves at every decision, so nine strobes cover the
+threshold 128 mV either side with a last step of 0.5 mV at the OTA output.
+The differential OTA output is read at the crossing of STB at each strobe.
+The threshold is the mean of the highest output decided low and the lowest
+decided high, and the testbench fails if the two are more than 1 mV apart
+or the search never crossed. Each figure is started from a sentinel and
+checked. The threshold error is the difference from plus or minus Vref/4,
+and error_mv is the one of larger magnitude, with its sign.
+
+The results are given in the following table (`signoff sim
+signoff/aticyc.toml cmp_threshold --corner NAME --samples 0`, drawn OTA, CMFB
+and array extracted, the rest schematic). The first two columns were run
+with the ladder already tapped from VCM.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - First pair, 102 fF, tt / ss_cold / ff_hot
+     - First pair, 54 fF, tt / ss_cold / ff_hot
+     - Present, tt / ss_cold / ff_hot
+   * - thr_hi_mv
+     - 200.4 / 172.7 / 199.8
+     - 200.4 / 173.2 / 199.7
+     - THR_HI
+   * - thr_lo_mv
+     - -196.4 / -172.7 / -193.5
+     - -196.3 / -173.1 / -193.4
+     - THR_LO
+   * - error_mv (limit 50 in magnitude)
+     - 3.6 / 27.3 / 6.5
+     - 3.7 / 26.9 / 6.6
+     - ERR
+   * - output common mode at the strobes (mV)
+     - 796 to 802 / 812 to 816 / 791 to 804
+     - 796 to 802 / 812 to 815 / 791 to 804
+     - CMR
+
+At ss_cold the OTA outputs sit 12 mV to 16 mV above VCM at the amplify
+strobe, so both thresholds move inwards. The narrow input pairs halved that
+shift. The lighter input capacitors moved no threshold by more than 0.5 mV,
+so they were kept.
+
+With five mismatch samples at tt (`--samples 5`) the threshold error was
+MISMATCH.
+
+At the vcm crossings the testbench gave CROSS.
+
+One run at tt took TIMETT of CPU while other runs shared the machine.
