@@ -270,7 +270,9 @@ The threshold is the mean of the highest output decided low and the lowest
 decided high, and the testbench fails if the two are more than 1 mV apart
 or the search never crossed. Each figure is started from a sentinel and
 checked. The threshold error is the difference from plus or minus Vref/4,
-and error_mv is the one of larger magnitude, with its sign.
+and error_mv is the one of larger magnitude, with its sign. Note that the
+amplify always takes digit 0, so a common-mode step that a reference step of
+digit +1 or -1 leaves on the OTA outputs is not covered.
 
 The results are given in the following table (`signoff sim
 signoff/aticyc.toml cmp_threshold --corner NAME --samples 0`, drawn OTA, CMFB
@@ -287,19 +289,19 @@ with the ladder already tapped from VCM.
    * - thr_hi_mv
      - 200.4 / 172.7 / 199.8
      - 200.4 / 173.2 / 199.7
-     - THR_HI
+     - 200.3 / 188.6 / 199.7
    * - thr_lo_mv
      - -196.4 / -172.7 / -193.5
      - -196.3 / -173.1 / -193.4
-     - THR_LO
+     - -198.7 / -188.6 / -197.7
    * - error_mv (limit 50 in magnitude)
      - 3.6 / 27.3 / 6.5
      - 3.7 / 26.9 / 6.6
-     - ERR
+     - 1.3 / 11.4 / 2.3
    * - output common mode at the strobes (mV)
      - 796 to 802 / 812 to 816 / 791 to 804
      - 796 to 802 / 812 to 815 / 791 to 804
-     - CMR
+     - 796 to 802 / 812 to 816 / 791 to 804
 
 At ss_cold the OTA outputs sit 12 mV to 16 mV above VCM at the amplify
 strobe, so both thresholds move inwards. The narrow input pairs halved that
@@ -309,6 +311,39 @@ so they were kept.
 With five mismatch samples at tt (`--samples 5`) the threshold error was
 MISMATCH.
 
-At the vcm crossings the testbench gave CROSS.
+At the vcm crossings (`signoff sim crossings/crossings.toml cmp_threshold
+--corner NAME --samples 0`, drawn blocks extracted) the testbench gave the
+following figures. The output common mode of 762 mV to 768 mV and 841 mV to
+850 mV at the strobes lies close to the tap common mode of 762.5 mV and
+837.5 mV.
 
-One run at tt took TIMETT of CPU while other runs shared the machine.
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - thr_hi_mv
+     - thr_lo_mv
+     - error_mv
+   * - ss_cold_vcm_low (0.75 V)
+     - 194.9
+     - -195.3
+     - -5.1
+   * - ss_cold_vcm_high (0.85 V)
+     - 192.6
+     - -192.8
+     - -7.4
+
+The comparator testbench at 1 mV overdrive still fails at both vcm crossings
+(16 wrong decisions at ss_cold_vcm_high, and no flip within the strobe window
+at ss_cold_vcm_low), because its inputs sit at VCM while the taps sit 12.5 mV
+from it, which moves the threshold by about 10 mV. That testbench holds the
+threshold to 1 mV, which only taps exactly at VCM can meet, and the in-core
+figures above are the ones that the last digit sees.
+
+One run at tt took 5.7 minutes of CPU (ss_cold 6.9, ff_hot 7.1) while other
+runs shared the machine, so the figures are not those of an idle machine.
+
+After the changes of the ladder and the comparator, conv_fast converted its
+16 levels with code_error_lsb 0 at tt and at ss_cold (`signoff sim
+signoff/aticyc.toml conv_fast --corner NAME --samples 0`, drawn blocks
+extracted), with idd_ua 83.0 and 69.9.

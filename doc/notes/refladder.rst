@@ -69,7 +69,45 @@ current flows in or out of VCM. With VCM 50 mV from the middle of the
 references, VCM carries the difference of the two ladder currents, about
 0.4 uA.
 
-3 Design failures
+3 Verification
+==============
+
+The comparator testbench feeds the ladder from VREFP, VREFN and VCM through
+100 ohm and reads the taps and the current from VREFP before the first
+strobe. Its figures are given in the following table (`signoff sim
+signoff/aticyc.toml comparator --corner NAME --samples 0`, and
+crossings/crossings.toml for the vcm crossing, schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+     - ss_cold_vcm_high
+   * - vthp_v
+     - 0.89996
+     - 0.89996
+     - 0.89995
+     - 0.93744
+   * - vthn_v
+     - 0.70004
+     - 0.70004
+     - 0.70005
+     - 0.73752
+   * - ladder_ua, from VREFP
+     - 1.65
+     - 1.54
+     - 1.81
+     - 1.35
+
+At the vcm crossing the taps are still 200 mV apart, and their common mode of
+837.5 mV is 12.5 mV below VCM, as the equations of section 1 give. The
+effective thresholds inside the core are given in the comparator notes,
+section 6.
+
+4 Design failures
 =================
 
 The first ladder ran as one string of eight units from VREFP to VREFN, so the
