@@ -308,8 +308,47 @@ strobe, so both thresholds move inwards. The narrow input pairs halved that
 shift. The lighter input capacitors moved no threshold by more than 0.5 mV,
 so they were kept.
 
-With five mismatch samples at tt (`--samples 5`) the threshold error was
-MISMATCH.
+With five mismatch samples at tt (`signoff sim signoff/aticyc.toml
+cmp_threshold --corner tt --samples 5`, 38 minutes of CPU) error_mv ran from
+-10.9 mV to 26.8 mV, as given in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sample
+     - thr_hi_mv
+     - thr_lo_mv
+     - error_mv
+   * - 1
+     - 201.6
+     - -173.2
+     - 26.8
+   * - 2
+     - 221.9
+     - -202.1
+     - 21.9
+   * - 3
+     - 194.9
+     - -174.8
+     - 25.2
+   * - 4
+     - 205.5
+     - -210.9
+     - -10.9
+   * - 5
+     - 210.3
+     - -205.3
+     - 10.3
+
+The spread of the five samples is 10.1 mV and 17.9 mV (sigma of thr_hi_mv
+and thr_lo_mv), about twice the 7 mV that the input devices alone give
+(section 2). The latch devices and the reset switches add their offsets
+through the lower transconductance of the narrow input pairs, which has not
+been traced device by device. Three sigma of the wider spread and the 11 mV
+of ss_cold together come close to the 50 mV row.
+
+The first comparator was not run with mismatch in the core, so the narrow
+pairs cannot yet be credited or blamed for the spread.
 
 At the vcm crossings (`signoff sim crossings/crossings.toml cmp_threshold
 --corner NAME --samples 0`, drawn blocks extracted) the testbench gave the
@@ -334,8 +373,8 @@ following figures. The output common mode of 762 mV to 768 mV and 841 mV to
      - -7.4
 
 The comparator testbench at 1 mV overdrive still fails at both vcm crossings
-(16 wrong decisions at ss_cold_vcm_high, and no flip within the strobe window
-at ss_cold_vcm_low), because its inputs sit at VCM while the taps sit 12.5 mV
+(16 wrong decisions at ss_cold_vcm_high, and at ss_cold_vcm_low a 1 mV
+strobe that did not flip, so that its delay could not be measured), because its inputs sit at VCM while the taps sit 12.5 mV
 from it, which moves the threshold by about 10 mV. That testbench holds the
 threshold to 1 mV, which only taps exactly at VCM can meet, and the in-core
 figures above are the ones that the last digit sees.
