@@ -25,7 +25,7 @@ capacitors, so the signal and the reference inputs see the same kick whatever
 the source impedance outside. Four dummy devices, one on each gate node, have
 their source and drain on a local copy of the clock (KC). Their channels
 vanish as the input channels form, so the net charge left on the inputs after
-a decision is about 0.2 fC.
+a decision is about 0.3 fC.
 
 The taps come from two ladders of four equal units, from VREFP to VCM and
 from VCM to VREFN, with VTHP one unit above VCM and VTHN one unit below it
@@ -342,9 +342,9 @@ cmp_threshold --corner tt --samples 5`, 38 minutes of CPU) error_mv ran from
 
 The spread of the five samples is 10.1 mV and 17.9 mV (sigma of thr_hi_mv
 and thr_lo_mv), about twice the 7 mV that the input devices alone give
-(section 2). The latch devices and the reset switches add their offsets
-through the lower transconductance of the narrow input pairs, which has not
-been traced device by device. Three sigma of the wider spread and the 11 mV
+(section 2). Offsets of the latch devices, referred to the input through the
+lower transconductance of the narrow input pairs, are the likely addition,
+which has not been traced device by device. Three sigma of the wider spread and the 11 mV
 of ss_cold together come close to the 50 mV row.
 
 The first comparator was not run with mismatch in the core, so the narrow
