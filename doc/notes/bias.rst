@@ -205,3 +205,29 @@ Output 12.04 uA at ff_hot with R2 of 8 x 106 um
   The share that balanced ff_hot against ss_cold_rc_low left tt at 10.24 uA
   and only 4 % below the upper bound. R2 was lengthened to 8 x 112 um, which
   centres the spread.
+
+6 Bias of the block benches
+===========================
+
+The block benches of the OTA (ota_loop, ota_alone, ota_offset, cm_loop,
+cm_settle and the stage deck of the model) now take IBIAS from this cell,
+with SLOWQ driven through 1 kohm, in place of an ideal or behavioural
+source. Each bench reads the cell's output through a 0 V source and prints
+no figure when it is more than 50 % away from 10 uA or 1 uA, because an
+operating point can land on the zero-current state of the core. In the
+operating points of ota_alone (`signoff run signoff/ota.toml`, schematic of
+the cell, drawn OTA as its load) the output is as listed in the following
+table. It equals the settled output of bias_start within 0.01 uA.
+
+=========  =========  =========
+Corner     Fast (uA)  Slow (uA)
+=========  =========  =========
+tt         9.873      0.987
+ss_cold    8.492      0.842
+ff_hot     11.653     1.172
+=========  =========  =========
+
+In cm_settle the cell starts from the 1 us supply ramp with the OTA, the
+CMFB, the phase generator and the comparators, and its output is 8.23 uA
+2 us after the ramp and 8.49 uA after 3 us at ss_cold_vcm_high. The cell
+was not changed, so bias_start was not run again.

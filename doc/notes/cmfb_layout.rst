@@ -86,6 +86,21 @@ ff_hot    slow   81.32 deg      81.06 deg      81.06 deg
 The limit is 60 deg. One run of cm_loop at one corner and one mode takes
 about 16 s of CPU.
 
+cm_loop now loads the OTA outputs with both comparators and the ladder as in
+the core, takes IBIAS from the bias cell, and holds the strobe high in CM2
+and low in CM1. The NMOS cascodes of the OTA were lengthened for the
+slow-mode gain (residue amplifier notes, section 10). With these changes
+`signoff run signoff/cmfb.toml` (extracted CMFB) gives the margins in the
+following table, with zero DRC errors and an LVS match.
+
+========= ============ ============
+Corner    Fast         Slow
+========= ============ ============
+tt        87.10 deg    83.61 deg
+ss_cold   77.37 deg    78.91 deg
+ff_hot    87.24 deg    83.40 deg
+========= ============ ============
+
 4 Design failures
 =================
 

@@ -48,19 +48,25 @@ is short, garbled or holds an invalid conversion.
 ---------
 
 stage.sp holds the OTA, CMFB, array, both pair switches and the reset switch
-with the same wiring, bias and loop breaks as the OTA loop bench. It runs the
-hold of cycle 0 and the amplify of cycle 1, each at 10 uA and at 1 uA of
-bias. The model parameters are taken as listed in the following table.
+with the same wiring, bias and loop breaks as the OTA loop bench. The OTA
+outputs carry both comparators and the ladder as in the core, and IBIAS
+comes from the bias cell, whose SLOWQ input sets the mode (the shared part
+is benches/stage_load.spice, so the model bench lists comparator, refladder
+and bias among its cells). It runs the hold of cycle 0 and the amplify of
+cycle 1 in each mode, each with the CMFB frozen in CM2 (strobe high) and in
+CM1 (strobe low), and prints the worse phase: the lower gain, feedback
+factor and bandwidth, the larger offset and the larger noise. The model
+parameters are taken as listed in the following table.
 
 ============= ======================================================== ============
 Parameter     Taken from                                               Printed as
 ============= ======================================================== ============
-GAIN_FAST_DB  OTA gain at 10 Hz, amplify, 10 uA                        a_fast_db
-GAIN_SLOW_DB  OTA gain at 10 Hz, amplify, 1 uA                         a_slow_db
-BETA          loop gain over OTA gain at 100 kHz, amplify, 10 uA       beta
+GAIN_FAST_DB  OTA gain at 10 Hz, amplify, fast mode                    a_fast_db
+GAIN_SLOW_DB  OTA gain at 10 Hz, amplify, slow mode                    a_slow_db
+BETA          loop gain over OTA gain at 100 kHz, amplify, fast mode   beta
 BETA_HOLD     the same in hold                                         beta_hold
-FCL_FAST_MHZ  unity-gain frequency of the loop gain, amplify, 10 uA    fcl_fast_mhz
-FCL_SLOW_MHZ  the same at 1 uA                                         fcl_slow_mhz
+FCL_FAST_MHZ  unity-gain frequency of the loop gain, amplify, fast     fcl_fast_mhz
+FCL_SLOW_MHZ  the same in slow mode                                    fcl_slow_mhz
 VOS_MV        output differential at the operating point, amplify      vos_mv
 CAP_ERROR_A/B Cs/Cf - 1 of each pair, both sides averaged              c_ratio_a/b
 NOISE_RMS_MV  OTA noise and kT/C, per mode                             noise_*_uv
@@ -209,3 +215,30 @@ which put 52 mV on the output of the stage, and the crossover measure then
 failed. The array deck now skips the operating point (``noopac``), since it
 is linear, and the stage deck gives every node 1e14 ohm to ground. This moved
 no nominal figure by more than about 1 %.
+
+8 Stage deck with the core's load and bias
+==========================================
+
+With the comparators, the ladder and the bias cell in the stage deck, the
+model bench (`signoff sim signoff/aticyc.toml model --corner X --samples 0`,
+drawn blocks extracted, the rest from schematics) gives the figures in the
+following table. Its gain and bandwidth equal those of ota_loop at the same
+corner. These figures supersede the stage figures given above.
+
+==================  =======  =======  =======
+Figure              tt       ss_cold  ff_hot
+==================  =======  =======  =======
+a_fast_db           81.57    80.05    83.28
+a_slow_db           75.65    75.10    75.81
+beta                0.171    0.186    0.156
+beta_hold           0.286    0.300    0.265
+fcl_fast_mhz        5.52     6.41     5.60
+fcl_slow_mhz        0.711    0.792    0.721
+ota_noise_fast_uv   395      346      472
+ota_noise_slow_uv   371      308      449
+sndr_fast_db        48.74    48.81    48.61
+sndr_slow_db        48.70    48.84    48.61
+==================  =======  =======  =======
+
+One run at tt took 17 s of CPU, with other runs sharing the machine.
+

@@ -723,3 +723,245 @@ No.  Failure and cause                            Fix
      bench at the 85 C crossings. A copied        corner's own header only.
      deck kept the supply of another corner.
 ===  ===========================================  ===========================================
+
+10 Load and bias of the core
+============================
+
+10.1 Testbenches
+----------------
+
+Every block bench of the OTA (ota_loop, ota_alone, ota_offset, cm_loop,
+cm_settle and the stage deck of the model) now places on the OTA outputs
+what the core places there. benches/stage_load.spice holds the ladder, both
+comparators connected as xcmphi and xcmplo of the core, the bias cell with a
+0 V ammeter in series with IOTA, and the wire estimates of the core (12 fF on
+each output, 3 fF on CHI and CLO, 8 fF on STB). The 10 fF stand-ins and the
+ideal or behavioural IBIAS sources are gone. Each comparator input is about
+22 kohm into 100 fF, so each output carries two such branches.
+
+SLOWQ drives the bias cell through 1 kohm, from a DC level in the AC
+benches and from a source that rises with the supply in cm_settle. Every
+operating point checks the ammeter and the bench prints no figure when the
+bias is more than 50 % away from 10 uA or 1 uA, because the bias cell has a
+zero-current state that an operating point can reach.
+
+The differential loop of ota_loop and of the stage deck is measured with the
+CMFB frozen in CM2 and in CM1, as the common-mode loop already was, and each
+figure takes the worse phase. STB is held high with CM2 and low with CM1,
+the levels it has while CLK is high and low. CM2 gives the lower crossover
+(the refresh capacitors are on the outputs) and CM1 the lower loop gain, by
+less than 0.1 dB. ota_alone takes the lower gain of the two phases.
+
+Two figures were added to ota_loop, with own rows in the converter
+configuration, as listed in the following table.
+
+==================  ===================================================  ========
+Figure              Definition                                           Limit
+==================  ===================================================  ========
+loop_gain_slow_db   gain_slow_db times the feedback factor, amplify,     >= 58
+                    lower of cycles 1 and 6 (6N + 10 dB)
+fcl_slow_mhz        unity-gain frequency of the loop gain in slow mode,  >= 0.53
+                    amplify, lower of cycles 1 and 6 (N fc / 3 at
+                    200 kHz)
+==================  ===================================================  ========
+
+10.2 Slow-mode loop gain
+------------------------
+
+With the bias cell in place, the slow-mode loop gain read 57.0 dB at tt,
+57.8 dB at ss_cold and 55.9 dB at ff_hot, against 58 dB, while the fast
+mode read 65 to 66 dB. The OTA gain was 71.7 dB in slow mode and 80.9 dB in
+fast mode at tt.
+
+The operating point of one side in ota_alone at tt (OTA from its schematic)
+is listed in the following table.
+
+================================  ==========  ==========
+Quantity                          Fast        Slow
+================================  ==========  ==========
+sink current, MN1 (uA)            10.1        1.16
+VDS of MN1 (V)                    0.30        0.11
+gds of MN1 (uS)                   0.72        0.75
+gm / gds of the cascode MNC1      113         133
+output resistance, NMOS side      113         136
+(Mohm)
+output resistance, PMOS side      44          277
+(Mohm)
+================================  ==========  ==========
+
+Every current falls tenfold in slow mode, but the output resistance of the
+NMOS side does not rise. The sinks run in weak inversion, where a device
+leaves saturation unless VDS exceeds about 4 kT/q, and its conductance
+carries a term of about (ID / UT) exp(-VDS / UT). The wide-swing bias of
+VBNC sets the sink VDS from the triode device MB9, whose drop falls with the
+current, so the sinks sit at 0.11 V (4.4 UT) in slow mode and their
+conductance stays near its fast-mode value. The PMOS side scales as
+expected. The device conductances alone give 70 dB against the 71.7 dB
+measured, so the switches, the leakage and the CMFB add nothing that
+matters.
+
+The NMOS cascodes MNC1 and MNC2 are made 32/1 from 16/0.5, and the replica
+cascodes MR3 and MR5 8/1 from 4/0.5 to keep the replica a quarter-scale
+copy. The longer cascode has about twice the intrinsic gain, and at the same
+current density per unit width its lower gate-source voltage raises the sink
+VDS by about 30 mV in slow mode. The fast-mode sink VDS rises by about
+35 mV too, which costs 3.8 dB of gain at +-0.7 V at ff_hot, and the drain
+capacitance of the wider cascode costs about 1 % of bandwidth. No current
+was added.
+
+The attempts are listed in the following table. They were simulated at tt
+with the OTA from its schematic in the ota_alone setup (gain at 10 Hz with
+the outputs at VCM and at +-0.7 V differential).
+
+===  ====================================  =========  =========  =========
+No.  Change                                slow gain  fast gain  fast gain
+                                           (dB)       (dB)       +-0.7 V
+                                                                 (dB)
+===  ====================================  =========  =========  =========
+0    none                                  71.72      80.94      77.59
+1    MB8 32/0.75 or 64/0.75                71.47      80.84      77.59
+2    MB9 two 0.5/6 in series               77.28      81.77      63.34
+3    MNC1, MNC2 16/1                       72.79      81.04      76.56
+4    MNC1, MNC2 32/1                       75.63      81.57      76.93
+5    no. 4, MR3 and MR5 8/1                75.65      81.57      77.03
+6    no. 5, MB9 0.5/7                      76.37      81.79      74.68
+7    no. 5, MB9 0.5/8                      76.90      81.89      70.80
+8    MNC 48/1.5, MR3 and MR5 12/1.5        76.43      82.03      77.37
+===  ====================================  =========  =========  =========
+
+A wider MB8 leaves VBNC where it was, because MB9 alone sets it. A longer
+MB9 raises the sink drains in both modes and takes the fast-mode swing
+first. Attempt 5 was adopted. At ff_hot it gives 75.82 dB slow and 68.67 dB
+at +-0.7 V (71.39 dB and 72.47 dB before).
+
+10.3 Results
+------------
+
+The figures of ota_loop with the OTA, the CMFB and the array from their
+layouts (`signoff sim signoff/aticyc.toml ota_loop --corner X --samples 0`)
+are listed in the following table. They replace those of section 9.4.
+
+==================  =======  =======  =======  ========
+Figure              tt       ss_cold  ff_hot   Limit
+==================  =======  =======  =======  ========
+gain_fast_db        81.57    80.05    83.28    >= 66
+gain_slow_db        75.65    75.11    75.81    >= 66
+pm_fast_deg         74.03    70.62    74.63    >= 60
+pm_slow_deg         73.79    70.25    75.07    >= 60
+cm_pm_fast_deg      86.95    76.79    87.11    >= 60
+cm_pm_slow_deg      83.75    79.39    83.56    >= 60
+loop_gain_fast_db   65.90    65.10    66.85    >= 58
+loop_gain_slow_db   60.92    61.05    60.37    >= 58
+fcl_fast_mhz        5.52     6.41     5.60     >= 5.3
+fcl_slow_mhz        0.711    0.792    0.721    >= 0.53
+gain_swing_fast_db  77.06    76.81    68.74    >= 59
+==================  =======  =======  =======  ========
+
+With the comparators, the ladder and the bias cell in place but before the
+cascode change, the same runs gave fcl_fast_mhz 5.56, 6.47 and 5.65 MHz and
+pm_fast_deg 75.6, 70.5 and 74.5 degrees. The lowest bandwidth has moved from
+ff_hot to tt, because the bias cell gives 9.87 uA at tt and 11.65 uA at
+ff_hot. The resistor in each comparator branch isolates its capacitor above
+a few MHz, so the margins rose by 2 to 5 degrees against the 10 fF
+stand-ins.
+
+ota_alone in the OTA configuration (`signoff run signoff/ota.toml`, extracted
+OTA) gives the gains in the following table.
+
+=======  ========  ========
+Corner   Fast      Slow
+=======  ========  ========
+tt       81.56 dB  75.62 dB
+ss_cold  79.98 dB  74.84 dB
+ff_hot   83.32 dB  76.01 dB
+=======  ========  ========
+
+cm_settle (`signoff sim signoff/aticyc.toml cm_settle --corner X --samples
+0`, drawn blocks extracted, bias cell from the schematic) gives the figures
+in the following table.
+
+==================  =======  =======  =======  ========
+Figure              tt       ss_cold  ff_hot   Target
+==================  =======  =======  =======  ========
+cm_error_fast_mv    1.2      0.8      1.9
+cm_settle_fast_us   5.54     7.57     5.53     <= 8
+cm_error_slow_mv    -7.6     -6.9     -7.5
+cm_settle_slow_us   46.1     46.2     46.0     <= 80
+==================  =======  =======  =======  ========
+
+10.4 Crossings
+--------------
+
+Two figures miss at the crossings, both run with the drawn blocks extracted
+through crossings/crossings.toml. cm_settle_fast_us is 8.56 us at
+ss_cold_vcm_high (8.05 us with the ideal bias before). There the bias cell
+gives 8.49 uA. In the run the bias nodes settle by 4 us, the output common
+mode stays at the upper rail until about 3.5 us, and its error then halves
+about every two clock cycles (47 mV at 6 us, 4 mV at 10 us). The CMC node
+carries about 1.6 pF of gate, so each refresh of the 100 fF capacitors moves
+it only a little.
+
+fcl_fast_mhz is 4.34 MHz at ff_hot_rc_high, where the bias cell gives
+8.74 uA at 85 C. With the 10 fF stand-ins in place of the comparators
+(bias cell kept) it is 5.11 MHz there, so the comparator inputs cost 15 %
+and the low current the rest.
+
+The attempts on these two figures are listed in the following table. In
+attempts 0 to 2 every block was simulated from its schematic, and in
+attempts 3 to 5 the OTA from its schematic and the other drawn blocks from
+their layouts. None of them was adopted.
+
+===  ===================================  ==================  ==================
+No.  Change                               cm_settle_fast_us   fcl_fast_mhz
+                                          ss_cold_vcm_high    ff_hot_rc_high
+===  ===================================  ==================  ==================
+0    none, all schematic                  7.63                5.01
+1    MB1 40/3, every branch 1.6 x IBIAS   8.05                5.89
+2    MB1 32/3, every branch 2 x IBIAS     8.53                7.15
+3    none, OTA schematic                  8.55                ..
+4    MN3, MN4 and MR6 6/4.5               8.02, CM error      ..
+                                          -84 mV
+5    MN3, MN4 and MR6 4/3                 6.01, CM error      ..
+                                          -692 mV
+===  ===================================  ==================  ==================
+
+More current slows the common mode, and attempt 2 also lowers the gain at
++-0.7 V to 65.7 dB at ff_hot_rc_high. Shorter control sinks shrink the CMC
+capacitance, but the replica then no longer holds the output common mode at
+VCM.
+
+10.5 Offset
+-----------
+
+ota_offset with the comparators and the bias cell gives a 3-sigma spread of
+2.14 mV over the ten samples of the row at tt (sigma 0.70 mV, drawn OTA),
+against 1.8 mV. The cascode change does not move the offset: with the OTA
+from its schematic, the old and the new cascodes give the same offset in
+every sample of three seeds (`signoff sim ... --samples 10 --seed N`). The
+draw of the drawn OTA changed because its extracted devices are numbered
+anew. Over four seeds the ten-sample sigma is 0.38 mV to 0.70 mV on the
+drawn OTA and 0.42 mV to 0.65 mV on the schematic. The estimate of section
+2.1 with the folding sources at L = 6 gives 0.52 mV (0.43 mV from the pair,
+0.25 mV from the sources, 0.14 mV from the sinks), so 3 sigma is about
+1.6 mV and a ten-sample estimate exceeds 1.8 mV for many draws. The row is
+not met.
+
+10.6 Design failures
+--------------------
+
+The failures met on the way are listed in the following table.
+
+===  ===========================================  ===========================================
+No.  Failure and cause                            Fix
+===  ===========================================  ===========================================
+15   Slow loop gain 55.9 to 57.8 dB. The sinks    NMOS cascodes 32/1, replica cascodes 8/1.
+     sit at 4.4 UT in slow mode, out of
+     saturation in weak inversion.
+16   cm_settle_fast 8.56 us at ss_cold_vcm_high   Not fixed (section 10.4).
+     with the bias cell.
+17   fcl_fast 4.34 MHz at ff_hot_rc_high with     Not fixed (section 10.4).
+     the comparators and the bias cell.
+18   ota_offset 3 sigma 2.14 mV at tt. The        Not fixed (section 10.5).
+     sigma of about 0.52 mV leaves no room for
+     the spread of a ten-sample estimate.
+===  ===========================================  ===========================================

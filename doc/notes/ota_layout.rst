@@ -208,3 +208,23 @@ No.  Failure and cause                            Fix
 5    Metal 1 spacing of 0.015 um between the      Neighbouring dummies share one strap.
      gate straps of neighbouring dummies.
 ===  ===========================================  ===========================================
+
+6 Cascodes at L = 1 um
+======================
+
+The NMOS cascodes MNC1 and MNC2 are drawn as 16 fingers of 2/1 each, and
+the replica cascodes MR3 and MR5 as 4 fingers of 2/1 each, all in row 11
+(residue amplifier notes, section 10). The row stays shorter than the
+folding-source rows, so the block keeps its outline and its area of
+22651 um2. `signoff run signoff/ota.toml` gives zero DRC errors, an LVS
+match, and the DC gains of the extracted netlist in the following table,
+with the comparators, the ladder and the bias cell on the OTA as in the
+core. They replace those of section 4.2.
+
+=========  ==========  ==========  ========
+Corner     Fast        Slow        Limit
+=========  ==========  ==========  ========
+tt         81.56       75.62       >= 66
+ss_cold    79.98       74.84       >= 66
+ff_hot     83.32       76.01       >= 66
+=========  ==========  ==========  ========
