@@ -81,6 +81,7 @@ set nmos [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 \
 set pmos [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8 \
     w 0.5 l 0.15 nf 1 guard 0 topc 0 botc 1]
 set mim  [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 7 l 7]
+set sense [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 5 l 5]
 load cmfb
 
 # ----------------------------------------------------------------------------
@@ -156,18 +157,25 @@ foreach net {VCM VBCM} {
 # ----------------------------------------------------------------------------
 # Dummy, refresh and sense unit on each side, the N side flipped so that the
 # bottom-plate contact of each unit faces the centre. CS1 and CS2 share one
-# metal3 plate, which keeps CMC to a single short drop.
+# metal3 plate, which keeps CMC to a single short drop. The 5 x 5 um sense
+# units keep the outer edge and the bottom of a 7 x 7 um slot, so the OUT
+# drops still land on their top plates.
 
 set pitch [expr {2 * $unit_half + $unit_gap}]
 set unit_y [expr {$cap_bottom + $unit_height / 2}]
+set sense_half   3.43
+set sense_height 5.4
 foreach side {-1 1} {
     set flip [expr {$side > 0 ? "h" : ""}]
-    foreach slot {0 1 2} {
+    set xc [expr {$side * ($unit_gap / 2 + 2 * $unit_half - $sense_half)}]
+    instance $sense $xc [expr {$cap_bottom + $sense_height / 2}] $flip
+    foreach slot {1 2} {
         set xc [expr {$side * ($unit_gap / 2 + $unit_half + $slot * $pitch)}]
         instance $mim $xc $unit_y $flip
     }
 }
-rect m3 [expr {-$unit_gap / 2}] $cap_bottom [expr {$unit_gap / 2}] [expr {$cap_bottom + $unit_height}]
+set bridge [expr {$unit_gap / 2 + 2 * $unit_half - 2 * $sense_half + 0.01}]
+rect m3 [expr {-$bridge}] $cap_bottom $bridge [expr {$cap_bottom + $sense_height}]
 
 # ----------------------------------------------------------------------------
 # Plate drops
