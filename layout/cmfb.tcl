@@ -81,7 +81,7 @@ set nmos [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 \
 set pmos [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8 \
     w 0.5 l 0.15 nf 1 guard 0 topc 0 botc 1]
 set mim  [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 7 l 7]
-set sense [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 5 l 5]
+set sense [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 6 l 6]
 load cmfb
 
 # ----------------------------------------------------------------------------
@@ -157,14 +157,14 @@ foreach net {VCM VBCM} {
 # ----------------------------------------------------------------------------
 # Dummy, refresh and sense unit on each side, the N side flipped so that the
 # bottom-plate contact of each unit faces the centre. CS1 and CS2 share one
-# metal3 plate, which keeps CMC to a single short drop. The 5 x 5 um sense
+# metal3 plate, which keeps CMC to a single short drop. The 6 x 6 um sense
 # units keep the outer edge and the bottom of a 7 x 7 um slot, so the OUT
 # drops still land on their top plates.
 
 set pitch [expr {2 * $unit_half + $unit_gap}]
 set unit_y [expr {$cap_bottom + $unit_height / 2}]
-set sense_half   3.43
-set sense_height 5.4
+set sense_half   3.93
+set sense_height 6.4
 foreach side {-1 1} {
     set flip [expr {$side > 0 ? "h" : ""}]
     set xc [expr {$side * ($unit_gap / 2 + 2 * $unit_half - $sense_half)}]

@@ -15,22 +15,22 @@ C {ipin.sym} -400 -120 0 0 {name=p8 lab=CM1}
 C {ipin.sym} -400 -80 0 0 {name=p9 lab=CM1B}
 C {ipin.sym} -400 -40 0 0 {name=p10 lab=CM2}
 C {ipin.sym} -400 0 0 0 {name=p11 lab=CM2B}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=CS1 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=CS1 model=cap_mim_m3_1 W=6 L=6 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 -30 0 1 {name=l1 lab=OUTP}
 C {lab_pin.sym} 0 30 0 1 {name=l2 lab=CMC}
-T {sense, OUTP side, 50 fF, half the refresh for settling} -60 45 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 200 0 0 {name=CS2 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
+T {sense, OUTP side, 72 fF, below the refresh for settling} -60 45 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 200 0 0 {name=CS2 model=cap_mim_m3_1 W=6 L=6 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 170 0 1 {name=l3 lab=OUTN}
 C {lab_pin.sym} 0 230 0 1 {name=l4 lab=CMC}
-T {sense, OUTN side, 50 fF, half the refresh for settling} -60 245 0 0 0.2 0.2 {}
+T {sense, OUTN side, 72 fF, below the refresh for settling} -60 245 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 400 0 0 {name=CR1 model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 370 0 1 {name=l5 lab=AP}
 C {lab_pin.sym} 0 430 0 1 {name=l6 lab=BP}
-T {refresh, OUTP side, twice the sense} -60 445 0 0 0.2 0.2 {}
+T {refresh, OUTP side, 1.4 x the sense} -60 445 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 600 0 0 {name=CR2 model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 570 0 1 {name=l7 lab=AN}
 C {lab_pin.sym} 0 630 0 1 {name=l8 lab=BN}
-T {refresh, OUTN side, twice the sense} -60 645 0 0 0.2 0.2 {}
+T {refresh, OUTN side, 1.4 x the sense} -60 645 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 260 0 0 0 {name=MSN1 L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 280 -30 0 1 {name=l9 lab=AP}
 C {lab_pin.sym} 280 30 0 1 {name=l10 lab=VCM}
