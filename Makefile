@@ -13,7 +13,7 @@ FOLDED   := build/extracted/ota_folded.spice
 PYTHON   ?= python3
 CONFIG   := signoff/aticyc.toml
 
-.PHONY: all netlists layouts plots rtl logic test test-measure test-rtl conversion signoff crossings accuracy datasheet clean
+.PHONY: all netlists layouts plots rtl logic test test-measure test-rtl conversion signoff crossings accuracy converge datasheet clean
 
 all: netlists layouts rtl
 
@@ -86,6 +86,13 @@ signoff: all
 # codes and settling with a 1 ns largest step and gear integration, outside CI
 accuracy: all
 	signoff sim accuracy/accuracy.toml conv_fast settle --corner tt --at tmax=1n --out build/sim/accuracy -j 2
+
+# conv_edges with gear, reltol 1e-4 and a 1 ns largest step, and the CI
+# decks compared with it, outside CI
+converge: all
+	signoff sim converge/converge.toml conv_edges --corner tt,ss_cold,ff_hot --out build/sim/converge -j 3
+	signoff sim $(CONFIG) conv_edges --corner tt,ss_cold,ff_hot --samples 0 --out build/sim/edges -j 3
+	$(PYTHON) benches/residues.py build/sim/converge build/sim/edges
 
 # crossings of the supply, temperature and passive ranges, outside CI
 crossings: all

@@ -1,9 +1,9 @@
 * ----------------------------------------------------------------------------
 * conv_harness.spice : whole converter with sequencer for DC conversions
 * ----------------------------------------------------------------------------
-* The including deck sets tclk, slow, nwarm, nlev, the largest time step
-* tmax and the differential input source vdiff (one level per conversion,
-* changed in cycle 4).
+* The including deck sets tclk, slow, nwarm, nlev, the integration settings
+* gear (0 or 1), reltol and the largest time step tmax, and the differential
+* input source vdiff (one level per conversion, changed in cycle 4).
 
 .param lsb   = {(vrefp - vrefn) / 128}
 .param tconv = {8 * tclk}
@@ -17,6 +17,8 @@
 .csparam nlev  = {nlev}
 .csparam lsb   = {lsb}
 .csparam tmax  = {tmax}
+.csparam gear  = {gear}
+.csparam reltol = {reltol}
 .csparam vth   = {vdd / 2}
 
 .include $ROOT/benches/core_fixture.spice
@@ -27,6 +29,13 @@ bvinn vinn_src 0 v = {vcm} - v(vdiff) / 2
 vclk  clk_src  0 pulse(0 {vdd} {tclk / 2} 1n 1n {tclk / 2 - 1n} {tclk})
 
 .control
+* integration settings, here so that a configuration's corner parameters
+* can replace those of the deck
+if gear gt 0.5
+  option method=gear
+end
+option reltol=$&reltol
+
 save vdda#branch vdiff dvalid q7 q6 q5 q4 q3 q2 q1 q0 xcore.outp xcore.outn
 tran 1n $&tend 0 $&tmax
 let vod = v(xcore.outp) - v(xcore.outn)
@@ -83,6 +92,17 @@ while k < nlev
   let level = lev / lsb
   let valid = dv gt vth
   echo "conv_sample $&k $&level $&code $&valid"
+
+  * held residue 1 ns before each strobe, cycles 0 to 6
+  let cycle = 0
+  while cycle < 7
+    let t_strobe = t_in + (cycle + 1) * tclk - 1n
+    let residue = 1e9
+    meas tran residue find vod at=$&t_strobe
+    let residue_mv = residue * 1e3
+    echo "conv_residue $&k $&cycle $&residue_mv"
+    let cycle = cycle + 1
+  end
   let k = k + 1
 end
 echo "conv_expect $&nlev"

@@ -8,6 +8,8 @@
 .param nwarm = 3
 .param nlev  = 4
 .param tmax  = 10n
+.param gear  = 0
+.param reltol = 1e-3
 
 .include $ROOT/spice/aticyc_core.spice
 .include $ROOT/benches/conv_harness.spice
