@@ -7,9 +7,11 @@
 .param slow  = 0
 .param nwarm = 2
 .param nlev  = 20
+* gear at reltol 1e-4: the default reltol leaves the floating summing nodes
+* up to 41 mV off in r6 (whole-converter notes, section 13)
 .param tmax  = 10n
-.param gear  = 0
-.param reltol = 1e-3
+.param gear  = 1
+.param reltol = 1e-4
 
 .include $ROOT/spice/aticyc_core.spice
 .include $ROOT/benches/conv_harness.spice

@@ -10,6 +10,8 @@
 .param slow  = 0
 .param nwarm = 3
 .param tmax  = 10n
+.param gear  = 0
+.param reltol = 1e-4
 .param vin   = {34 * (vrefp - vrefn) / 128}
 .param t0    = {1.5 * tclk}
 .param tnorm = {t0 + nwarm * 8 * tclk + 2 * tclk}
@@ -21,6 +23,8 @@
 .csparam tclk  = {tclk}
 .csparam tend  = {tend}
 .csparam tmax  = {tmax}
+.csparam gear  = {gear}
+.csparam reltol = {reltol}
 
 .include $ROOT/spice/aticyc_core.spice
 .include $ROOT/benches/core_fixture.spice
@@ -50,12 +54,15 @@ vckl  ckl 0 pulse(0 {vdd} {tlong - tclk} 1n 1n {5 * tclk - 1n} {10 * tclk})
 vckc  ckc 0 pulse(0 {vdd} {tclk / 2 + 9 * tclk} 1n 1n {tclk / 2 - 1n} {tclk})
 bclk  clk_src 0 v = time < {tlong - tclk + 100n} ? v(cka) : (time < {tlong + 9 * tclk - 100n} ? v(ckl) : v(ckc))
 
+.control
 * At the default reltol the step control can resolve the StrongARM latch of
 * the first strobe against an input 100 mV beyond its threshold, so this
 * deck, whose figure needs digit +1, runs at reltol 1e-4.
-.option reltol=1e-4
+if gear gt 0.5
+  option method=gear
+end
+option reltol=$&reltol
 
-.control
 save xcore.outp xcore.outn
 tran 1n $&tend 0 $&tmax
 let vod = v(xcore.outp) - v(xcore.outn)

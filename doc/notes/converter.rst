@@ -216,7 +216,8 @@ with the CI run of the converter configuration at tt in the following table.
      - 46 min
 
 The codes do not move, and the settling figure stays three orders below its
-limit, so the 10 ns step and the trapezoidal rule are kept in the CI decks.
+limit, so the 10 ns step and the trapezoidal rule were kept in the CI decks.
+Code centres hide the error, and section 13 supersedes this comparison.
 
 9 Simulation time with the drawn blocks
 =======================================
@@ -351,3 +352,141 @@ OTA outputs, which the comparator notes describe. The outputs sit within
 about 6 mV at ss_cold, so an input 1 LSB above the threshold is decided near
 its edge. settle therefore converts 34 LSB (12.5 mV above the threshold),
 whose first residue step is 98 % of the largest.
+
+13 Convergence on levels off the code centres
+=============================================
+
+conv_edges converts 20 levels in fast mode, 16 of them distinct and each 0.3
+to 0.45 LSB from a code centre, so that r6 lies within 20 to 80 mV of a d7
+threshold. 31.6, 32.4, -31.65 and -32.4 LSB lie 2 to 3 mV either side of the
+first thresholds, and nine levels bring r4 or r5 within 35 to 70 mV of a
+threshold. Four levels are converted twice after different levels. The
+harness prints the held differential OTA output 1 ns before each strobe of
+cycles 0 to 6 (``conv_residue INDEX CYCLE MV``), and benches/residues.py
+compares the codes and these residues of a run with a reference.
+
+The reference is conv_edges with gear integration, reltol 1e-4 and a 1 ns
+largest step (converge/converge.toml, whose corner parameters replace those
+of the deck). It was run with ``signoff sim converge/converge.toml conv_edges
+--corner C`` at tt, ss_cold and ff_hot on commit 9376ccd (drawn OTA, CMFB
+and array extracted, the rest as schematics), and the candidates with
+``signoff sim signoff/aticyc.toml conv_edges --corner C --samples 0 --at
+gear=1 [--at reltol=1e-4]``. ``make converge`` repeats the reference and the
+comparison. Every reference code is within 1 LSB. The codes that are not
+ideal are given in the following table; every other level converted to its
+ideal code at all three corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Level (LSB)
+     - Ideal
+     - tt
+     - ss_cold
+     - ff_hot
+   * - 2.4 (both times)
+     - 130
+     - 130
+     - 131
+     - 130
+   * - 126.6
+     - 255
+     - 255
+     - 255
+     - 254
+   * - 32.4 (both times)
+     - 160
+     - 161
+     - 161
+     - 161
+   * - -126.65
+     - 1
+     - 1
+     - 1
+     - 2
+   * - 18.45
+     - 146
+     - 146
+     - 147
+     - 147
+   * - -97.6
+     - 30
+     - 30
+     - 31
+     - 31
+   * - -66.4
+     - 62
+     - 62
+     - 61
+     - 62
+
+At 32.4 LSB a transfer error of 1.2 mV in cycle 1 puts r6 at 199.6 mV, on the
+d7 threshold. At ff_hot the full-scale levels lose about 2 mV in each
+transfer (section 7), which moves 126.6 and -126.65 LSB by 0.3 LSB.
+
+The candidates are compared with the reference in the following table. The
+residue difference is the largest over every held residue of the 20
+conversions, and the CPU time is that of one run of conv_edges, read from
+the ngspice process while three to eight runs shared the machine.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Settings
+     - Corner
+     - Codes differing
+     - Largest residue difference
+     - CPU time
+   * - gear, reltol 1e-4, 1 ns (reference)
+     - tt, ss_cold, ff_hot
+     - 
+     - 
+     - 28.3, 30.0, 29.9 min
+   * - gear, reltol 1e-3, 10 ns
+     - tt
+     - 2 (32.4 LSB gives 160 twice)
+     - 798 mV (31.6 LSB takes d1 = 0 in place of +1)
+     - 10.6 min
+   * - gear, reltol 1e-3, 10 ns
+     - ss_cold
+     - 0
+     - 3.6 mV (cycle 6)
+     - 10.3 min
+   * - gear, reltol 1e-3, 10 ns
+     - ff_hot
+     - 0
+     - 41.2 mV (cycle 6)
+     - 10.6 min
+   * - gear, reltol 1e-4, 10 ns
+     - tt
+     - 0
+     - 0.136 mV
+     - 26.6 min
+   * - gear, reltol 1e-4, 10 ns
+     - ss_cold
+     - 0
+     - 0.166 mV
+     - 28.3 min
+   * - gear, reltol 1e-4, 10 ns
+     - ff_hot
+     - 0
+     - 1.07 mV (-97.6 LSB, cycle 6)
+     - 26.6 min
+
+At the default reltol the difference grows in every transfer from cycle 2 on,
+by 0.1 mV at tt to 2 mV at ff_hot, and doubles with each later cycle. This
+is the charge on the floating summing nodes, whose voltage each time point
+solves only to reltol times 0.8 V. 31.6 LSB holds 197.7 mV, within the
+comparator's resolution of its in-core threshold, so its first digit follows
+the step control, and the redundancy keeps the code. Gear at reltol 1e-4
+with the 10 ns step meets the 0.2 mV bound at tt and ss_cold, misses it at
+ff_hot by a factor of five at r6 (0.017 mV at the input), and costs nearly as
+much as the reference. conv_edges runs on those settings, and gave
+code_error_lsb 1 at tt, ss_cold and ff_hot. conv_fast, conv_slow, settle and
+agree keep their settings, because the converged ones would take the CI run
+past 45 minutes of wall time on 8 cores, and no setting that meets the bound
+at ff_hot has been run.
+
+`make accuracy` (section 8) compared the trapezoidal rule with gear at tt on
+code centres only, and this section supersedes it. accuracy/accuracy.toml now
+runs conv_fast and settle on the reference settings of this section.
