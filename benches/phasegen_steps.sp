@@ -26,7 +26,7 @@ vcip  cip_src 0 {vcm + 0.15}
 vcin  cin_src 0 {vcm - 0.15}
 rcip  cip_src cip 1k
 rcin  cin_src cin 1k
-xladder 0 vrefp vrefn vthp vthn refladder
+xladder 0 vrefp vrefn vcm vthp vthn refladder
 xcmphi  vdda 0 cip cin vthp vthn stb chi chib comparator
 xcmplo  vdda 0 cin cip vthp vthn stb clo clob comparator
 

@@ -2,10 +2,10 @@
 * stage_load.spice : comparators, ladder and bias cell around the OTA
 * ----------------------------------------------------------------------------
 * The including deck drives STB and SLOWQ and supplies vdda, vrefp, vrefn,
-* outp, outn and ibias.
+* vcm, outp, outn and ibias.
 
 * decision
-xladder 0    vrefp vrefn vthp vthn refladder
+xladder 0    vrefp vrefn vcm vthp vthn refladder
 xcmphi  vdda 0 outp outn vthp vthn stb chi chib comparator
 xcmplo  vdda 0 outn outp vthp vthn stb clo clob comparator
 
