@@ -89,27 +89,19 @@ about 16 s of CPU.
 cm_loop now loads the OTA outputs with both comparators and the ladder as in
 the core, takes IBIAS from the bias cell, and holds the strobe high in CM2
 and low in CM1. The NMOS cascodes of the OTA were lengthened for the
-slow-mode gain (residue amplifier notes, section 10). With these changes
+slow-mode gain, and the sense capacitors CS1 and CS2 were made 6 x 6 um for
+the common-mode settling (residue amplifier notes, section 10). The sense
+units keep the outer edge and the bottom of their 7 x 7 um slots, so the
+OUT drops still land on their top plates, and the metal3 plate that joins
+their bottom plates on the centre line is widened to 3.5 um. The cell keeps
+its outline and its area of 1183 um2. With these changes
 `signoff run signoff/cmfb.toml` (extracted CMFB) gives the margins in the
 following table, with zero DRC errors and an LVS match.
 
 ========= ============ ============
 Corner    Fast         Slow
 ========= ============ ============
-tt        87.10 deg    83.61 deg
-ss_cold   77.37 deg    78.91 deg
-ff_hot    87.24 deg    83.40 deg
+tt        87.52 deg    84.16 deg
+ss_cold   74.39 deg    78.75 deg
+ff_hot    87.73 deg    83.97 deg
 ========= ============ ============
-
-4 Design failures
-=================
-
-The following faults were met while drawing the cell.
-
-- The metal1 straps of the generated devices are 0.23 um wide, narrower than
-  a via1 with its surround, and Magic flagged via.5a on every strap via. Each
-  via now sits on a 0.26 um metal1 landing that extends 0.06 um beyond it.
-- The gate stubs ended level with their via1, which left no metal1 overlap
-  past the via. They now extend 0.05 um beyond the bus.
-- The first metal4 to metal3 pads were 0.3 um high, below the 0.32 um that a
-  via3 with its metal3 surround needs. They are now 0.5 um high.

@@ -230,14 +230,14 @@ Figure              tt       ss_cold  ff_hot
 ==================  =======  =======  =======
 a_fast_db           81.57    80.05    83.28
 a_slow_db           75.65    75.10    75.81
-beta                0.171    0.186    0.156
-beta_hold           0.286    0.300    0.265
-fcl_fast_mhz        5.52     6.41     5.60
-fcl_slow_mhz        0.711    0.792    0.721
-ota_noise_fast_uv   395      346      472
-ota_noise_slow_uv   371      308      449
-sndr_fast_db        48.74    48.81    48.61
-sndr_slow_db        48.70    48.84    48.61
+beta                0.170    0.186    0.156
+beta_hold           0.284    0.297    0.264
+fcl_fast_mhz        5.62     6.56     5.70
+fcl_slow_mhz        0.726    0.811    0.735
+ota_noise_fast_uv   400      354      478
+ota_noise_slow_uv   376      314      454
+sndr_fast_db        48.73    48.80    48.59
+sndr_slow_db        48.70    48.83    48.59
 ==================  =======  =======  =======
 
 One run at tt took 17 s of CPU, with other runs sharing the machine.

@@ -838,23 +838,24 @@ at +-0.7 V (71.39 dB and 72.47 dB before).
 ------------
 
 The figures of ota_loop with the OTA, the CMFB and the array from their
-layouts (`signoff sim signoff/aticyc.toml ota_loop --corner X --samples 0`)
-are listed in the following table. They replace those of section 9.4.
+layouts (`signoff sim signoff/aticyc.toml ota_loop --corner X --samples 0`),
+after the cascode change and with the 6 x 6 um sense capacitors of section
+10.4, are listed in the following table. They replace those of section 9.4.
 
 ==================  =======  =======  =======  ========
 Figure              tt       ss_cold  ff_hot   Limit
 ==================  =======  =======  =======  ========
 gain_fast_db        81.57    80.05    83.28    >= 66
 gain_slow_db        75.65    75.11    75.81    >= 66
-pm_fast_deg         74.03    70.62    74.63    >= 60
-pm_slow_deg         73.79    70.25    75.07    >= 60
-cm_pm_fast_deg      86.95    76.79    87.11    >= 60
-cm_pm_slow_deg      83.75    79.39    83.56    >= 60
-loop_gain_fast_db   65.90    65.10    66.85    >= 58
-loop_gain_slow_db   60.92    61.05    60.37    >= 58
-fcl_fast_mhz        5.52     6.41     5.60     >= 5.3
-fcl_slow_mhz        0.711    0.792    0.721    >= 0.53
-gain_swing_fast_db  77.06    76.81    68.74    >= 59
+pm_fast_deg         73.82    70.44    74.45    >= 60
+pm_slow_deg         73.54    69.94    74.86    >= 60
+cm_pm_fast_deg      87.35    73.47    87.55    >= 60
+cm_pm_slow_deg      84.24    79.28    84.06    >= 60
+loop_gain_fast_db   65.87    65.07    66.83    >= 58
+loop_gain_slow_db   60.90    61.02    60.35    >= 58
+fcl_fast_mhz        5.62     6.56     5.70     >= 5.3
+fcl_slow_mhz        0.726    0.811    0.735    >= 0.53
+gain_swing_fast_db  77.06    76.81    68.75    >= 59
 ==================  =======  =======  =======  ========
 
 With the comparators, the ladder and the bias cell in place but before the
@@ -863,7 +864,7 @@ pm_fast_deg 75.6, 70.5 and 74.5 degrees. The lowest bandwidth has moved from
 ff_hot to tt, because the bias cell gives 9.87 uA at tt and 11.65 uA at
 ff_hot. The resistor in each comparator branch isolates its capacitor above
 a few MHz, so the margins rose by 2 to 5 degrees against the 10 fF
-stand-ins.
+stand-ins. The smaller sense capacitors raise fcl_fast_mhz by about 2 %.
 
 ota_alone in the OTA configuration (`signoff run signoff/ota.toml`, extracted
 OTA) gives the gains in the following table.
@@ -877,39 +878,55 @@ ff_hot   83.32 dB  76.01 dB
 =======  ========  ========
 
 cm_settle (`signoff sim signoff/aticyc.toml cm_settle --corner X --samples
-0`, drawn blocks extracted, bias cell from the schematic) gives the figures
-in the following table.
+0`, drawn blocks extracted, bias cell from the schematic, 6 x 6 um sense
+capacitors) gives the figures in the following table. With the 7 x 7 um
+sense capacitors the settling read 5.54, 7.57 and 5.53 us in fast mode and
+46.1, 46.2 and 46.0 us in slow mode.
 
 ==================  =======  =======  =======  ========
 Figure              tt       ss_cold  ff_hot   Target
 ==================  =======  =======  =======  ========
-cm_error_fast_mv    1.2      0.8      1.9
-cm_settle_fast_us   5.54     7.57     5.53     <= 8
-cm_error_slow_mv    -7.6     -6.9     -7.5
-cm_settle_slow_us   46.1     46.2     46.0     <= 80
+cm_error_fast_mv    1.7      1.0      2.0
+cm_settle_fast_us   4.58     6.55     4.57     <= 8
+cm_error_slow_mv    -7.4     -6.9     -7.1
+cm_settle_slow_us   41.1     41.1     36.3     <= 80
 ==================  =======  =======  =======  ========
 
 10.4 Crossings
 --------------
 
-Two figures miss at the crossings, both run with the drawn blocks extracted
-through crossings/crossings.toml. cm_settle_fast_us is 8.56 us at
+Two figures missed at the crossings, both run with the drawn blocks
+extracted through crossings/crossings.toml. cm_settle_fast_us was 8.56 us at
 ss_cold_vcm_high (8.05 us with the ideal bias before). There the bias cell
 gives 8.49 uA. In the run the bias nodes settle by 4 us, the output common
 mode stays at the upper rail until about 3.5 us, and its error then halves
-about every two clock cycles (47 mV at 6 us, 4 mV at 10 us). The CMC node
-carries about 1.6 pF of gate, so each refresh of the 100 fF capacitors moves
-it only a little.
+about every two clock cycles (47 mV at 6 us, 4 mV at 10 us). Each refresh
+leaves the share CS / (CS + CR) of the charge error on the sense
+capacitors, and less when the common-mode loop does not settle within the
+CM2 window.
 
-fcl_fast_mhz is 4.34 MHz at ff_hot_rc_high, where the bias cell gives
-8.74 uA at 85 C. With the 10 fF stand-ins in place of the comparators
-(bias cell kept) it is 5.11 MHz there, so the comparator inputs cost 15 %
-and the low current the rest.
+The sense capacitors CS1 and CS2 are made 6 x 6 um (about 72 fF) from
+7 x 7 um, with the refresh capacitors kept at 100 fF, so each refresh leaves
+0.42 of the error in place of 0.5. The sense units keep the outer edge and
+the bottom of their old slot in the layout, and the cell keeps its outline.
+cm_settle_fast_us at ss_cold_vcm_high is now 7.52 us. With 5 x 5 um sense
+capacitors it was 6.04 us, but the common-mode loop gain of the reset
+configuration in CM1 fell below 0 dB at 1 kHz at ss_cold_rc_low, where
+ota_loop then found no common-mode crossover. With 6 x 6 um it is 2.0 dB
+there, and ota_loop at ss_cold_rc_low gives cm_pm_fast_deg 74.3 and
+pm_fast_deg 65.6 degrees.
+
+fcl_fast_mhz is 4.50 MHz at ff_hot_rc_high (4.34 MHz with the 7 x 7 um
+sense capacitors), where the bias cell gives 8.74 uA at 85 C. With the
+10 fF stand-ins in place of the comparators (bias cell kept, 7 x 7 um sense
+capacitors) it is 5.11 MHz there, so the comparator inputs cost 15 % and
+the low current the rest. This figure is not met.
 
 The attempts on these two figures are listed in the following table. In
-attempts 0 to 2 every block was simulated from its schematic, and in
-attempts 3 to 5 the OTA from its schematic and the other drawn blocks from
-their layouts. None of them was adopted.
+attempts 0 to 2 every block was simulated from its schematic, in attempts 3
+to 7 the changed block from its schematic and the other drawn blocks from
+their layouts, and in attempt 8 every drawn block from its layout. Attempt
+8 was adopted.
 
 ===  ===================================  ==================  ==================
 No.  Change                               cm_settle_fast_us   fcl_fast_mhz
@@ -923,6 +940,10 @@ No.  Change                               cm_settle_fast_us   fcl_fast_mhz
                                           -84 mV
 5    MN3, MN4 and MR6 4/3                 6.01, CM error      ..
                                           -692 mV
+6    CMFB schematic, CR 10 x 10 um        7.56 (7.67 with     ..
+                                          no change)
+7    CMFB schematic, CS 5 x 5 um          5.18                ..
+8    CS 6 x 6 um, drawn                   7.52                4.50
 ===  ===================================  ==================  ==================
 
 More current slows the common mode, and attempt 2 also lowers the gain at
@@ -957,11 +978,14 @@ No.  Failure and cause                            Fix
 15   Slow loop gain 55.9 to 57.8 dB. The sinks    NMOS cascodes 32/1, replica cascodes 8/1.
      sit at 4.4 UT in slow mode, out of
      saturation in weak inversion.
-16   cm_settle_fast 8.56 us at ss_cold_vcm_high   Not fixed (section 10.4).
-     with the bias cell.
-17   fcl_fast 4.34 MHz at ff_hot_rc_high with     Not fixed (section 10.4).
+16   cm_settle_fast 8.56 us at ss_cold_vcm_high   Sense capacitors 6 x 6 um, 7.52 us.
+     with the bias cell. Each refresh leaves
+     half the error in place.
+17   No common-mode crossover at ss_cold_rc_low   Sense capacitors 6 x 6 um, not 5 x 5 um.
+     with 5 x 5 um sense capacitors.
+18   fcl_fast 4.50 MHz at ff_hot_rc_high with     Not fixed (section 10.4).
      the comparators and the bias cell.
-18   ota_offset 3 sigma 2.14 mV at tt. The        Not fixed (section 10.5).
+19   ota_offset 3 sigma 2.14 mV at tt. The        Not fixed (section 10.5).
      sigma of about 0.52 mV leaves no room for
      the spread of a ten-sample estimate.
 ===  ===========================================  ===========================================
