@@ -394,3 +394,108 @@ agree or settle) was run, and the crossings were not run again. bias_start,
 comparator, pairsw_ron and ota_offset were not run, and their figures above
 are those of the design notes and the last CI run. The extracted layouts, the
 real-number model and the sequencer tests were not read against the new steps.
+
+4 Cases of the review of the signed-off converter
+=================================================
+
+A review of the converter after sign-off read the netlists and testbenches
+against the core and converted levels that the testbenches never used. Its
+cases are listed below with the change that the design carries and the
+testbench and figure that cover each. The figures are those of the runs
+named in the design notes; the CI figures are in the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 33 33
+
+   * - No.
+     - Failing case
+     - Fix
+     - Covered by
+   * - 25
+     - At ff_hot, levels 0.4 LSB from a code centre converted up to 3 LSB
+       off with the trapezoidal rule at the default reltol, and one code
+       followed its predecessor.
+     - conv_edges converts 20 levels 0.3 to 0.45 LSB from code centres on
+       gear at reltol 1e-4. The conversions were compared with a gear,
+       1 ns, reltol 1e-4 reference at every corner (whole-converter notes,
+       section 13). Gear at reltol 1e-4 meets 0.2 mV at tt and ss_cold and
+       gives 1.07 mV in r6 at ff_hot. conv_fast, conv_slow, settle and agree
+       keep their settings, because the converged settings cost four to
+       five times the CPU time. This is listed as open.
+     - conv_edges (code_error_lsb, at most 1 LSB at every corner),
+       `make converge` with benches/residues.py, the pending row
+       conv_converged
+   * - 26
+     - Block testbenches put 10 fF in place of the comparators and fed IBIAS
+       from an ideal source, and the differential loop was measured in one
+       CMFB phase.
+     - benches/stage_load.spice places the ladder, both comparators and the
+       bias cell on the OTA as in the core, in ota_loop, ota_alone,
+       ota_offset, cm_loop, cm_settle and the stage deck. Both CMFB phases
+       are measured and each figure takes the worse. The comparator input
+       capacitors were halved (5 x 5 um MIM) and the CMFB sense capacitors
+       made 6 x 6 um. fcl_fast is 5.62 MHz at tt, its lowest corner.
+     - ota_loop, cm_loop, cm_settle, ota_alone, ota_offset and the model
+       bench at every corner; the pending rows crossing_fcl_fast and
+       aticyc:spec:ota_offset
+   * - 27
+     - Slow-mode loop gain of 54.4 to 57.1 dB against 58 dB. The NMOS sinks
+       sit at 4.4 UT in slow mode and leave saturation in weak inversion.
+     - NMOS cascodes 32/1 and replica cascodes 8/1 (residue amplifier notes,
+       section 10.2). loop_gain_slow is 60.4 dB at ff_hot, its lowest
+       corner.
+     - ota_loop (loop_gain_slow_db at least 58 dB, fcl_slow_mhz at least
+       0.53 MHz) at every corner
+   * - 28
+     - The last comparison has no redundancy, and the thresholds in the
+       core were not measured.
+     - cmp_threshold finds each threshold in the core by a successive
+       search on the amplify strobe. The ladder is tapped from VCM and the
+       comparator input pairs are W 0.5 L 2 with a W 2 L 0.15 tail, which
+       halves the shift with the input common mode. The worst error is
+       11.4 mV at ss_cold, and -10.9 to 26.8 mV over five mismatch samples
+       at tt.
+     - cmp_threshold (threshold_error at every corner, threshold_mismatch
+       with five samples, both within 50 mV), conv_edges
+   * - 29
+     - The model agrees with the transistors only on code centres.
+     - Not built in this change. conv_edges and the conversion decks now
+       print the held residue of every cycle, which the residue agreement
+       will read.
+     - pending, with the model's own work
+   * - 30
+     - The model's block figures came from a stage deck with an ideal bias
+       and 10 fF comparators.
+     - The stage deck carries the core's load and bias in both CMFB phases.
+       Mismatch, delays, thresholds and swing from their testbenches are
+       not built yet.
+     - model (sndr_fast_db, sndr_slow_db); pending
+   * - 31
+     - Start-up figures read zero because the bias settled before the end
+       of a 10 us ramp.
+     - bias_start adds a 100 ns supply step in both modes, timed from the
+       supply crossing 1.62 V. The start-up is 1.98 us in fast mode and
+       3.46 us in slow mode at ss_cold (bias notes, section 6).
+     - bias_start (startup_fast, startup_slow, bias_ramp_fast,
+       bias_ramp_slow)
+   * - 32
+     - The documents said that the OTA never leaves feedback, while its
+       inputs float from step 3 to step 5 at each boundary.
+     - The README and the datasheet state the float, and the datasheet's
+       timing section gives its length (4.4 ns at tt, 6.2 ns at ss_cold,
+       3.6 ns at ff_hot, phasegen_steps).
+     - reading
+   * - 33
+     - Stale statements on the accuracy run, the model-bench table and the
+       CPU times.
+     - The accuracy entries of this table say when the run was made, the
+       model-bench notes carry the figures of the loaded stage deck, and the
+       README gives the CPU times of one fresh-clone CI run.
+     - reading
+
+The reading of section 3 found testbench gaps that are now closed as well.
+reset_ron pulses S3 while WR holds the switches on and S4 while WR holds them
+off, and phasegen_steps loads the phase generator with the reset switches,
+the digit latch and the comparators, with rows on the step width (at least
+2 ns) and on the latch states after each boundary (latch_errors, 0).

@@ -136,7 +136,10 @@ run.
 =========
 
 The runs were made with ``signoff sim`` on a configuration that holds these
-two benches and their rows. The figures are listed in the following table.
+two benches and their rows, with a stage deck that still had an ideal bias
+and 10 fF in place of the comparators. The figures are listed in the
+following table. Section 8 supersedes them, and the fcl_fast_mhz of 4.48 MHz
+at ff_hot below came from the OTA before its current was raised.
 
 ==================== ======== ======== ======== =========
 Figure               tt       ss_cold  ff_hot   Limit
