@@ -336,3 +336,30 @@ their bounds, and settle measures at ff_hot_low. Three cases remain.
   0.05 us after the end of the second fast conversion there.
 
 These cases are listed in signoff/pending.
+
+6 Crossings after the core's load and bias
+==========================================
+
+With the ladder tapped from VCM, the narrower comparator inputs, the halved
+comparator input capacitors, the OTA benches carrying the comparators, the
+ladder and the bias cell, and the 6 x 6 um CMFB sense capacitors, the
+crossings that had failed were run again one by one with
+`signoff sim crossings/crossings.toml BENCH --corner C --samples 0` (drawn
+blocks extracted). The figures are listed in the following table.
+
+===========================  ==================  ============  ==========
+Figure                       Crossing            Figure        Limit
+===========================  ==================  ============  ==========
+settle error_mv              ss_cold_vcm_low     0.0078 mV     1.5 mV
+cm_settle_fast_us            ss_cold_vcm_high    7.52 us       8 us
+cmp_threshold error_mv       ss_cold_vcm_low     -5.1 mV       50 mV
+cmp_threshold error_mv       ss_cold_vcm_high    -7.4 mV       50 mV
+fcl_fast_mhz                 ff_hot_rc_high      4.77 MHz      5.3 MHz
+===========================  ==================  ============  ==========
+
+settle now takes first digit +1 at ss_cold_vcm_low and meets its row. The
+comparator testbench at 1 mV overdrive still fails at both input common-mode
+crossings (comparator notes, section 6), and fcl_fast misses at
+ff_hot_rc_high, where the bias cell gives 8.74 uA at 85 C with the high
+resistors (residue amplifier notes, section 10.4). Both are listed in
+signoff/pending. The whole crossing set was not run again.
