@@ -127,11 +127,14 @@ Build everything and run the tests, as CI does before its sign-off runs:
 
 `.ci/run` installs what a fresh machine lacks, builds from source, runs
 `make test`, then `signoff run` on each configuration in signoff/, and prints
-signoff/pending. Two longer runs are make targets outside CI, and their
+signoff/pending. Three longer runs are make targets outside CI, and their
 results are recorded in doc/notes: `make crossings` (the shortest benches at
-the crossings of the supply, temperature and passive ranges) and
-`make accuracy` (conv_fast and settle with gear integration and a 1 ns
-largest step). `make datasheet` writes the generated tables of
+the crossings of the supply, temperature and passive ranges),
+`make converge` (conv_edges at every corner on the converged reference
+settings, gear with reltol 1e-4 and a 1 ns largest step, compared code by
+code and residue by residue with the CI settings by benches/residues.py) and
+`make accuracy` (conv_fast and settle on the same reference settings at
+tt). `make datasheet` writes the generated tables of
 doc/datasheet.rst and its plots from the whole sign-off runs left in
 build/signoff by `.ci/run`.
 
@@ -151,6 +154,7 @@ The repository is arranged by kind of source, as listed below.
 | signoff/   | sign-off configurations, locked limits and the pending list |
 | crossings/ | configuration of the crossing runs |
 | accuracy/  | configuration of the tight-tolerance run |
+| converge/  | configuration of the converged reference runs |
 | tests/     | measurement tests, test cases, logic benches and planted faults |
 | doc/       | datasheet, design review table, design notes, and the scripts of the datasheet tables and plots |
 
