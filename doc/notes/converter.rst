@@ -490,3 +490,16 @@ at ff_hot has been run.
 `make accuracy` (section 8) compared the trapezoidal rule with gear at tt on
 code centres only, and this section supersedes it. accuracy/accuracy.toml now
 runs conv_fast and settle on the reference settings of this section.
+
+The same comparison was made again at ff_hot on the final circuit (the drawn
+OTA with its longer cascodes, the 6 x 6 um CMFB sense capacitors, the ladder
+tapped from VCM and the comparator with its narrower inputs and halved input
+capacitors). The reference (`signoff sim converge/converge.toml conv_edges
+--corner ff_hot`) gave the same codes as before, code_error_lsb 1, in 34 min
+of wall time with seven runs sharing the machine. The trapezoidal rule at
+reltol 1e-4 with the 10 ns step (`--at gear=0`) gave equal codes and a
+largest residue difference of 1.71 mV (-126.65 LSB, cycle 6) in 22 min, so it
+is no closer than gear. Gear at reltol 1e-4 with a 2 ns largest step
+(`--at tmax=2e-9`) had not finished after 30 min and gave no figure. conv_edges
+therefore keeps gear at reltol 1e-4 with the 10 ns step, and is given an hour
+of run time.
