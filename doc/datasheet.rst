@@ -27,9 +27,11 @@ CMFB and capacitor array from their layouts, with every other block from its
 schematic. "Schematic" means the xschem netlists with junction areas and
 estimated wire loads. "Model" means the real-number model of the converter
 with its parameters taken from block simulations at the same corner. Every
-figure in sections 5, 8, 9 and 10 comes from the CI run of commit 99eddd4
+figure in sections 5, 8 and 9 comes from the CI run of commit 752e062
 (``.ci/run`` on a fresh clone with an empty HOME, which ran ``signoff run``
-on every configuration, each ending in SIGNOFF PASS).
+on every configuration). The converter configuration ended in SIGNOFF OPEN
+with the own row ota_offset as its only failure, and the three block
+configurations in SIGNOFF PASS.
 
 2 Block diagram
 ===============
@@ -262,8 +264,8 @@ following table.
 =========  ========  ===================  ====================================
 Mode       Limit     tt                   Run
 =========  ========  ===================  ====================================
-fast       170 uA    83.1 uA              CI run of 99eddd4, conv_fast
-slow       20 uA     10.1 uA              CI run of 99eddd4, conv_slow
+fast       170 uA    83.0 uA              CI run of 752e062, conv_fast
+slow       20 uA     10.1 uA              CI run of 752e062, conv_slow
 =========  ========  ===================  ====================================
 
 The ladder current of at most 2 uA is drawn from VREFP and is not
@@ -277,28 +279,33 @@ biased from IBIAS (10 uA fast, 1 uA slow), so every current and pole scales
 with the mode. Each output swings from 0.40 V to 1.20 V, which carries the
 residue of plus or minus Vref. The figures are measured by ota_loop in the
 real feedback network of the stage (capacitor array, both pair switches and
-the reset switches as loads), on the extracted OTA, CMFB and array. The
+the reset switches as loads), with both comparators and the ladder on the
+outputs and IBIAS from the bias cell, in both CMFB phases, on the extracted
+OTA, CMFB and array. The
 worst figure over the three corners and the figure at tt are listed in the
 following table.
 
 =====================  ================  ========  =======  ========  =========
 Figure                 Limit             Worst     Corner   tt        Source
 =====================  ================  ========  =======  ========  =========
-DC gain, fast          at least 66 dB    79.9 dB   ss_cold  81.0 dB   extracted
-DC gain, slow          at least 66 dB    70.9 dB   ff_hot   71.8 dB   extracted
-Phase margin, fast     at least 60 deg   65.1 deg  ss_cold  71.5 deg  extracted
-Phase margin, slow     at least 60 deg   68.1 deg  ss_cold  72.4 deg  extracted
-CM phase margin, fast  at least 60 deg   77.5 deg  ss_cold  85.8 deg  extracted
-CM phase margin, slow  at least 60 deg   76.7 deg  ss_cold  82.0 deg  extracted
-Loop gain, fast        at least 58 dB    64.6 dB   ss_cold  65.1 dB   extracted
-f_cl, fast             at least 5.3 MHz  5.76 MHz  ff_hot   6.61 MHz  extracted
-Gain at +-0.7 V        at least 59 dB    75.7 dB   ff_hot   77.6 dB   extracted
-Offset, 3 sigma        within +-1.8 mV   1.24 mV   tt       ..        extracted
+DC gain, fast          at least 66 dB    80.0 dB   ss_cold  81.6 dB   extracted
+DC gain, slow          at least 66 dB    75.1 dB   ss_cold  75.7 dB   extracted
+Phase margin, fast     at least 60 deg   67.5 deg  ss_cold  71.3 deg  extracted
+Phase margin, slow     at least 60 deg   68.3 deg  ss_cold  72.2 deg  extracted
+CM phase margin, fast  at least 60 deg   73.2 deg  ss_cold  86.5 deg  extracted
+CM phase margin, slow  at least 60 deg   78.1 deg  ss_cold  83.6 deg  extracted
+Loop gain, fast        at least 58 dB    64.9 dB   ss_cold  65.7 dB   extracted
+Loop gain, slow        at least 58 dB    60.3 dB   ff_hot   60.8 dB   extracted
+f_cl, fast             at least 5.3 MHz  6.05 MHz  tt       6.05 MHz  extracted
+f_cl, slow             at least 0.53 MHz 0.781 MHz tt       0.781 MHz extracted
+Gain at +-0.7 V        at least 59 dB    68.8 dB   ff_hot   77.1 dB   extracted
+Offset, 3 sigma        within +-1.8 mV   2.14 mV   tt       ..        extracted
 =====================  ================  ========  =======  ========  =========
 
-The worst figures and the tt figures come from the CI run of commit 99eddd4,
-where ota_loop took about 70 s of CPU on one thread at each corner. The offset is 3 sigma about the mean of ten
-mismatch samples at tt (ota_offset). The phase margin is the worst of the
+The worst figures and the tt figures come from the CI run of commit 752e062,
+where ota_loop took under a minute on one thread at each corner. The offset
+is 3 sigma about the mean of ten mismatch samples at tt (ota_offset), and it
+misses its own row of 1.8 mV, which signoff/pending lists. The phase margin is the worst of the
 hold of cycle 0, the amplifies of cycles 1 and 6 and the reset of cycle 7.
 The gain at plus or minus 0.7 V is read with the output held at that
 differential level in the amplify of cycle 6.
@@ -318,8 +325,10 @@ gain of the OTA.
 
 The OTA, the CMFB and the capacitor array are drawn in Magic Tcl, and the
 other blocks stay schematic. The drawn blocks are listed in the following
-table, with the DRC, LVS and extraction results of their own configurations
-in the CI run of commit 99eddd4.
+table. DRC, LVS and the areas come from their own configurations in the CI
+run of commit 752e062. The wiring capacitance comes from the extraction of
+commit 99eddd4, before the OTA cascodes and the CMFB sense capacitors were
+changed, and was not read again.
 
 ========  ==============  =========  ==========  =======================  ==========
 Block     Size (um)       Area       DRC         LVS                      Wiring

@@ -38,70 +38,88 @@ forms the code with redundant-digit correction.
 ## 2 Results
 
 The table below gives every row of the converter configuration as the last
-CI run judged it (`.ci/run` on a fresh clone of commit 99eddd4 with an empty
-HOME, `signoff run signoff/aticyc.toml`, at tt, ss_cold and ff_hot). Every
-figure in it comes from that run. The OTA, the CMFB and the
-capacitor array are simulated from their extracted layouts (the OTA with its
-fingers folded), and every other block from its schematic. SNDR comes from the
-real-number model with block figures simulated at the same corner, and the
-flow rows from the routed sequencer. The worst figure and the corner or
+CI run judged it (`.ci/run` on a fresh clone of commit 752e062 with an empty
+HOME and nothing else running on the machine, `signoff run
+signoff/aticyc.toml`, at tt, ss_cold and ff_hot). Every figure in it comes
+from that run. The OTA, the CMFB and the capacitor array are simulated from
+their extracted layouts (the OTA with its fingers folded), and every other
+block from its schematic. Every block testbench of the OTA carries the
+comparators, the ladder and the bias cell as the core does. SNDR comes from
+the real-number model with block figures simulated at the same corner, and
+the flow rows from the routed sequencer. The worst figure and the corner or
 sample that gave it are shown. Rows marked "own" belong to the project's
 sizing plan; the others are the specification's. Rows that are not met, and
 parts that are not built yet, are listed in signoff/pending, which CI prints.
 
 | Row | Limit | Worst | Where | From |
 |-----|-------|-------|-------|------|
-| conv_typ, code error, 16 levels, fast, 5 mismatch samples (LSB) | at most 1 | 1 | tt sample 3 | extracted drawn blocks, schematic rest |
+| conv_typ, code error, 16 levels, fast, 5 mismatch samples (LSB) | at most 1 | 0 | tt, every sample | extracted drawn blocks, schematic rest |
 | conv_corners, code error, 16 levels, fast (LSB) | at most 2 | 1 | ff_hot | extracted drawn blocks, schematic rest |
 | conv_slow, code error, 4 levels, slow (LSB) | at most 2 | 0 | all corners | extracted drawn blocks, schematic rest |
-| idd_fast (uA) | at most 170 | 83.1 | tt | extracted drawn blocks, schematic rest |
+| idd_fast (uA) | at most 170 | 83.0 | tt | extracted drawn blocks, schematic rest |
 | idd_slow (uA) | at most 20 | 10.1 | tt | extracted drawn blocks, schematic rest |
-| ota_gain_fast (dB) | at least 66 | 79.9 | ss_cold | extracted drawn blocks, schematic rest |
-| ota_gain_slow (dB) | at least 66 | 70.9 | ff_hot | extracted drawn blocks, schematic rest |
-| pm_fast (deg) | at least 60 | 65.1 | ss_cold | extracted drawn blocks, schematic rest |
-| pm_slow (deg) | at least 60 | 68.1 | ss_cold | extracted drawn blocks, schematic rest |
-| cm_pm_fast (deg) | at least 60 | 77.5 | ss_cold | extracted drawn blocks, schematic rest |
-| cm_pm_slow (deg) | at least 60 | 76.7 | ss_cold | extracted drawn blocks, schematic rest |
-| settling (mV) | at most 1.5 | 0.018 | ss_cold | extracted drawn blocks, schematic rest |
-| startup_fast (us) | at most 20 | 0.33 | ss_cold | extracted drawn blocks, schematic rest |
-| startup_slow (us) | at most 200 | 0.75 | ss_cold | extracted drawn blocks, schematic rest |
+| ota_gain_fast (dB) | at least 66 | 80.0 | ss_cold | extracted drawn blocks, schematic rest |
+| ota_gain_slow (dB) | at least 66 | 75.1 | ss_cold | extracted drawn blocks, schematic rest |
+| pm_fast (deg) | at least 60 | 67.5 | ss_cold | extracted drawn blocks, schematic rest |
+| pm_slow (deg) | at least 60 | 68.3 | ss_cold | extracted drawn blocks, schematic rest |
+| cm_pm_fast (deg) | at least 60 | 73.2 | ss_cold | extracted drawn blocks, schematic rest |
+| cm_pm_slow (deg) | at least 60 | 78.1 | ss_cold | extracted drawn blocks, schematic rest |
+| settling (mV) | at most 1.5 | 0.017 | tt | extracted drawn blocks, schematic rest |
+| startup_fast, from a 100 ns supply step (us) | at most 20 | 1.99 | ss_cold | bias schematic, OTA load extracted |
+| startup_slow, from a 100 ns supply step (us) | at most 200 | 3.49 | ss_cold | bias schematic, OTA load extracted |
 | sndr_fast, model (dB) | at least 46 | 48.8 | ss_cold | model |
-| sndr_slow, model, stretch (dB) | at least 48 | 48.5 | ff_hot | model |
+| sndr_slow, model, stretch (dB) | at least 48 | 48.6 | ff_hot | model |
 | model_agree (LSB) | at most 1 | 1 | ff_hot | model and extracted/schematic core |
 | logic_failures, logic_checks, logic_reset | 0, at least 16, 0 | 0, 75, 0 | no corner | RTL |
 | flow setup and hold slack, slow and fast (ns) | at least 0 | 0.135 (hold, fast) | routed | routed layout |
 | flow_violations | 0 | 0 | routed | routed layout |
-| loop_gain_fast (dB), own | at least 58 | 64.6 | ss_cold | extracted drawn blocks, schematic rest |
-| fcl_fast (MHz), own | at least 5.3 | 5.76 | ff_hot | extracted drawn blocks, schematic rest |
-| gain_swing_fast (dB), own | at least 59 | 75.7 | ff_hot | extracted drawn blocks, schematic rest |
-| ota_offset, 3 sigma of 10 samples (mV), own | within 1.8 | 1.24 | tt | extracted OTA, mismatch |
+| conv_edges, code error, 20 levels 0.3 to 0.45 LSB off centre, fast (LSB), own | at most 1 | 1 | all corners | extracted drawn blocks, schematic rest |
+| loop_gain_fast (dB), own | at least 58 | 64.9 | ss_cold | extracted drawn blocks, schematic rest |
+| loop_gain_slow (dB), own | at least 58 | 60.3 | ff_hot | extracted drawn blocks, schematic rest |
+| fcl_fast (MHz), own | at least 5.3 | 6.05 | tt | extracted drawn blocks, schematic rest |
+| fcl_slow (MHz), own | at least 0.53 | 0.781 | tt | extracted drawn blocks, schematic rest |
+| gain_swing_fast (dB), own | at least 59 | 68.8 | ff_hot | extracted drawn blocks, schematic rest |
+| ota_offset, 3 sigma of 10 samples (mV), own | within 1.8 | -2.14, not met | tt | extracted OTA, mismatch |
 | switch_loop (kohm), own | at most 2 | 1.66 | ss_cold | schematic |
 | switch_reset (kohm), own | at most 2 | 1.65 | ss_cold | schematic |
 | switch_input (kohm), own | at most 20 | 14.4 | ss_cold | schematic |
-| step_order (ns), own | at least 0.3 | 0.90 | ff_hot | schematic |
-| step_end (ns), own | at most 40 | 28.3 | ss_cold | schematic |
+| step_order (ns), own | at least 0.3 | 0.81 | ff_hot | schematic |
+| step_end (ns), own | at most 40 | 28.5 | ss_cold | schematic |
+| step_width (ns), own | at least 2 | 2.96 | ff_hot | schematic |
 | latch_margin (share of supply), own | at least 0.8 | 0.91 | ff_hot | schematic |
-| comparator_delay (ns), own | at most 15 | 2.06 | ss_cold | schematic |
+| latch_state, latches in a wrong state, own | 0 | 0 | all corners | schematic |
+| comparator_delay (ns), own | at most 15 | 5.01 | ss_cold | schematic |
 | comparator_errors, own | 0 | 0 | all corners | schematic |
-| bias_ramp_fast, bias_ramp_slow (us), own | at most 8, 80 | 0.33, 0.75 | ss_cold | bias schematic, OTA load extracted |
+| threshold_error, in the core (mV), own | within 50 | 12.4 | ss_cold | extracted drawn blocks, schematic rest |
+| threshold_mismatch, in the core, 5 samples (mV), own | within 50 | 27.8 | tt sample 1 | extracted drawn blocks, schematic rest |
+| bias_ramp_fast, bias_ramp_slow (us), own | at most 8, 80 | 1.99, 3.49 | ss_cold | bias schematic, OTA load extracted |
 | bias_toggle_fast, bias_toggle_slow (us), own | at most 8, 80 | 0.72, 0.10 | ss_cold, ff_hot | bias schematic, OTA load extracted |
 | bias_level_fast (uA), own | 7.5 to 12.5 | 8.49 to 11.65 | ss_cold, ff_hot | bias schematic, OTA load extracted |
 | bias_level_slow (uA), own | 0.75 to 1.25 | 0.84 to 1.17 | ss_cold, ff_hot | bias schematic, OTA load extracted |
-| cm_settle_fast, cm_settle_slow (us), own | at most 8, 80 | 7.08, 45.0 | ss_cold | extracted drawn blocks, schematic rest |
+| cm_settle_fast, cm_settle_slow (us), own | at most 8, 80 | 6.56, 41.1 | ss_cold | extracted drawn blocks, schematic rest |
+
+conv_fast, conv_slow, settle and agree run on the trapezoidal rule at their
+own reltol with a 10 ns largest step. On levels off the code centres these
+settings are not converged at every corner (whole-converter notes, section
+13), and the case is listed in signoff/pending as conv_converged. conv_edges
+runs on gear at reltol 1e-4.
 
 The drawn blocks have configurations of their own, judged on the extracted
 netlists in the same CI run, as listed below (figures extracted).
 
 | Configuration | Row | Limit | Worst | Layout |
 |---------------|-----|-------|-------|--------|
-| ota | ota_gain, both modes (dB) | at least 66 | 71.3 (ff_hot, slow) | DRC clean, LVS match, 22,651 um2 |
-| cmfb | cm_pm, both modes (deg) | at least 60 | 75.6 (ss_cold, slow) | DRC clean, LVS match, 1,183 um2 |
-| caparray | settling (mV) | at most 1.5 | 0.024 (ss_cold) | DRC clean, LVS match, 8,396 um2 |
+| ota | ota_gain, both modes (dB) | at least 66 | 74.8 (ss_cold, slow) | DRC clean, LVS match, 22,651 um2 |
+| cmfb | cm_pm, both modes (deg) | at least 60 | 74.3 (ss_cold, fast) | DRC clean, LVS match, 1,183 um2 |
+| caparray | settling (mV) | at most 1.5 | 0.023 (ss_cold) | DRC clean, LVS match, 8,396 um2 |
 
-Four planted faults are caught: a standard-threshold TI switch (switch_loop),
-a DVALID blanked for one conversion in place of two (logic_failures), a Cf
-unit left unconnected in the array (sndr_fast, through the model), and a
-top-plate bus that misses one column of the array (LVS of the array).
+signoff/aticyc.toml ended in SIGNOFF OPEN, with ota_offset as its only
+failure, which signoff/pending lists. The three block configurations ended in
+SIGNOFF PASS. Four planted faults are caught: a standard-threshold TI switch
+(switch_loop), a DVALID blanked for one conversion in place of two
+(logic_failures), a Cf unit left unconnected in the array (sndr_fast, through
+the model), and a top-plate bus that misses one column of the array (LVS of
+the array).
 
 The figure of every row at every corner, the timing, the pins and the
 operating conditions are given in the datasheet, doc/datasheet.rst.
@@ -160,32 +178,24 @@ The repository is arranged by kind of source, as listed below.
 
 ## 5 CPU time of the benches
 
-The time of one run of each bench on one thread at tt is listed below, read
-from runs on this machine while other runs shared it, so the figures are
-approximate.
+The CI run of commit 752e062 took 59 min of wall time and 334 CPU-minutes on
+8 cores, on a fresh clone with nothing else running on the machine. Each
+ngspice run uses one thread, and up to eight ran at once. The time of one run
+of each bench in that CI run is listed in the following table, read from the
+times of its files, so the figures are approximate.
 
-| Bench | CPU time (one thread, tt) |
-|-------|---------------------------|
-| conv_fast | 15 to 18 min |
-| agree | about 17 min (a conv_fast run and the model) |
-| conv_slow | 15 to 20 min |
-| settle | about 10 min (reltol 1e-4) |
-| flow | about 4 min (two threads) |
-| ota_loop | 80 s |
-| model | 63 to 75 s |
-| phasegen_steps | 73 s |
-| cm_settle | 34 s |
-| bias_start | 21 s |
-| cm_loop | 16 s |
-| pairsw_ron | 15 s |
-| ota_alone | 11 s |
-| comparator | 5 s |
-| reset_ron | 4 s |
-| logic | 1 s |
+| Bench | Time of one run |
+|-------|-----------------|
+| conv_edges | 38 to 41 min |
+| cmp_threshold | 9 to 12 min |
+| agree | about 7 min (a conv_fast run and the model) |
+| conv_fast | about 6 min |
+| conv_slow | 5 to 6 min |
+| settle | about 3.5 min (reltol 1e-4) |
+| flow | about 2 min (two threads) |
+| ota_loop | under 1 min |
+| bias_start, cm_settle, comparator, model, ota_offset, pairsw_ron, phasegen_steps, reset_ron, logic | under 1 min each |
 
-conv_fast is over its budget of 5 minutes, which is listed in signoff/pending
-with the attempts made. The CI run of commit 99eddd4 took 73 minutes on 8
-cores while a second CI run and the crossing runs shared the machine, so the
-time of a CI run alone was not measured this time (the last one alone took
-45 minutes, before settle moved to reltol 1e-4). Every configuration ended in
-SIGNOFF PASS.
+conv_edges, on gear at reltol 1e-4, sets the length of the CI run, which is
+over the 45 minutes aimed at. conv_fast is over its budget of 5 minutes.
+Both are listed in signoff/pending with the attempts made.
