@@ -67,20 +67,14 @@ def test_missing_cycle_fails():
         residues.parse(lines)
 
 
-def test_garbled_residue_fails():
-    lines = [line.replace("conv_residue 0 3 119.9", "conv_residue 0 3 l19.9") for line in log(LEVELS)]
-    with pytest.raises(residues.ResidueError):
-        residues.parse(lines)
-
-
-def test_sentinel_residue_fails():
-    lines = [line.replace("conv_residue 0 3 119.9", "conv_residue 0 3 1e+12") for line in log(LEVELS)]
-    with pytest.raises(residues.ResidueError):
-        residues.parse(lines)
-
-
-def test_garbled_sample_fails():
-    lines = [line.replace("conv_sample 1 -31.65 96 1", "conv_sample 1 -31.65 9x 1") for line in log(LEVELS)]
+@pytest.mark.parametrize("good, bad", [
+    ("conv_residue 0 3 119.9", "conv_residue 0 3 l19.9"),
+    ("conv_residue 0 3 119.9", "conv_residue 0 3 1e+12"),
+    ("conv_sample 1 -31.65 96 1", "conv_sample 1 -31.65 9x 1"),
+])
+def test_garbled_or_sentinel_line_fails(good, bad):
+    lines = [line.replace(good, bad) for line in log(LEVELS)]
+    assert lines != log(LEVELS)
     with pytest.raises(residues.ResidueError):
         residues.parse(lines)
 
