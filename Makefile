@@ -87,12 +87,15 @@ signoff: all
 accuracy: all
 	signoff sim accuracy/accuracy.toml conv_fast settle --corner tt --at tmax=1n --out build/sim/accuracy -j 2
 
+# conv_edges runs in two parts at each corner
+EDGE_RUNS := tt_part_0,tt_part_1,ss_cold_part_0,ss_cold_part_1,ff_hot_part_0,ff_hot_part_1
+
 # conv_edges with gear, reltol 1e-4 and a 1 ns largest step, and the CI deck
 # compared with it, outside CI; a missed code row must not stop the comparison
 converge: all
-	-signoff sim converge/converge.toml conv_edges --corner tt,ss_cold,ff_hot --out build/sim/converge -j 3
-	-signoff sim $(CONFIG) conv_edges --corner tt,ss_cold,ff_hot --samples 0 --out build/sim/edges -j 3
-	$(PYTHON) benches/residues.py build/sim/converge build/sim/edges
+	-signoff sim converge/converge.toml conv_edges --corner tt,ss_cold,ff_hot --out build/sim/converge -j 6
+	-signoff sim $(CONFIG) conv_edges --corner tt,ss_cold,ff_hot --samples 0 --out build/sim/edges -j 6
+	$(PYTHON) benches/residues.py build/sim/converge build/sim/edges --corners $(EDGE_RUNS)
 
 # crossings of the supply, temperature and passive ranges, outside CI
 crossings: all

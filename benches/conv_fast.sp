@@ -10,6 +10,7 @@
 .param tmax  = 10n
 .param gear  = 0
 .param reltol = 1e-3
+.param xtrtol = 7
 
 .include $ROOT/spice/aticyc_core.spice
 .include $ROOT/benches/conv_harness.spice

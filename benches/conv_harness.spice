@@ -2,7 +2,7 @@
 * conv_harness.spice : whole converter with sequencer for DC conversions
 * ----------------------------------------------------------------------------
 * The including deck sets tclk, slow, nwarm, nlev, the integration settings
-* gear (0 or 1), reltol and the largest time step tmax, and the differential
+* gear (0 or 1), reltol, xtrtol and the largest time step tmax, and the differential
 * input source vdiff (one level per conversion, changed in cycle 4).
 
 .param lsb   = {(vrefp - vrefn) / 128}
@@ -19,6 +19,7 @@
 .csparam tmax  = {tmax}
 .csparam gear  = {gear}
 .csparam reltol = {reltol}
+.csparam xtrtol = {xtrtol}
 .csparam vth   = {vdd / 2}
 
 .include $ROOT/benches/core_fixture.spice
@@ -35,6 +36,7 @@ if gear gt 0.5
   option method=gear
 end
 option reltol=$&reltol
+option xtrtol=$&xtrtol
 
 save vdda#branch vdiff dvalid q7 q6 q5 q4 q3 q2 q1 q0 xcore.outp xcore.outn
 tran 1n $&tend 0 $&tmax

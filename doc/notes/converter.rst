@@ -503,3 +503,101 @@ is no closer than gear. Gear at reltol 1e-4 with a 2 ns largest step
 (`--at tmax=2e-9`) had not finished after 30 min and gave no figure. conv_edges
 therefore keeps gear at reltol 1e-4 with the 10 ns step, and is given an hour
 of run time.
+
+14 Scatter of the reference at ff_hot
+=====================================
+
+The residue differences of section 13 were traced on converge/edges_cut.sp,
+which converts six conv_edges levels (-97.6, -126.65, 32.4, 31.6, 2.4 and
+-66.4 LSB) after the two warm-ups. Each setting was run once at ff_hot with
+``signoff sim`` on a scratch copy of converge/converge.toml whose corners
+carried no integration settings, so that ``--at`` gave all of them, on the
+final circuit before the split of conv_edges. Every run gave the same six
+codes. The largest difference from the reference in each cycle is given in
+the following table, over the six levels, in mV of the held differential
+output.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Settings
+     - r0
+     - r1
+     - r2
+     - r3
+     - r4
+     - r5
+     - r6
+     - Analysis time
+   * - gear, reltol 1e-4, 1 ns (reference)
+     - 
+     - 
+     - 
+     - 
+     - 
+     - 
+     - 
+     - 971 s
+   * - gear, reltol 1e-4, 0.5 ns
+     - 0.001
+     - 0.002
+     - 0.049
+     - 0.115
+     - 0.218
+     - 0.433
+     - 0.872
+     - 1235 s
+   * - gear, reltol 3e-5, 1 ns
+     - 0.002
+     - 0.004
+     - 0.018
+     - 0.024
+     - 0.045
+     - 0.089
+     - 0.179
+     - 1451 s
+   * - gear, reltol 1e-4, 10 ns
+     - 0.001
+     - 0.001
+     - 0.015
+     - 0.045
+     - 0.095
+     - 0.198
+     - 0.335
+     - 729 s
+   * - gear, reltol 1e-4, 10 ns, xtrtol 70
+     - 0.033
+     - 0.061
+     - 0.914
+     - 3.51
+     - 8.08
+     - 16.5
+     - 33.2
+     - 298 s
+
+Halving the largest step of the reference moves r6 by 0.87 mV, more than
+the 10 ns step does. The held residues of cycles 5 and 6 therefore scatter by
+0.2 to 0.9 mV with the step sequence of the reference itself, and a bound of
+0.2 mV on them cannot tell a converged setting from another. The scatter
+starts in cycle 2 and doubles in every later transfer, so it is a step of
+10 to 50 uV at the input of each transfer, which is the charge that the
+switch edges leave on the floating summing nodes as resolved by the step
+control. Referred to the input of the converter it stays below 0.02 mV
+(0.003 LSB) in every setting of the table but the last.
+
+The step is set by the truncation error, not by the Newton tolerance.
+ngspice uses xtrtol in place of trtol where XSPICE devices are present, so
+``.option trtol`` changes nothing in these decks (a run with trtol 70 gave
+the same 54618 time points as trtol 7). xtrtol 70 cuts the analysis time by
+2.4 times and leaves 33 mV in r6. The conversion decks take xtrtol as a
+deck parameter for such studies, and every deck keeps 7.
+
+Gear at reltol 1e-4 with the 10 ns step stays inside the scatter of the
+reference in every cycle and gives the same codes, at about 3.6 times the analysis
+time of the trapezoidal rule at reltol 1e-3. The conv_fast deck cut to one
+level (four conversions) took 338 s at tt on gear, against 94 s scaled from
+a whole conv_fast run at the CI settings (445 s for 19 conversions). With
+conv_fast, conv_slow, settle and agree on those settings, one CI run is
+estimated at about 100 minutes of wall time on 8 cores, so they keep the
+trapezoidal rule. This
+is listed in signoff/pending as conv_converged.
