@@ -207,7 +207,7 @@ Output 12.04 uA at ff_hot with R2 of 8 x 106 um
   centres the spread.
 
 6 Start-up from a supply step
-======================
+============================
 
 A ramp of 10 us lets the start-up latch act while the supply is still low, so
 the current is often in its band before the ramp ends and a time measured from
@@ -244,7 +244,7 @@ The testbench runs with a 1 us largest step. The same deck at ss_cold with a
 The step is the harder case for the latch, because VGP and ST rise with the
 supply through CGP and CST within 100 ns. The latch still sets, and the
 current settles within about half a fast conversion.
-=======
+
 7 Bias of the block benches
 ===========================
 
