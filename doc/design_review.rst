@@ -420,9 +420,12 @@ named in the design notes; the CI figures are in the README.
        gear at reltol 1e-4. The conversions were compared with a gear,
        1 ns, reltol 1e-4 reference at every corner (whole-converter notes,
        section 13). Gear at reltol 1e-4 meets 0.2 mV at tt and ss_cold and
-       gives 1.07 mV in r6 at ff_hot. conv_fast, conv_slow, settle and agree
-       keep their settings, because the converged settings cost four to
-       five times the CPU time. This is listed as open.
+       gives 1.07 mV in r6 at ff_hot. At ff_hot the reference itself moves
+       r6 by 0.87 mV when its largest step is halved (section 14), so the
+       0.2 mV bound on r5 and r6 is below its own scatter there.
+       conv_fast, conv_slow, settle and agree keep their settings, because
+       the converged settings cost about 3.6 times the CPU time. This is
+       listed as open.
      - conv_edges (code_error_lsb, at most 1 LSB at every corner),
        `make converge` with benches/residues.py, the pending row
        conv_converged

@@ -73,7 +73,7 @@ parts that are not built yet, are listed in signoff/pending, which CI prints.
 | logic_failures, logic_checks, logic_reset | 0, at least 16, 0 | 0, 75, 0 | no corner | RTL |
 | flow setup and hold slack, slow and fast (ns) | at least 0 | 0.135 (hold, fast) | routed | routed layout |
 | flow_violations | 0 | 0 | routed | routed layout |
-| conv_edges, code error, 20 levels 0.3 to 0.45 LSB off centre, fast (LSB), own | at most 1 | 1 | all corners | extracted drawn blocks, schematic rest |
+| conv_edges, code error, 20 levels 0.3 to 0.45 LSB off centre in two parts, fast (LSB), own | at most 1 | 1 | all corners | extracted drawn blocks, schematic rest |
 | loop_gain_fast (dB), own | at least 58 | 64.9 | ss_cold | extracted drawn blocks, schematic rest |
 | loop_gain_slow (dB), own | at least 58 | 60.3 | ff_hot | extracted drawn blocks, schematic rest |
 | fcl_fast (MHz), own | at least 5.3 | 6.05 | tt | extracted drawn blocks, schematic rest |
@@ -102,7 +102,8 @@ conv_fast, conv_slow, settle and agree run on the trapezoidal rule at their
 own reltol with a 10 ns largest step. On levels off the code centres these
 settings are not converged at every corner (whole-converter notes, section
 13), and the case is listed in signoff/pending as conv_converged. conv_edges
-runs on gear at reltol 1e-4.
+runs on gear at reltol 1e-4, in two parts of ten levels, each after its own
+warm-up.
 
 The drawn blocks have configurations of their own, judged on the extracted
 netlists in the same CI run, as listed below (figures extracted).
@@ -145,7 +146,8 @@ Build everything and run the tests, as CI does before its sign-off runs:
 
 `.ci/run` installs what a fresh machine lacks, builds from source, runs
 `make test`, then `signoff run` on each configuration in signoff/, and prints
-signoff/pending. Three longer runs are make targets outside CI, and their
+signoff/pending. The configurations of the drawn blocks run on one core
+beside that of the converter. Three longer runs are make targets outside CI, and their
 results are recorded in doc/notes: `make crossings` (the shortest benches at
 the crossings of the supply, temperature and passive ranges),
 `make converge` (conv_edges at every corner on the converged reference
@@ -172,7 +174,7 @@ The repository is arranged by kind of source, as listed below.
 | signoff/   | sign-off configurations, locked limits and the pending list |
 | crossings/ | configuration of the crossing runs |
 | accuracy/  | configuration of the tight-tolerance run |
-| converge/  | configuration of the converged reference runs |
+| converge/  | configuration of the converged reference runs, and a six-level conversion deck for step-control studies |
 | tests/     | measurement tests, test cases, logic benches and planted faults |
 | doc/       | datasheet, design review table, design notes, and the scripts of the datasheet tables and plots |
 
