@@ -116,7 +116,7 @@ lappend rows [list p {gap 2} {VDDA FP|FN OUTP|OUTN NP1 VBP PB12 RF VBCM VBPC} [l
     [list mpc1  2 0.5  [repeatFingers FP VBPC OUTP 16]] \
     [list mpc2  2 0.5  [repeatFingers FN VBPC OUTN 16]] \
     [list mb13  2 0.75 [repeatFingers PB12 VBPC VBPC 4]] \
-    [list mb12  1.75 6 [repeatFingers VDDA VBPC PB12 1]]]]
+    [list mb12  2 6 [repeatFingers VDDA VBPC PB12 1]]]]
 lappend rows [list tap VDDA]
 lappend rows [list tap VSSA]
 # nMOS cascodes and bias

@@ -139,12 +139,12 @@ C {lab_pin.sym} 1160 830 0 1 {name=l82 lab=VBPC}
 C {lab_pin.sym} 1120 800 0 0 {name=l83 lab=VBPC}
 C {lab_pin.sym} 1160 800 0 1 {name=l84 lab=VDDA}
 T {VBPC diode, cascode density} 1080 845 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1400 0 0 0 {name=MB12 L=6 W=1.75 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 0 0 0 {name=MB12 L=6 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1420 -30 0 1 {name=l85 lab=VDDA}
 C {lab_pin.sym} 1420 30 0 1 {name=l86 lab=PB12}
 C {lab_pin.sym} 1380 0 0 0 {name=l87 lab=VBPC}
 C {lab_pin.sym} 1420 0 0 1 {name=l88 lab=VDDA}
-T {sets source VDS, 1.75/6 for swing at 85 C} 1340 45 0 0 0.2 0.2 {}
+T {sets source VDS, 2/6 for swing at 85 C} 1340 45 0 0 0.2 0.2 {}
 T {VBPC sink cascode} 1340 245 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1400 400 0 0 {name=MB10 L=3 W=8 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1420 370 0 1 {name=l93 lab=VBPC}
