@@ -983,9 +983,228 @@ No.  Failure and cause                            Fix
      half the error in place.
 17   No common-mode crossover at ss_cold_rc_low   Sense capacitors 6 x 6 um, not 5 x 5 um.
      with 5 x 5 um sense capacitors.
-18   fcl_fast 4.50 MHz at ff_hot_rc_high with     Not fixed (section 10.4).
-     the comparators and the bias cell.
-19   ota_offset 3 sigma 2.14 mV at tt. The        Not fixed (section 10.5).
+18   fcl_fast 4.50 MHz at ff_hot_rc_high with     Tail 10/3 x IBIAS and input pair 144/1
+     the comparators and the bias cell.           (section 11).
+19   ota_offset 3 sigma 2.14 mV at tt. The        Input pair of 144 um2 (section 11).
      sigma of about 0.52 mV leaves no room for
      the spread of a ten-sample estimate.
 ===  ===========================================  ===========================================
+
+11 Offset and bandwidth at 85 C
+===============================
+
+11.1 Cause
+----------
+
+Two rows were open with the core's load and bias on the drawn OTA. The
+offset row at tt read 2.14 mV over its ten samples, from a sigma of about
+0.52 mV, and fcl_fast_mhz read 4.77 MHz at ff_hot_rc_high, where the bias
+cell gives 8.74 uA. Both come back to the input pair. Its area sets the
+largest share of the offset, and its gate capacitance sets the feedback
+factor, so a larger pair lowers the offset and the bandwidth together.
+
+The input-referred share of each matched pair is its threshold spread
+times its gm over the gm of the input pair. An operating point of the
+ota_offset circuit with a 1 mV source in series with one gate (schematic of
+attempt 1 of section 11.3, tt) gave 1.00 mV for M1, 0.94 mV for MP1,
+0.36 mV for MN1 and 0.14 mV for MN3, which agrees with the gm ratios.
+
+The phase margin in the reset of cycle 7 at ss_cold_rc_low bounds the
+current. The bias cell gives 11.5 uA there against 8.7 uA at 85 C, and the
+input pair runs near weak inversion, so its gm at -40 C is about 1.7 times
+that at 85 C for the same geometry. Every gain in fcl at 85 C therefore
+raises the reset crossover at -40 C, which was 45 MHz after the change. A
+scratch copy of the ota_loop deck at ss_cold_rc_low with attempt 5
+extracted, run in ngspice outside signoff, was used to find the pole that
+sets the margin. Taking 50 fF off
+each folding node raised the reset margin by 1.6 degrees, taking 50 fF off
+each sink node (SP, SN) changed nothing, and taking 100 fF off each input
+lowered it by 0.9 degrees through the higher crossover. The folding node
+is therefore the one to unload.
+
+11.2 Design
+-----------
+
+The input pair is made 144/1 (144 um2) from 96/1.25 (120 um2). At the same
+area a wide, short device runs deeper in weak inversion and has less gate
+capacitance. At ff_hot, with the tail of this design, 144/1 gives 290 uS
+and 0.59 pF against 275 uS and 0.64 pF for 96/1.5.
+
+The tail is raised to 10/3 of IBIAS (MT 160/3 from 128/3) and the folding
+sources to 28/3 of the VBP branch (224 from 192), so each cascode branch
+keeps about 14 uA. The replica source MR1 and input MR2
+follow, to keep the replica a scaled copy and VBCM at the balance level.
+The PMOS cascodes are made 32/0.5 from 16/0.5, which raises their gm and
+the source-drain voltage of MP1, and so lowers its drain capacitance.
+MR4 follows at a quarter of their size. The sources and the devices that
+mirror VBP are shortened from L = 6 um to 5 um, which takes a sixth of the
+intrinsic capacitance of MP1 off the folding node. The wider cascodes
+need less gate-source voltage, and at ff_hot_low the folding nodes sat
+35 mV lower than before the change, which left the PMOS cascode with 90 mV
+at the upper output. MB12 is widened from 1.75/6 to 2/6 to lift VBPC and
+the folding nodes back.
+
+The changed devices are listed in the following table.
+
+=============  ============  ============  =====================================
+Device         Before        After         Reason
+=============  ============  ============  =====================================
+M1, M2         96/1.25       144/1         area for offset, gm over Cgg
+MT             128/3         160/3         tail 10/3 x IBIAS, fcl at 85 C
+MP1, MP2       192/6         224/5         sources 28/3 x VBP branch, FP pole
+MB5, MB7       L = 6         L = 5         mirrors of VBP keep the length of MP1
+MR1            52/6          60/5          replica source at the new scale
+MR2            17/3          20.8/3        replica input at the new scale
+MPC1, MPC2     16/0.5        32/0.5        FP pole, VDS of MP1
+MR4            4/0.5         8/0.5         replica cascode, 1/4 of MPC1
+MB12           1.75/6        2/6           folding nodes up for the swing
+=============  ============  ============  =====================================
+
+The branch currents in fast mode, estimated from the ratios, are listed in
+the following table. The slow mode has a tenth of each.
+
+===================  =============  =============
+Branch               Before (uA)    After (uA)
+===================  =============  =============
+tail                 26.7           33.3
+each folding source  26.7           31.1
+each cascode branch  13.3           14.4
+replica source       7.2            8.3
+total from VDDA      68             77
+===================  =============  =============
+
+With the same sizes the offset estimate is 0.40 mV from the pair, 0.25 mV
+from the sources and 0.12 mV from the sinks, 0.49 mV in total, against
+0.52 mV before. Two hundred mismatch samples of the drawn OTA give a sigma of
+0.47 mV, so 3 sigma is about 1.4 mV.
+
+11.3 Attempts
+-------------
+
+The attempts are listed in the following table. Every figure comes from the
+drawn OTA, extracted with the CMFB and the array, with the core's load and
+bias (`signoff sim crossings/crossings.toml ota_loop --corner C` and
+`signoff sim signoff/aticyc.toml ota_offset --corner tt --samples N`, branch
+ota). The offset column gives the sigma of 200 samples and then 3 sigma of
+the ten samples of the row, whose draw changes with each new extraction.
+
+===  =================================  ========  ========  ============  ====================
+No.  Change                             fcl fast  pm fast   offset (mV)   Result
+                                        ff_hot    ss_cold   sigma,
+                                        rc_high   rc_low    3 sigma of
+                                        (MHz)     (deg)     ten
+===  =================================  ========  ========  ============  ====================
+0    none                               4.77      65.6      0.53, 2.14    both rows missed
+1    M1, M2 144/1.25, MT 160/3,         4.79      56.7      0.49, 1.06    margin, and slow
+     MP1, MP2 224/6, MR1 60/6,                                            loop gain 57.9 dB
+     MR2 20.8/3                                                           at ss_cold_rc_low
+2    no. 1, MPC1, MPC2 32/0.5,          4.81      59.9      ..            margin
+     MR4 8/0.5
+3    no. 2, M1, M2 96/1.5               5.22      61.4      0.47, 1.52    bandwidth
+4    no. 2, M1, M2 144/1                5.50      60.2      0.46, 1.42    margin 0.2 degrees
+5    no. 4, MPC1, MPC2 48/0.5,          ..        60.6      ..            gain at +-0.7 V
+     MR4 12/0.5                                                           59.5 dB at ss_hot
+6    no. 4, sources and VBP mirrors     5.50      61.4      0.47, 1.59    gain at +-0.7 V
+     at L = 5                                                             57.7 dB at
+                                                                          ff_hot_low
+7    no. 6, MB12 2/6                    ..        60.9      .., 1.59      adopted
+===  =================================  ========  ========  ============  ====================
+
+The margin of attempt 0 is the figure of section 10.4. The sigma of
+attempt 0 is taken from 60 samples. A second seed of 200 samples gave
+0.43 mV for attempt 1, so the sigma of 200 samples is good to about 10 %.
+In attempt 1 the larger gate capacitance took the gain in gm from the
+bandwidth, and the higher crossover of the reset took 9 degrees of margin.
+The wider cascodes of attempt 2 recovered 3 degrees and 1.7 dB of slow-mode
+gain. Attempt 4 gives more bandwidth than attempt 3 at the same area,
+because of the higher gm and lower gate capacitance of the wider pair.
+Wider cascodes again (attempt 5) gave only 0.4 degrees and lowered the
+folding nodes too far for the swing at 85 C, while the shorter sources gave
+1.2 degrees.
+The gain at +-0.7 V of attempt 6 was 57.7 dB at ff_hot_low against 59.5 dB
+before the change. There the folding node sat 90 mV above the upper output
+against 128 mV before, so the PMOS cascode left saturation. Attempt 7 gives
+60.3 dB there and costs 0.5 degrees of margin at ss_cold_rc_low.
+
+11.4 Results
+------------
+
+The figures of ota_loop with the OTA, the CMFB and the array from their
+layouts (`signoff sim signoff/aticyc.toml ota_loop --corner C --samples 0`,
+branch ota, attempt 7) are listed in the following table. They replace
+those of section 10.3.
+
+==================  =======  =======  =======  ========
+Figure              tt       ss_cold  ff_hot   Limit
+==================  =======  =======  =======  ========
+gain_fast_db        82.84    81.69    84.42    >= 66
+gain_slow_db        77.01    77.01    76.74    >= 66
+pm_fast_deg         69.50    65.56    70.10    >= 60
+pm_slow_deg         70.66    67.55    71.92    >= 60
+cm_pm_fast_deg      86.35    72.93    86.73    >= 60
+cm_pm_slow_deg      83.46    77.42    83.29    >= 60
+loop_gain_fast_db   65.92    65.48    66.74    >= 58
+loop_gain_slow_db   61.28    61.93    60.27    >= 58
+fcl_fast_mhz        6.93     8.15     6.99     >= 5.3
+fcl_slow_mhz        0.896    1.023    0.903    >= 0.53
+gain_swing_fast_db  78.71    78.71    70.52    >= 59
+==================  =======  =======  =======  ========
+
+The figures of ota_loop at the crossings that bound a row
+(`signoff sim crossings/crossings.toml ota_loop --corner C`, same branch)
+are listed in the following table. Every other figure of the bench is met
+at every crossing.
+
+==================  =======  =======  ==========  ==============  ==============  ========
+Figure              ss_hot   ff_cold  ff_hot_low  ss_cold_rc_low  ff_hot_rc_high  Limit
+==================  =======  =======  ==========  ==============  ==============  ========
+pm_fast_deg         70.43    68.40    69.14       60.91           72.70           >= 60
+loop_gain_slow_db   62.31    59.12    59.90       60.69           61.35           >= 58
+fcl_fast_mhz        5.55     8.97     6.55        10.42           5.50            >= 5.3
+gain_swing_fast_db  64.52    82.65    60.29       76.73           77.37           >= 59
+==================  =======  =======  ==========  ==============  ==============  ========
+
+The offset row at tt (`signoff sim signoff/aticyc.toml ota_offset --corner
+tt --samples 10`) gives 3 sigma of 1.59 mV over its ten samples, against
+1.8 mV. The estimate from 200 samples is about 1.4 mV, so the ten-sample
+figure of a later extraction can still come out near the limit.
+
+cm_settle (`signoff sim signoff/aticyc.toml cm_settle --corner C --samples
+0`) gives the figures in the following table.
+
+==================  =======  =======  =======  ========
+Figure              tt       ss_cold  ff_hot   Target
+==================  =======  =======  =======  ========
+cm_error_fast_mv    7.2      8.0      5.9
+cm_settle_fast_us   5.02     7.02     5.01     <= 8
+cm_error_slow_mv    -5.7     -5.3     -6.2
+cm_settle_slow_us   41.1     41.1     36.3     <= 80
+==================  =======  =======  =======  ========
+
+11.5 Design failures
+--------------------
+
+Failures 18 and 19 of section 10.6 are fixed by the design of section 11.2.
+The failures met on the way are listed in the following table.
+
+===  ===========================================  ===========================================
+No.  Failure and cause                            Fix
+===  ===========================================  ===========================================
+20   Reset margin 56.7 degrees at                 PMOS cascodes 32/0.5, input pair 144/1,
+     ss_cold_rc_low with a 144/1.25 pair and      sources and VBP mirrors at L = 5.
+     5/4 of the tail. The gm at -40 C is 1.7
+     times that at 85 C, and the reset
+     crossover follows it.
+21   Slow loop gain 57.9 dB at ss_cold_rc_low.    PMOS cascodes 32/0.5, 1.7 dB more gain.
+     The larger pair lowers the feedback
+     factor.
+22   Gain at +-0.7 V 57.7 dB at ff_hot_low. The   MB12 2/6, 60.3 dB.
+     wider cascodes lowered the folding nodes,
+     and the PMOS cascode left saturation at
+     the upper output.
+===  ===========================================  ===========================================
+
+The reset margin at ss_cold_rc_low (60.9 degrees) and the gain at +-0.7 V
+at ff_hot_low (60.3 dB) are now the figures to watch. The output common
+mode in cm_settle sits 6 to 8 mV above VCM in fast mode, against 1 to 2 mV
+before, inside the 10 mV band of the bench.

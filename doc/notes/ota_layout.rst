@@ -228,3 +228,50 @@ tt         81.56       75.62       >= 66
 ss_cold    79.98       74.84       >= 66
 ff_hot     83.32       76.01       >= 66
 =========  ==========  ==========  ========
+
+7 Larger input pair and tail
+============================
+
+The OTA was resized for its offset and for the bandwidth at 85 C (residue
+amplifier notes, section 11). The rows keep their order and the methods of
+sections 1 to 3. The changes are listed in the following table.
+
+=====  ====================================================================
+Row    Change
+=====  ====================================================================
+2-6    each half row holds 14 fingers of 4/5 (MP1, MP2 224/5)
+7      MB5, MR1 (15 fingers) and MB7 at L = 5
+8      MPC1, MPC2 16 fingers of 2/0.5 each, MR4 4 fingers, MB12 2/6
+12     M1, M2 as twelve two-finger units of 12/1 in the order ABBAABBAABBA
+15-16  each tail row holds 20 units of MT, MR2 fingers 2.6 um wide
+=====  ====================================================================
+
+The tail rows are now the widest, and the block measures 277.2 um by
+82.9 um. `signoff run signoff/ota.toml` (branch ota) ends SIGNOFF PASS, with
+no DRC error, an LVS match, an area of 23167 um2 and 2450 fF of wiring
+capacitance in total.
+
+The extracted wiring capacitance of the signal nodes is listed in the
+following table.
+
+========  ============  ========  ============
+Node      Total (fF)    Node      Total (fF)
+========  ============  ========  ============
+OUTP      13.9          OUTN      13.2
+FP        77            FN        77
+SP        46            SN        40
+INP       26            INN       25
+TAIL      118           VBP       363
+========  ============  ========  ============
+
+The DC gains of ota_alone in the same run, with the comparators, the ladder
+and the bias cell on the OTA, are listed in the following table. They
+replace those of section 6.
+
+=========  ==========  ==========  ========
+Corner     Fast        Slow        Limit
+=========  ==========  ==========  ========
+tt         83.09       77.07       >= 66
+ss_cold    81.96       76.88       >= 66
+ff_hot     84.72       77.03       >= 66
+=========  ==========  ==========  ========
