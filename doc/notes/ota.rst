@@ -1181,6 +1181,16 @@ cm_error_slow_mv    -5.7     -5.3     -6.2
 cm_settle_slow_us   41.1     41.1     36.3     <= 80
 ==================  =======  =======  =======  ========
 
+At the crossings, cm_settle_fast_us is at most 7.56 us (ss_cold_vcm_high,
+7.52 us before) and cm_settle_slow_us at most 41.3 us. The settling row
+(settle.error_mv) is at most 0.019 mV at the three corners and 0.030 mV at
+the crossings (ss_cold_vcm_high), against 1.5 mV. bias_start meets every
+row at the three corners, with the bias settled within 2.0 us of the
+supply ramp at ss_cold. conv_fast at tt (`signoff sim signoff/aticyc.toml
+conv_fast --corner tt --samples 0`) converts its levels with no code error
+and draws 93.3 uA against 170 uA, 10 uA more than before, as the branch
+currents of section 11.2 lead one to expect.
+
 11.5 Design failures
 --------------------
 
