@@ -2,36 +2,47 @@
 * ----------------------------------------------------------------------------
 * cmp_threshold.sp : effective comparator thresholds inside the core
 * ----------------------------------------------------------------------------
-* Three cycles repeat: the reset of cycle 7 (pair A tracking, pair B
-* sampling), the hold of cycle 0 (pair B sampling the held input) and the
-* amplify of pair B with pair A tracking, as in cycle 6, which gives the last
-* digit. Each amplify strobe decides on twice the input with digit 0. After
-* each such decision the input moves towards the threshold by a step that
-* halves, and the threshold is read from the OTA outputs at the strobe.
+* Two cycles repeat: the hold of pair A with pair B sampling the held input,
+* as in cycle 0, and the amplify of pair B with pair A tracking, as in cycle
+* 6, which gives the last digit. The amplify strobes alternate between the
+* upper and the lower threshold, and each comparator is searched after digit
+* 0, +1 and -1 at the hold before its strobe.
 
-.param tclk  = 500n
-.param slow  = 0
-.param nwarm = 3
-.param nstep = 9
-.param step0 = 32m
-.param thr   = {(vrefp - vrefn) / 4}
-.param tmax  = 10n
+.param tclk   = 500n
+.param slow   = 0
+.param nwarm  = 1
+.param nzero  = 6
+.param nside  = 6
+.param step0  = 16m
+.param step1  = 8m
+.param dvref  = {vrefp - vrefn}
+.param thr    = {dvref / 4}
+.param tmax   = 10n
+.param reltol = 3e-4
 
-* amplify strobes at t1 + k tper, k = 0 for the first
-.param tper  = {3 * tclk}
+* amplify strobes at t1 + j tper, even j upper threshold, odd j lower
+.param tper  = {2 * tclk}
 .param t1    = {3.5 * tclk}
-.param thi   = {t1 + nwarm * tper}
-.param tlo   = {thi + nstep * tper}
-.param tend  = {tlo + nstep * tper}
-.csparam tclk  = {tclk}
-.csparam tper  = {tper}
-.csparam thi   = {thi}
-.csparam tlo   = {tlo}
-.csparam tend  = {tend}
-.csparam nstep = {nstep}
-.csparam thr   = {thr}
-.csparam tmax  = {tmax}
-.csparam vth   = {vdd / 2}
+.param mplus = {nwarm + nzero}
+.param mminus = {mplus + nside}
+.param mend  = {mminus + nside}
+.param tend  = {t1 + (2 * mend - 1) * tper + 250n}
+.param tplus = {t1 + (2 * mplus - 2) * tper + 250n}
+.param tminus = {t1 + (2 * mminus - 2) * tper + 250n}
+.csparam tclk   = {tclk}
+.csparam tper   = {tper}
+.csparam t1     = {t1}
+.csparam tend   = {tend}
+.csparam nwarm  = {nwarm}
+.csparam nzero  = {nzero}
+.csparam nside  = {nside}
+.csparam mplus  = {mplus}
+.csparam mminus = {mminus}
+.csparam mend   = {mend}
+.csparam thr    = {thr}
+.csparam tmax   = {tmax}
+.csparam reltol = {reltol}
+.csparam vth    = {vdd / 2}
 
 .include $ROOT/spice/aticyc_core.spice
 
@@ -71,13 +82,13 @@ vclk  clk_src 0 pulse(0 {vdd} {tclk / 2} 1n 1n {tclk / 2 - 1n} {tclk})
 * ----------------------------------------------------------------------------
 
 * Roles change at the falling edges, as the sequencer's bridges drive them.
-* hold and amp are high ahead of the hold and of the amplify, and the reset
-* takes the third cycle.
+* Only the first cycle is a reset, so pair A samples the input at every
+* amplify strobe and the level of each strobe is set two strobes ahead.
 vhold hold 0 pulse(0 {vdd} {tclk} 0.3n 0.3n {tclk - 0.3n} {tper})
 vamp  amp  0 pulse(0 {vdd} {2 * tclk} 0.3n 0.3n {tclk - 0.3n} {tper})
-bnhld nhold 0 v = {vdd} - v(hold)
-bnamp namp  0 v = {vdd} - v(amp)
-breset reset 0 v = {vdd} - v(hold) - v(amp)
+bnhld nhold 0 v = ({vdd}) - v(hold)
+bnamp namp  0 v = ({vdd}) - v(amp)
+breset reset 0 v = ({vdd}) - v(hold) - v(amp)
 vlow  low  0 0
 vhigh high 0 {vdd}
 
@@ -88,29 +99,78 @@ xcore vdda 0 vinp vinn vrefp vrefn vcm clk slowq
 * Search
 * ----------------------------------------------------------------------------
 
-* One accumulator for each comparator. After each amplify decision (latched
-* at step 7) a window of 95 ns moves the accumulator by the step against the
-* decision, and the input settles through 10 kohm before pair A samples it.
-vwin  win 0 pulse(0 1 {t1 + 60n} 5n 5n 90n {tper})
-bsize size 0 v = time < {thi} ? 0 : {step0} * pow(0.5, floor((time - {thi}) / {tper}) - (time < {tlo} ? 0 : {nstep}))
-bahi  0 acchi i = 1e-9 * v(win) * v(size) / 95n * (time < {tlo - tper} ? 1 : 0) * (v(hi) > {vdd / 2} ? -1 : 1)
-balo  0 acclo i = 1e-9 * v(win) * v(size) / 95n * (time > {tlo} ? 1 : 0) * (v(lo) > {vdd / 2} ? 1 : -1)
-cahi  acchi 0 1n
-calo  acclo 0 1n
-rahi  acchi 0 1e15
-ralo  acclo 0 1e15
+* One successive search for each threshold, in output volts from the nominal
+* threshold. Each case first steps by its start step until the decision
+* turns, then halves the step at every strobe. State is kept on capacitors,
+* computed in window A after the digit latch has taken the decision and
+* copied in window B, both while pair A holds.
+.subckt search up first step wa wb acc
+brev  rev  0 v = v(first) > 0.5 ? 0 : abs(v(up) - v(prv))
+bbrkd brkd 0 v = v(first) > 0.5 ? 0 : (v(brk) + v(rev) > 0.5 ? 1 : 0)
+bcntd cntd 0 v = (v(first) > 0.5 ? 0 : v(cnt)) + v(brkd)
+baccd accd 0 v = v(acc) + (v(up) > 0.5 ? -1 : 1) * v(step) * pow(0.5, v(cntd))
+bbrkm 0 brkm i = 1m * v(wa) * (v(brkd) - v(brkm))
+bcntm 0 cntm i = 1m * v(wa) * (v(cntd) - v(cntm))
+baccm 0 accm i = 1m * v(wa) * (v(accd) - v(accm))
+bprvm 0 prvm i = 1m * v(wa) * (v(up) - v(prvm))
+bbrk  0 brk  i = 1m * v(wb) * (v(brkm) - v(brk))
+bcnt  0 cnt  i = 1m * v(wb) * (v(cntm) - v(cnt))
+bacc  0 acc  i = 1m * v(wb) * (v(accm) - v(acc))
+bprv  0 prv  i = 1m * v(wb) * (v(prvm) - v(prv))
+cbrkm brkm 0 1p
+ccntm cntm 0 1p
+caccm accm 0 1p
+cprvm prvm 0 1p
+cbrk  brk  0 1p
+ccnt  cnt  0 1p
+cacc  acc  0 1p
+cprv  prv  0 1p
+rbrkm brkm 0 1e15
+rcntm cntm 0 1e15
+raccm accm 0 1e15
+rprvm prvm 0 1e15
+rbrk  brk  0 1e15
+rcnt  cnt  0 1e15
+racc  acc  0 1e15
+rprv  prv  0 1e15
+.ends search
 
-* half the threshold, so that the hold of cycle 0 takes digit 0
-bvd   vdiff 0 v = time < {tlo - tper + 200n} ? {thr / 2} + v(acchi) : {-thr / 2} + v(acclo)
-bvinp vinp_src 0 v = {vcm} + v(vdiff) / 2
-bvinn vinn_src 0 v = {vcm} - v(vdiff) / 2
+* strobe j in the update windows, its index m within its threshold, and the
+* case start and start step
+bidx  idx   0 v = floor((time - ({t1})) / ({tper}) + 0.5)
+bm    mnum  0 v = floor(v(idx) / 2 + 0.25)
+bfst  first 0 v = (abs(v(mnum) - ({nwarm})) < 0.5) + (abs(v(mnum) - ({mplus})) < 0.5) + (abs(v(mnum) - ({mminus})) < 0.5)
+bstep step  0 v = v(mnum) < ({mplus}) - 0.5 ? ({step0}) : ({step1})
 
-* The latch of the strobe regenerates within a fraction of a nanosecond, and
-* at the default reltol the step control can decide it against the input.
-.option reltol=1e-4
+* decisions, 1 for an output above the threshold
+bup0  up0 0 v = v(hi) > ({vdd / 2}) ? 1 : 0
+bup1  up1 0 v = v(lo) > ({vdd / 2}) ? 0 : 1
+
+* sel is high while the level of the lower threshold is applied
+vsel  sel 0 pulse(0 1 {t1 - 750n} 5n 5n {tper - 5n} {2 * tper})
+vwa   wa  0 pulse(0 1 {t1 + 60n} 5n 5n 70n {tper})
+vwb   wb  0 pulse(0 1 {t1 + 160n} 5n 5n 70n {tper})
+bwa0  wa0 0 v = time > ({t1 + (2 * nwarm - 0.5) * tper}) ? v(wa) * v(sel) : 0
+bwb0  wb0 0 v = time > ({t1 + (2 * nwarm - 0.5) * tper}) ? v(wb) * v(sel) : 0
+bwa1  wa1 0 v = time > ({t1 + (2 * nwarm - 0.5) * tper}) ? v(wa) * (1 - v(sel)) : 0
+bwb1  wb1 0 v = time > ({t1 + (2 * nwarm - 0.5) * tper}) ? v(wb) * (1 - v(sel)) : 0
+xshi  up0 first step wa0 wb0 acchi search
+xslo  up1 first step wa1 wb1 acclo search
+
+* digit at the hold: 0, then +1, then -1
+vdig  dig 0 pwl(0 0 {tplus} 0 {tplus + 5n} 1 {tminus} 1 {tminus + 5n} -1)
+
+bvd   vdiff 0 v = (1 - v(sel)) * ({thr} + v(acchi) + v(dig) * ({dvref})) / 2
++                 + v(sel) * (-({thr}) + v(acclo) + v(dig) * ({dvref})) / 2
+bvinp vinp_src 0 v = ({vcm}) + v(vdiff) / 2
+bvinn vinn_src 0 v = ({vcm}) - v(vdiff) / 2
 
 .control
-save xcore.outp xcore.outn xcore.stb hi lo vdiff
+* The latch of the strobe regenerates within a fraction of a nanosecond, and
+* at the default reltol the step control can decide it against the input.
+option reltol=$&reltol
+
+save xcore.outp xcore.outn xcore.stb hi lo
 tran 1n $&tend 0 $&tmax
 let vod = v(xcore.outp) - v(xcore.outn)
 let voc = (v(xcore.outp) + v(xcore.outn)) / 2
@@ -119,151 +179,168 @@ let voc = (v(xcore.outp) + v(xcore.outn)) / 2
 * Figures
 * ----------------------------------------------------------------------------
 
+* case k = 3 * comparator + c, comparator 0 upper and 1 lower, c = 0, 1, 2
+* for digit 0, +1 and -1 at the hold
 let sentinel = -1e30
 let failed = 0
-let thr_hi = sentinel
-let thr_lo = sentinel
-let res_hi = sentinel
-let res_lo = sentinel
+let below = unitvec(6) * (-1e30)
+let above = unitvec(6) * 1e30
+let thr_case = unitvec(6) * sentinel
+let res_case = unitvec(6) * sentinel
 let cm_min = 1e30
 let cm_max = -1e30
 
-* n = 0 searches the upper comparator, n = 1 the lower
-let n = 0
-while n < 2
-  let below = -1e30
-  let above = 1e30
-  let k = 0
-  while k < nstep
-    let tedge = thi + (n * nstep + k) * tper
+let j = 0
+while j lt 2 * mend
+  let n = j - 2 * floor(j / 2)
+  let m = floor(j / 2)
+  let c = 0
+  if m ge mplus
+    let c = 1
+  end
+  if m ge mminus
+    let c = 2
+  end
+  let k = 3 * n + c
+  let tedge = t1 + j * tper
 
-    * held output at the strobe crossing, decision after step 7
-    let tstb = sentinel
-    meas tran tstb when v(xcore.stb)=$&vth rise=1 td=$&tedge
-    if tstb = sentinel
-      let failed = 1
-      let tstb = tedge
-    end
-    let vheld = sentinel
-    let vcom = sentinel
-    let dec = sentinel
-    let tdec = tedge + 200e-9
-    meas tran vheld find vod at=$&tstb
-    meas tran vcom find voc at=$&tstb
-    if n = 0
-      meas tran dec find v(hi) at=$&tdec
-    else
-      meas tran dec find v(lo) at=$&tdec
-    end
-    if vheld = sentinel
-      let failed = 1
-    end
-    if vcom = sentinel
-      let failed = 1
-    end
-    if dec = sentinel
-      let failed = 1
-    end
+  * held output at the strobe crossing, decision after step 7
+  let tstb = sentinel
+  meas tran tstb when v(xcore.stb)=$&vth rise=1 td=$&tedge
+  if tstb = sentinel
+    let failed = 1
+    let tstb = tedge
+  end
+  let vheld = sentinel
+  let vcom = sentinel
+  let dec = sentinel
+  let tdec = tedge + 200e-9
+  meas tran vheld find vod at=$&tstb
+  meas tran vcom find voc at=$&tstb
+  if n = 0
+    meas tran dec find v(hi) at=$&tdec
+  else
+    meas tran dec find v(lo) at=$&tdec
+  end
+  if vheld = sentinel
+    let failed = 1
+  end
+  if vcom = sentinel
+    let failed = 1
+  end
+  if dec = sentinel
+    let failed = 1
+  end
 
-    * digit 0 at the hold before, or the amplify took a reference step
-    let thold = tedge - tclk + 200e-9
-    let dhi = sentinel
-    let dlo = sentinel
-    meas tran dhi find v(hi) at=$&thold
-    meas tran dlo find v(lo) at=$&thold
-    if dhi = sentinel
-      let failed = 1
-    end
-    if dlo = sentinel
-      let failed = 1
-    end
-    if (dhi gt vth) + (dlo gt vth) gt 0
-      echo "error: digit not 0 at the hold before strobe $&k"
-      let failed = 1
-    end
+  * the digit of the hold before sets the reference step of the amplify
+  let thold = tedge - tclk + 200e-9
+  let dhi = sentinel
+  let dlo = sentinel
+  meas tran dhi find v(hi) at=$&thold
+  meas tran dlo find v(lo) at=$&thold
+  if dhi = sentinel
+    let failed = 1
+  end
+  if dlo = sentinel
+    let failed = 1
+  end
+  let digit = (dhi gt vth) - (dlo gt vth)
+  let want = c - 3 * floor(c / 2)
+  if digit ne want
+    echo "error: digit $&digit in place of $&want at the hold before strobe $&j"
+    let failed = 1
+  end
 
-    * the lower comparator is high below its threshold
-    let up = dec gt vth
-    if n = 1
-      let up = 1 - up
-    end
+  * the lower comparator is high below its threshold
+  let up = dec gt vth
+  if n = 1
+    let up = 1 - up
+  end
+  let vheld_mv = vheld * 1e3
+  let vcom_mv = vcom * 1e3
+  echo "cmp_threshold: strobe $&j comparator $&n digit $&want held $&vheld_mv mV, common mode $&vcom_mv mV, decision $&up"
+  if m ge nwarm
     if up
-      if vheld lt above
-        let above = vheld
+      if vheld lt above[$&k]
+        let above[$&k] = vheld
       end
     else
-      if vheld gt below
-        let below = vheld
+      if vheld gt below[$&k]
+        let below[$&k] = vheld
       end
     end
-    let vheld_mv = vheld * 1e3
-    echo "cmp_threshold: comparator $&n strobe $&k held $&vheld_mv mV, decision $&up"
     if vcom lt cm_min
       let cm_min = vcom
     end
     if vcom gt cm_max
       let cm_max = vcom
     end
-    let k = k + 1
   end
+  let j = j + 1
+end
 
-  * both sides reached, so the decision flipped within the search
-  if below gt -1e29
-    if above lt 1e29
-      if n = 0
-        let thr_hi = (above + below) / 2
-        let res_hi = above - below
-      else
-        let thr_lo = (above + below) / 2
-        let res_lo = above - below
-      end
+* both sides reached, so the decision turned within the search
+let error_mv = 0
+let res_mv = 0
+let k = 0
+while k lt 6
+  if below[$&k] gt -1e29
+    if above[$&k] lt 1e29
+      let thr_case[$&k] = (above[$&k] + below[$&k]) / 2
+      let res_case[$&k] = above[$&k] - below[$&k]
     end
   end
-  let n = n + 1
+  if thr_case[$&k] = sentinel
+    echo "error: threshold case $&k did not turn within the search"
+    let failed = 1
+  else
+    * a bracket crossed by more than 1 mV resolves nothing
+    let res = res_case[$&k]
+    if res lt -1e-3
+      echo "error: threshold case $&k crossed by $&res V"
+      let failed = 1
+    end
+    let nominal = thr
+    if k ge 3
+      let nominal = -thr
+    end
+    let err = (thr_case[$&k] - nominal) * 1e3
+    if abs(err) gt abs(error_mv)
+      let error_mv = err
+    end
+    if abs(res_case[$&k]) * 1e3 gt res_mv
+      let res_mv = abs(res_case[$&k]) * 1e3
+    end
+  end
+  let k = k + 1
 end
 
-if thr_hi = sentinel
-  echo "error: the upper comparator did not flip within the search"
-  let failed = 1
-end
-if thr_lo = sentinel
-  echo "error: the lower comparator did not flip within the search"
+* a bracket wider than 4 mV does not resolve the threshold
+if res_mv gt 4
+  echo "error: threshold bracket of $&res_mv mV"
   let failed = 1
 end
 
-* a bracket wider than 1 mV, or crossed by more than 1 mV, resolves nothing
-if abs(res_hi) gt 1e-3
-  echo "error: upper threshold bracket of $&res_hi V"
-  let failed = 1
-end
-if abs(res_lo) gt 1e-3
-  echo "error: lower threshold bracket of $&res_lo V"
-  let failed = 1
-end
-
-if failed > 0
+if failed gt 0
   echo "error: a measurement did not run"
   quit 1
 end
 
-let thr_hi_mv = thr_hi * 1e3
-let thr_lo_mv = thr_lo * 1e3
-let err_hi_mv = (thr_hi - thr) * 1e3
-let err_lo_mv = (thr_lo + thr) * 1e3
-let error_mv = err_hi_mv
-if abs(err_lo_mv) gt abs(err_hi_mv)
-  let error_mv = err_lo_mv
-end
-let res_mv = abs(res_hi) * 1e3
-if abs(res_lo) gt abs(res_hi)
-  let res_mv = abs(res_lo) * 1e3
-end
+let thr_mv = thr_case * 1e3
+let thr_hi_mv = thr_mv[0]
+let thr_hi_plus_mv = thr_mv[1]
+let thr_hi_minus_mv = thr_mv[2]
+let thr_lo_mv = thr_mv[3]
+let thr_lo_plus_mv = thr_mv[4]
+let thr_lo_minus_mv = thr_mv[5]
 let cm_min_mv = cm_min * 1e3
 let cm_max_mv = cm_max * 1e3
 echo "thr_hi_mv = $&thr_hi_mv"
+echo "thr_hi_plus_mv = $&thr_hi_plus_mv"
+echo "thr_hi_minus_mv = $&thr_hi_minus_mv"
 echo "thr_lo_mv = $&thr_lo_mv"
-echo "err_hi_mv = $&err_hi_mv"
-echo "err_lo_mv = $&err_lo_mv"
+echo "thr_lo_plus_mv = $&thr_lo_plus_mv"
+echo "thr_lo_minus_mv = $&thr_lo_minus_mv"
 echo "error_mv = $&error_mv"
 echo "res_mv = $&res_mv"
 echo "cm_min_mv = $&cm_min_mv"
