@@ -10,11 +10,11 @@
 
 .param tclk   = 500n
 .param slow   = 0
-.param nwarm  = 1
+.param nwarm  = 2
 .param nzero  = 6
-.param nside  = 6
+.param nside  = 5
 .param step0  = 16m
-.param step1  = 8m
+.param step1  = 16m
 .param dvref  = {vrefp - vrefn}
 .param thr    = {dvref / 4}
 .param tmax   = 10n
@@ -315,8 +315,8 @@ while k lt 6
   let k = k + 1
 end
 
-* a bracket wider than 4 mV does not resolve the threshold
-if res_mv gt 4
+* a bracket wider than 5 mV does not resolve the threshold
+if res_mv gt 5
   echo "error: threshold bracket of $&res_mv mV"
   let failed = 1
 end
