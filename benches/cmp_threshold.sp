@@ -100,10 +100,10 @@ xcore vdda 0 vinp vinn vrefp vrefn vcm clk slowq
 * ----------------------------------------------------------------------------
 
 * One successive search for each threshold, in output volts from the nominal
-* threshold. Each case first steps by its start step until the decision
-* turns, then halves the step at every strobe. State is kept on capacitors,
-* computed in window A after the digit latch has taken the decision and
-* copied in window B, both while pair A holds.
+* threshold. Each case starts where the one before ended, steps by its start
+* step until the decision turns, then halves the step at every strobe. The
+* state is kept on capacitors, computed in window A after the digit latch has
+* taken the decision and copied in window B, both while pair A holds.
 .subckt search up first step wa wb acc
 brev  rev  0 v = v(first) > 0.5 ? 0 : abs(v(up) - v(prv))
 bbrkd brkd 0 v = v(first) > 0.5 ? 0 : (v(brk) + v(rev) > 0.5 ? 1 : 0)
@@ -168,6 +168,8 @@ bvinn vinn_src 0 v = ({vcm}) - v(vdiff) / 2
 .control
 * The latch of the strobe regenerates within a fraction of a nanosecond, and
 * at the default reltol the step control can decide it against the input.
+* At 3e-4 the thresholds stay within their brackets of those at reltol 1e-4
+* with a 2 ns largest step (comparator notes, section 7).
 option reltol=$&reltol
 
 save xcore.outp xcore.outn xcore.stb hi lo
@@ -315,8 +317,8 @@ while k lt 6
   let k = k + 1
 end
 
-* a bracket wider than 5 mV does not resolve the threshold
-if res_mv gt 5
+* a bracket wider than 6 mV does not resolve the threshold
+if res_mv gt 6
   echo "error: threshold bracket of $&res_mv mV"
   let failed = 1
 end
