@@ -391,11 +391,17 @@ figures in the following table.
      - 206.0 / 206.1 / 206.0
      - -212.0 / -212.3 / -211.3
      - -12.3
-@S5@
+   * - 5
+     - 216.0 / 216.2 / 216.2
+     - -210.9 / -211.1 / -211.5
+     - 16.2
+
+The row threshold_mismatch is met, with error_mv from -12.3 mV to 27.9 mV.
 The samples draw the same offsets as those of the earlier testbench
-(section 6.4) to within 2.5 mV, and at tt the three cases of each sample
+(section 6.4) to within 3 mV, and at tt the three cases of each sample
 agree within 1.8 mV, so the spread is that of the comparator offsets and not
-of the digit (section 8).
+of the digit (section 8). The sigma of thr_hi_mv and thr_lo_mv after digit 0
+is 9.9 mV and 18.0 mV.
 
 6.4 Earlier three-cycle testbench
 ---------------------------------
