@@ -401,7 +401,7 @@ The samples draw the same offsets as those of the earlier testbench
 (section 6.4) to within 3 mV, and at tt the three cases of each sample
 agree within 1.8 mV, so the spread is that of the comparator offsets and not
 of the digit (section 8). The sigma of thr_hi_mv and thr_lo_mv after digit 0
-is 9.9 mV and 18.0 mV.
+is 10.0 mV and 18.4 mV.
 
 6.4 Earlier three-cycle testbench
 ---------------------------------
