@@ -122,11 +122,14 @@ The input common mode range of plus or minus 50 mV was run at ss_cold, where
 conv_fast gave the ideal code on all 16 levels at 0.75 V and at 0.85 V
 (``signoff sim signoff/aticyc.toml conv_fast --corner ss_cold --samples 0
 --at vcm=0.75``, and the same with 0.85, on commit 3565ca7, drawn blocks
-extracted). The comparator threshold moves by about 2 mV for each millivolt
-between the input common mode and that of the taps (+97 mV at 0.75 V and
--78 mV at 0.85 V, ss_cold), which the redundancy absorbs. The comparator
-testbench at 1 mV overdrive fails at both levels, and that case stands on the
-pending list.
+extracted). Those runs were made before the threshold ladder was tapped from
+VCM. The taps now follow VCM, and the thresholds in the core, searched by
+cmp_threshold after digit 0, +1 and -1, are off by -8.9 mV at 0.75 V and
+14.8 mV at 0.85 V at ss_cold (``signoff sim crossings/crossings.toml
+cmp_threshold --corner ss_cold_vcm_low``, and ss_cold_vcm_high, drawn blocks
+extracted, before the OTA input pair was enlarged). The comparator testbench
+at 1 mV overdrive fails at both levels, and that case stands on the pending
+list.
 
 5 Results
 =========
@@ -371,17 +374,22 @@ the following table.
 =========================  ===================================================
 Item                       State
 =========================  ===================================================
-crossing_comparator_cm     the comparator threshold moves by about 2 mV for
-                           each millivolt of input common-mode difference, so
-                           its testbench at 1 mV overdrive fails at an input
-                           common mode of 0.75 V and 0.85 V, while the
-                           conversions there are exact
-crossing_cm_settle         at ss 1.62 V -40 C with VCM at 0.85 V the output
-                           common mode settles in 8.05 us against the
-                           project's own 8 us, and settle gives no figure
-                           with VCM at 0.75 V
-bench_coverage             some fixes of the design review are covered only
-                           by the conversion testbenches
-conv_cpu_time              one conv_fast run at tt takes about 15 min of CPU
+crossing_comparator_cm     the comparator testbench at 1 mV overdrive fails
+                           at an input common mode of 0.75 V and 0.85 V,
+                           because the threshold taps then sit 12.5 mV from
+                           VCM, while the thresholds in the core stay within
+                           15 mV of plus or minus Vref/4 there
+conv_converged             conv_fast, conv_slow, settle and agree run on the
+                           trapezoidal rule, which is not converged on
+                           levels off the code centres at every corner
+conv_cpu_time              one conv_fast run takes about 6 min of CPU
                            against a budget of 5
+threshold_digit_coverage   at ss_cold the thresholds after a large amplify
+                           step sit about 33 mV inside plus or minus Vref/4,
+                           and mismatch is run at tt only
+residue_agree              the model is not yet compared with the held
+                           residues of the transistors
+model_block_figures        the model takes typed-in block figures
+bias_start_load            the start-up testbench loads the bias cell with a
+                           simplified OTA load
 =========================  ===================================================
