@@ -983,15 +983,23 @@ No.  Failure and cause                            Fix
      half the error in place.
 17   No common-mode crossover at ss_cold_rc_low   Sense capacitors 6 x 6 um, not 5 x 5 um.
      with 5 x 5 um sense capacitors.
-18   fcl_fast 4.50 MHz at ff_hot_rc_high with     Tail 10/3 x IBIAS and input pair 144/1
+18   fcl_fast 4.50 MHz at ff_hot_rc_high with     Not fixed. Tail 10/3 x IBIAS and pair 144/1
      the comparators and the bias cell.           (section 11).
-19   ota_offset 3 sigma 2.14 mV at tt. The        Input pair of 144 um2 (section 11).
+19   ota_offset 3 sigma 2.14 mV at tt. The        Not fixed. Pair of 144 um2 (section 11).
      sigma of about 0.52 mV leaves no room for
      the spread of a ten-sample estimate.
 ===  ===========================================  ===========================================
 
 11 Offset and bandwidth at 85 C
 ===============================
+
+The design of this section is not the one built. It met every row of the
+OTA benches, but in the CI run of commit a2eeb2a (fresh clone, 48 min) conv_slow
+converted -93 LSB, the first level after the warm-ups, to code 32 in place of
+35 at ff_hot, against the locked limit of 2 LSB, while every other row of the
+converter was met. The schematic and the layout were returned to the sizes
+of section 10, and the cause of the slow-mode error is not yet traced. The
+section is kept as the record of the attempt.
 
 11.1 Cause
 ----------
@@ -1212,9 +1220,11 @@ No.  Failure and cause                            Fix
      wider cascodes lowered the folding nodes,
      and the PMOS cascode left saturation at
      the upper output.
+23   conv_slow 3 LSB at ff_hot in CI (-93 LSB     Not fixed. Sizes of section 10 kept.
+     gave code 32, not 35). Not traced.
 ===  ===========================================  ===========================================
 
-The reset margin at ss_cold_rc_low (60.9 degrees) and the gain at +-0.7 V
-at ff_hot_low (60.3 dB) are now the figures to watch. The output common
+With this design the reset margin at ss_cold_rc_low (60.9 degrees) and the
+gain at +-0.7 V at ff_hot_low (60.3 dB) were the figures to watch. The output common
 mode in cm_settle sits 6 to 8 mV above VCM in fast mode, against 1 to 2 mV
 before, inside the 10 mV band of the bench.
