@@ -180,6 +180,15 @@ The repository is arranged by kind of source, as listed below.
 
 ## 5 CPU time of the benches
 
+The latest CI run, of commit 931ee15, took 47 min of wall time on 8 cores on
+a fresh clone with nothing else running on the machine, and ended SIGNOFF
+OPEN on the converter (ota_offset alone, as listed in signoff/pending) and
+SIGNOFF PASS on the three drawn blocks. Its threshold rows gave 32.7 mV
+(ss_cold, worst of the cases after digit 0, +1 and -1) and 27.9 mV (tt
+sample 1). Its CPU time was not measured. The times below are those of the
+earlier CI run of commit 752e062, before conv_edges was split in two parts
+and cmp_threshold was rewritten.
+
 The CI run of commit 752e062 took 59 min of wall time and 334 CPU-minutes on
 8 cores, on a fresh clone with nothing else running on the machine. Each
 ngspice run uses one thread, and up to eight ran at once. The time of one run
