@@ -270,3 +270,17 @@ In cm_settle the cell starts from the 1 us supply ramp with the OTA, the
 CMFB, the phase generator and the comparators, and its output is 8.23 uA
 2 us after the ramp and 8.49 uA after 3 us at ss_cold_vcm_high. The cell
 was not changed, so bias_start was not run again.
+
+8 Start-up testbench with the core's load
+=========================================
+
+A version of bias_start with the CMFB, the phase generator, both
+comparators and the ladder on the OTA was tried and not kept. With the clock
+held, the CMFB stays in one phase and the output common mode settles at
+1.52 V to 1.84 V in place of 0.80 V, so the load is not that of the core.
+After a mode toggle the bias current then alternated between two values at
+successive time points at ss_cold and ff_hot (1.186 and 0.499 uA around
+0.842 uA), with any largest step from 5 ns to 1 us, so the toggle times had
+no figure. With the clock running one copy takes about 0.6 s of CPU for each
+2 MHz cycle. The kept testbench and its figures are those of sections 6
+and 7, and the case is listed in signoff/pending as bias_start_load.

@@ -38,7 +38,7 @@ forms the code with redundant-digit correction.
 ## 2 Results
 
 The table below gives every row of the converter configuration as the last
-CI run judged it (`.ci/run` on a fresh clone of commit 752e062 with an empty
+CI run judged it (`.ci/run` on a fresh clone of commit 931ee15 with an empty
 HOME and nothing else running on the machine, `signoff run
 signoff/aticyc.toml`, at tt, ss_cold and ff_hot). Every figure in it comes
 from that run. The OTA, the CMFB and the capacitor array are simulated from
@@ -90,8 +90,8 @@ parts that are not built yet, are listed in signoff/pending, which CI prints.
 | latch_state, latches in a wrong state, own | 0 | 0 | all corners | schematic |
 | comparator_delay (ns), own | at most 15 | 5.01 | ss_cold | schematic |
 | comparator_errors, own | 0 | 0 | all corners | schematic |
-| threshold_error, in the core (mV), own | within 50 | 12.4 | ss_cold | extracted drawn blocks, schematic rest |
-| threshold_mismatch, in the core, 5 samples (mV), own | within 50 | 27.8 | tt sample 1 | extracted drawn blocks, schematic rest |
+| threshold_error, in the core, after digit 0, +1 and -1 (mV), own | within 50 | 32.7 | ss_cold | extracted drawn blocks, schematic rest |
+| threshold_mismatch, in the core, after digit 0, +1 and -1, 5 samples (mV), own | within 50 | 27.9 | tt sample 1 | extracted drawn blocks, schematic rest |
 | bias_ramp_fast, bias_ramp_slow (us), own | at most 8, 80 | 1.99, 3.49 | ss_cold | bias schematic, OTA load extracted |
 | bias_toggle_fast, bias_toggle_slow (us), own | at most 8, 80 | 0.72, 0.10 | ss_cold, ff_hot | bias schematic, OTA load extracted |
 | bias_level_fast (uA), own | 7.5 to 12.5 | 8.49 to 11.65 | ss_cold, ff_hot | bias schematic, OTA load extracted |
