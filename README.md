@@ -146,8 +146,8 @@ Build everything and run the tests, as CI does before its sign-off runs:
 
 `.ci/run` installs what a fresh machine lacks, builds from source, runs
 `make test`, then `signoff run` on each configuration in signoff/, and prints
-signoff/pending. The configurations of the drawn blocks run on one core
-beside that of the converter. Three longer runs are make targets outside CI, and their
+signoff/pending. The converter's configuration runs eight jobs at once, and
+those of the drawn blocks run one after another on a ninth beside it. Three longer runs are make targets outside CI, and their
 results are recorded in doc/notes: `make crossings` (the shortest benches at
 the crossings of the supply, temperature and passive ranges),
 `make converge` (conv_edges at every corner on the converged reference
