@@ -16,7 +16,8 @@ ROOT = os.path.normpath(os.path.join(os.path.dirname(os.path.abspath(__file__)),
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 import conv_codes  # noqa: E402
 CORNERS = ["tt", "ss_cold", "ff_hot"]
-PLOTS = ["conv", "spectrum", "loop"]
+PLOTS = ["conv", "spectrum", "loop", "linearity"]
+LINEARITY_SAMPLES = [f"ss_cold_sample_{index}" for index in range(1, 6)]
 SIZE = (6.0, 4.0)
 DPI = 100
 
@@ -119,6 +120,30 @@ def plot_spectrum(root, corner, out):
 
 
 # ----------------------------------------------------------------------------
+# Model DNL and INL
+# ----------------------------------------------------------------------------
+
+def plot_linearity(root, runs, out):
+    figure, axes = plt.subplots(2, 2, figsize=(8.0, 5.0), sharex=True, sharey="row")
+    for column, mode in enumerate(("fast", "slow")):
+        for run in runs:
+            rows = read_columns(os.path.join(root, "spec", "model", run, f"linearity_{mode}.dat"), 3)
+            codes = [row[0] for row in rows]
+            axes[0][column].plot(codes, [row[1] for row in rows], linewidth=0.5, label=run)
+            axes[1][column].plot(codes, [row[2] for row in rows], linewidth=0.7, label=run)
+        axes[0][column].set_title(f"model, {mode} mode", fontsize=9)
+        axes[1][column].set_xlabel("code")
+        for row, bound in ((0, 0.5), (1, 1.0)):
+            for sign in (-1, 1):
+                axes[row][column].axhline(sign * bound, color="0.5", linestyle="--", linewidth=0.8)
+            axes[row][column].grid(True, linewidth=0.3)
+    axes[0][0].set_ylabel("DNL (LSB)")
+    axes[1][0].set_ylabel("INL (LSB)")
+    axes[1][0].legend(fontsize=6)
+    save(figure, "model_linearity.png", out, root)
+
+
+# ----------------------------------------------------------------------------
 # OTA loop gain
 # ----------------------------------------------------------------------------
 
@@ -154,6 +179,8 @@ def main(argv=None):
             plot_spectrum(options.root, options.model_corner, options.out)
         if "loop" in options.plots:
             plot_loop_gain(options.root, "tt", options.out)
+        if "linearity" in options.plots:
+            plot_linearity(options.root, LINEARITY_SAMPLES, options.out)
     except (PlotError, OSError) as error:
         print(f"datasheet_plots: {error}", file=sys.stderr)
         return 1
