@@ -38,7 +38,7 @@ end
 option reltol=$&reltol
 option xtrtol=$&xtrtol
 
-save vdda#branch vdiff dvalid q7 q6 q5 q4 q3 q2 q1 q0 xcore.outp xcore.outn
+save vdda#branch vrefp#branch vrefn#branch vcm#branch vrefp_src vrefn_src vcm_src vdiff dvalid q7 q6 q5 q4 q3 q2 q1 q0 xcore.outp xcore.outn
 tran 1n $&tend 0 $&tmax
 let vod = v(xcore.outp) - v(xcore.outn)
 
@@ -48,6 +48,12 @@ let t_to   = t0 + (nwarm + nlev) * tconv
 meas tran idd_avg avg vdda#branch from=$&t_from to=$&t_to
 let idd_ua = -idd_avg * 1e6
 echo "idd_ua = $&idd_ua"
+
+* power drawn from the references, their 100 ohm source resistors included
+let p_ref = -(v(vrefp_src) * vrefp#branch + v(vrefn_src) * vrefn#branch + v(vcm_src) * vcm#branch)
+meas tran pref_avg avg p_ref from=$&t_from to=$&t_to
+let pref_uw = pref_avg * 1e6
+echo "pref_uw = $&pref_uw"
 
 * input held on the OTA output in cycle 0 of the middle level
 let t_hold = t0 + (nwarm + nlev / 2) * tconv + tclk / 2

@@ -7,6 +7,7 @@ import argparse
 import csv
 import glob
 import json
+import math
 import os
 import re
 import sys
@@ -19,6 +20,7 @@ LAYOUT_CHECKS = ["drc", "lvs", "pex"]
 STATUS_WORDS = {"pass": "met", "fail": "not met"}
 CHECK_WORDS = {"pass": "passed", "fail": "failed"}
 SOURCE_WORDS = {"layout": "extracted layout", "schematic": "schematic"}
+POWER_MODES = [("fast", "conv_fast", 250e3, "sndr_fast"), ("slow", "conv_slow", 25e3, "sndr_slow")]
 BENCH_SOURCES = {"model": "model", "agree": "model and transistors", "logic": "RTL", "flow": "routed layout"}
 
 
@@ -252,11 +254,66 @@ def layout_table(report):
     return ["Check", "Cell", "Status", "Result"], body
 
 
+# ----------------------------------------------------------------------------
+# Power and figures of merit
+# ----------------------------------------------------------------------------
+
+def log_figures(path, names):
+    """Figures 'name = number' of a run log, each printed exactly once."""
+    found = {}
+    try:
+        with open(path) as text:
+            for line in text:
+                match = re.fullmatch(r"\s*(\w+)\s*=\s*(\S+)\s*", line)
+                if not match or match.group(1) not in names:
+                    continue
+                if match.group(1) in found:
+                    raise TableError(f"{path}: {match.group(1)} printed twice")
+                try:
+                    found[match.group(1)] = float(match.group(2))
+                except ValueError:
+                    raise TableError(f"{path}: unparsed: {line.strip()}") from None
+    except OSError as error:
+        raise TableError(f"{path}: {error.strerror}") from None
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise TableError(f"{path}: no {', '.join(missing)}")
+    return found
+
+
+def figures_of_merit(power_w, sndr_db, rate_hz):
+    """ENOB, Walden figure in fJ per conversion step and Schreier figure in dB."""
+    if power_w <= 0 or rate_hz <= 0:
+        raise TableError(f"power {power_w} W and rate {rate_hz} Hz must be positive")
+    enob = (sndr_db - 1.76) / 6.02
+    walden_fj = power_w / (2 ** enob * rate_hz) * 1e15
+    schreier_db = sndr_db + 10 * math.log10(rate_hz / 2 / power_w)
+    return enob, walden_fj, schreier_db
+
+
+def power_table(folder, figures, vdd, corner="tt"):
+    header = ["Mode", "Analog (uW)", "Reference (uW)", "Total (uW)", "SNDR (dB)", "Walden (fJ/step)",
+              "Schreier (dB)"]
+    body = []
+    for mode, bench, rate, row in POWER_MODES:
+        log = os.path.join(folder, "spec", bench, corner, "run.log")
+        found = log_figures(log, ["idd_ua", "pref_uw"])
+        sndr = figures.get((row, ""), {}).get(corner)
+        if sndr is None or isinstance(sndr[0], tuple):
+            raise TableError(f"{folder}: no {row} at {corner}")
+        analog = vdd * found["idd_ua"]
+        total = analog + found["pref_uw"]
+        _, walden, schreier = figures_of_merit(total * 1e-6, sndr[0], rate)
+        body.append([mode, f"{analog:.1f}", f"{found['pref_uw']:.1f}", f"{total:.1f}", f"{sndr[0]:.2f}",
+                     f"{walden:.0f}", f"{schreier:.1f}"])
+    return header, body
+
+
 def title(text, mark):
     return [text, mark * len(text), ""]
 
 
-def render(runs, signoff, names, command):
+def render(runs, signoff, names, command, power=None):
     lines = [
         ".. " + "-" * 76,
         ".. datasheet_figures.rst : figures of every row by corner",
@@ -286,6 +343,14 @@ def render(runs, signoff, names, command):
             lines += [f"The layout checks of {name} in the same run are listed in the following table.", ""]
             lines += rst_table(header, body)
             lines.append("")
+        if name == power:
+            vdd = next(corner["vdd"] for corner in configuration["corner"] if corner["name"] == "tt")
+            lines += [f"The power of {name} at tt is listed in the following table. Analog power is VDDA "
+                      f"times the supply current of conv_fast and conv_slow, reference power is that drawn "
+                      f"from VREFP, VREFN and VCM in the same runs, and SNDR is that of the model at tt "
+                      f"in the same CI run. The sequencer's power is not included.", ""]
+            lines += rst_table(*power_table(folder, figures, vdd))
+            lines.append("")
     return "\n".join(lines)
 
 
@@ -294,13 +359,15 @@ def main(argv=None):
     parser.add_argument("--runs", default=os.path.join("build", "signoff"), help="folder of the run folders")
     parser.add_argument("--signoff", default="signoff", help="folder of the configurations")
     parser.add_argument("--out", default=os.path.join("doc", "datasheet_figures.rst"))
+    parser.add_argument("--power", help="configuration whose conversion runs give the power table")
     parser.add_argument("names", nargs="*", default=CONFIGURATIONS)
     options = parser.parse_args(argv)
 
     command = "python3 doc/datasheet_tables.py " + " ".join(
-        [f"--runs {options.runs}", f"--signoff {options.signoff}", f"--out {options.out}"] + options.names)
+        [f"--runs {options.runs}", f"--signoff {options.signoff}", f"--out {options.out}"]
+        + ([f"--power {options.power}"] if options.power else []) + options.names)
     try:
-        text = render(options.runs, options.signoff, options.names, command)
+        text = render(options.runs, options.signoff, options.names, command, options.power)
     except TableError as error:
         print(f"datasheet_tables: {error}", file=sys.stderr)
         return 1

@@ -180,3 +180,59 @@ def test_spectrum_file_gives_tone_level_and_frequency(tmp_path, monkeypatch):
     frequency, level = max(((float(f), float(d)) for f, d in rows), key=lambda row: row[1])
     assert frequency == pytest.approx(409 * 25e3 / 4096)
     assert level == pytest.approx(-6.02, abs=0.01)
+
+
+# ----------------------------------------------------------------------------
+# Power and figures of merit
+# ----------------------------------------------------------------------------
+
+def test_figures_of_merit_known_answer():
+    # 100 uW at 250 kS/s and 49.92 dB (8.0 bits): 100e-6 / (256 * 250e3) = 1562.5 fJ
+    enob, walden, schreier = datasheet_tables.figures_of_merit(100e-6, 49.92, 250e3)
+    assert enob == pytest.approx(8.0, abs=1e-9)
+    assert walden == pytest.approx(1562.5, rel=1e-6)
+    assert schreier == pytest.approx(49.92 + 90.9691, abs=1e-3)
+
+
+def test_figures_of_merit_follow_power_and_rate():
+    _, walden, schreier = datasheet_tables.figures_of_merit(200e-6, 49.92, 25e3)
+    assert walden == pytest.approx(31250.0, rel=1e-6)
+    assert schreier == pytest.approx(49.92 + 77.9588, abs=1e-3)
+
+
+def test_figures_of_merit_refuse_zero_power():
+    with pytest.raises(datasheet_tables.TableError):
+        datasheet_tables.figures_of_merit(0.0, 49.92, 250e3)
+
+
+def write_power_run(root, fast_lines, slow_lines):
+    for bench, lines in (("conv_fast", fast_lines), ("conv_slow", slow_lines)):
+        folder = root / "spec" / bench / "tt"
+        folder.mkdir(parents=True)
+        (folder / "run.log").write_text("\n".join(lines) + "\n")
+
+
+SNDR = {("sndr_fast", ""): {"tt": (49.92, "model")}, ("sndr_slow", ""): {"tt": (48.0, "model")}}
+
+
+def test_power_table_from_run_logs(tmp_path):
+    write_power_run(tmp_path, ["idd_ua = 50", "pref_uw = 10", "hold_err_mv = 1"],
+                    ["noise", "pref_uw = 2", "idd_ua = 5"])
+    _, body = datasheet_tables.power_table(str(tmp_path), SNDR, 1.8)
+    assert body[0][:5] == ["fast", "90.0", "10.0", "100.0", "49.92"]
+    assert float(body[0][5]) == pytest.approx(1562.5, abs=1)
+    assert body[1][:4] == ["slow", "9.0", "2.0", "11.0"]
+
+
+@pytest.mark.parametrize("fast_lines", [["idd_ua = 50"], ["idd_ua = 50", "pref_uw = x"],
+                                        ["idd_ua = 50", "pref_uw = 1", "pref_uw = 2"]])
+def test_power_table_with_missing_or_garbled_log_fails(tmp_path, fast_lines):
+    write_power_run(tmp_path, fast_lines, ["idd_ua = 5", "pref_uw = 2"])
+    with pytest.raises(datasheet_tables.TableError):
+        datasheet_tables.power_table(str(tmp_path), SNDR, 1.8)
+
+
+def test_power_table_without_sndr_fails(tmp_path):
+    write_power_run(tmp_path, ["idd_ua = 50", "pref_uw = 10"], ["idd_ua = 5", "pref_uw = 2"])
+    with pytest.raises(datasheet_tables.TableError):
+        datasheet_tables.power_table(str(tmp_path), {("sndr_fast", ""): {"tt": (49.92, "model")}}, 1.8)
