@@ -163,6 +163,21 @@ is given, because ngspice devices are silent in transient.
 
    Model output spectrum, fast and slow mode.
 
+The DNL and INL of the model are measured by the code-density method on a
+slow ramp from 1 LSB below code 1 to 1 LSB above code 255, with 32 hits per
+code, in each mismatch sample at ss_cold. The model takes the blocks of each
+sample and its noise, so the DNL shows the spread of the counts at each
+transition as well as the mismatch. Codes 1 and 255 take the over-range and
+are left out. INL is measured from the line through the ends of codes 2 and
+254, so it holds no gain or offset error. The plot below is made by
+``make datasheet`` from the model runs of the same CI run, and the rows
+dnl_fast, inl_fast and missing_codes_fast and their slow-mode stretch rows
+are listed in the results tables.
+
+.. figure:: plots/model_linearity.png
+
+   Model DNL and INL in five mismatch samples at ss_cold, fast and slow mode.
+
 6 Conversion timing
 ===================
 
@@ -273,6 +288,15 @@ slow       20 uA     10.1 uA              CI run of 752e062, conv_slow
 
 The ladder current of at most 2 uA is drawn from VREFP and is not
 part of them.
+
+The power of each mode at tt and the figures of merit are given in the last
+table of the converter's results in section 5, generated from the same CI run
+as the other tables. Analog power is VDDA times the supply current above.
+Reference power is the mean power drawn from VREFP, VREFN and VCM over the
+converted levels, their 100 ohm source resistors included. The Walden figure
+is P / (2^ENOB fs) and the Schreier figure is SNDR + 10 log10(fs / 2P), with
+the model's SNDR at tt, because the transistor transient has no noise. The
+sequencer's power is not included.
 
 9 Residue amplifier
 ===================
