@@ -601,3 +601,25 @@ conv_fast, conv_slow, settle and agree on those settings, one CI run is
 estimated at about 100 minutes of wall time on 8 cores, so they keep the
 trapezoidal rule. This
 is listed in signoff/pending as conv_converged.
+
+15 VI latches set at the end of S5 in slow mode
+===============================================
+
+With the larger OTA input pair of the residue amplifier notes (section 11),
+conv_slow at ff_hot converted -93 LSB to 32 in place of 35. The held residue
+r2 read -54 mV where the gear rule at reltol 1e-4 gives +78 mV with the same
+OTA. The trace (residue amplifier notes, section 12) found the error at the
+cycle 1 to 2 boundary. The trapezoidal rule crossed the falling edge of S5
+in steps of 1.24 ns and 1.28 ns, and in the second step the VI latches of
+both pairs were set while their role was low, with the middle node of each
+reset stack at 3.5 V. For the whole 5 us cycle pair A then sampled the
+output while joined to VIN, and the Cs bottom plates of pair B were joined
+to VCM while the DAC drove them.
+
+This is the latch flip of the pair-switch notes (section 4), which the
+clamps removed at the step sequences seen then. The signed-off OTA crosses
+the same edge in steps of 1.20 ns and 0.88 ns and its latches stay clear.
+With the larger OTA, 1 fF more on the summing nodes or on the outputs also
+keeps them clear. The conv_slow result on the CI settings therefore depends
+on the step sequence at the S5 edge, not only on the circuit, and the step
+latch still flips across a step of about 1.3 ns at ff_hot.

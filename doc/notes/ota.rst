@@ -1228,3 +1228,121 @@ With this design the reset margin at ss_cold_rc_low (60.9 degrees) and the
 gain at +-0.7 V at ff_hot_low (60.3 dB) were the figures to watch. The output common
 mode in cm_settle sits 6 to 8 mV above VCM in fast mode, against 1 to 2 mV
 before, inside the 10 mV band of the bench.
+
+12 Slow-mode conversion with the larger input pair
+==================================================
+
+12.1 Failure
+------------
+
+With the sizes of section 11, conv_slow at ff_hot converts -93 LSB, its first
+level after the three warm-ups at 0 LSB, to code 32 in place of 35. The
+other three levels (61, -37 and 45 LSB) are right. The run
+(`signoff sim signoff/aticyc.toml conv_slow --corner ff_hot --samples 0`,
+OTA, CMFB and array extracted, sizes of commit 2a22d27 on branch ota2)
+repeats the CI result exactly. The OTA of section 10 converts the level to
+35 in the same run.
+
+The held residues of the level (mV, 1 ns before each strobe) are listed in
+the following table. The reference is the same deck on the gear rule at
+reltol 1e-4, cut to this one level, with the larger OTA.
+
+=========  ===========  ===========  ===========
+Cycle      Section 10   Section 11   Section 11,
+           OTA          OTA          gear 1e-4
+=========  ===========  ===========  ===========
+r0         -580.51      -580.41      -580.35
+r1         -361.76      -361.65      -361.52
+r2         76.74        -54.02       77.97
+r3         154.32       -20.34       156.30
+r4         307.00       -40.52       311.96
+r5         -187.72      -80.80       -175.83
+r6         -374.97      -159.96      -351.34
+code       35           32           35
+=========  ===========  ===========  ===========
+
+12.2 Trace
+----------
+
+The error enters in the amplify of cycle 2 (r1 to r2, d = -1), in which
+pair B amplifies and pair A samples. The held input and r1 agree with the
+OTA of section 10 within 0.11 mV, so nothing is left from the warm-ups. The
+digit d2 is taken from r1, 162 mV beyond the threshold. The output common
+mode is 0.793 V through cycle 2, the reset is open, and the gear run slews
+the output by 0.5 V in about 0.8 us of the 5 us cycle, so neither the common
+mode, the reset of cycle 7 nor slewing at the slow-mode current is the
+cause.
+
+The cycle was traced in a scratch copy of the deck with the same
+integration settings (trapezoidal rule, reltol 1e-3, 10 ns largest step),
+which gives the same residues, with every node saved around the boundary.
+S5 ends 12.5 ns after the rising CLK edge. The trapezoidal rule crosses its
+falling edge in one step of 1.24 ns and takes the next in 1.28 ns. In that
+step the VI latches of both pairs are set, although their role WVI is low,
+and the middle node of each reset stack reaches 3.5 V, above the supply,
+which no circuit path can give. The gear rule crosses the same edge in
+steps of 0.02 ns and both latches stay clear.
+
+With both VI latches set, pair A joins VIN while it samples the output, and
+the Cs bottom plates of pair B join VCM (the VIN pins of pair B) while the
+DAC drives them. The OTA outputs are then tied to VCM through the FO and VI
+switches of pair B and to the input sources through those of pair A. The
+Cs bottom plates of pair B sit at 0.519 V and 1.043 V, between the DAC
+levels and VCM, the output at -54 mV and the OTA inputs at -24 mV, for the
+whole cycle, until S3 clears the latches at the next boundary. This is the
+failure of the pair-switch notes (section 4), in which the VI latch of pair
+B was set at the end of S5 across a 2 ns step at ss_cold.
+
+With the OTA of section 10 the rule crosses the same edge in steps of
+1.20 ns and 0.88 ns, and the latches stay clear. The error therefore comes
+from the step sequence at the S5 edge, which the OTA only moves, and not
+from a property of the OTA. A capacitance of 1 fF more on the summing nodes
+or on the outputs, in the scratch deck, is enough to remove it (section
+12.3).
+
+12.3 Attempts
+-------------
+
+The attempts are listed in the following table. Each is conv_slow at
+ff_hot, all four levels, on the CI integration settings unless noted. No. 0
+is the signoff run. The others are scratch copies of its deck, run in
+ngspice alone, and the capacitances changed there are the core's wire
+estimates, not files of this block. CPU is the user time of the run.
+
+===  =======================================  ======  =========  =======  =====================
+No.  Change                                   Code    r2 (mV)    CPU (s)  Result
+===  =======================================  ======  =========  =======  =====================
+0    sizes of section 11                      32      -54.02     383      3 LSB, VI latches set
+1    no. 0, 5 fF in place of 4 fF on each     35      81.60      339      every level right
+     summing node
+2    no. 0, 13 fF in place of 12 fF on each   35      81.65      356      every level right
+     output
+3    OTA of section 10, as no. 1              35      76.73      343      every level right
+4    OTA of section 10, as no. 2              35      76.63      353      every level right
+5    no. 0, gear, reltol 1e-4, one level      35      77.97      540      right
+===  =======================================  ======  =========  =======  =====================
+
+The OTA of section 10 on the CI settings takes 389 s for the same run.
+Attempts 1 and 2 convert every level, but their r2 still lies 3.6 mV above
+the gear reference of the same OTA. A femtofarad on a node of about 0.6 pF
+changes the step sequence, not the circuit, so these runs show how close
+the latch flip is rather than a fix. A change of the OTA sizes could only
+move the step sequence in the same way, because the cause lies in the step
+latch across a long step, which is not part of this block. The schematic
+and the layout keep the sizes of section 10, and the offset row and
+fcl_fast at ff_hot_rc_high stay open.
+
+12.4 Design failures
+--------------------
+
+The failure is listed in the following table.
+
+===  ===========================================  ===========================================
+No.  Failure and cause                            Fix
+===  ===========================================  ===========================================
+20   conv_slow at ff_hot converts -93 LSB to 32   Not fixed in this block. Sizes of section
+     with the sizes of section 11. The            10 kept. The gear rule at reltol 1e-4
+     trapezoidal rule crosses the end of S5 in    converts the level to 35 with the larger
+     a 1.28 ns step and sets the VI latches of    OTA.
+     both pairs, whose role is low.
+===  ===========================================  ===========================================
