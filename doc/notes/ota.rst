@@ -1244,8 +1244,8 @@ repeats the CI result exactly. The OTA of section 10 converts the level to
 35 in the same run.
 
 The held residues of the level (mV, 1 ns before each strobe) are listed in
-the following table. The reference is the same deck on the gear rule at
-reltol 1e-4, cut to this one level, with the larger OTA.
+the following table. The reference is the same run of the larger OTA on
+the gear rule at reltol 1e-4 (`--at gear=1 --at reltol=1e-4`).
 
 =========  ===========  ===========  ===========
 Cycle      Section 10   Section 11   Section 11,
@@ -1304,10 +1304,11 @@ or on the outputs, in the scratch deck, is enough to remove it (section
 -------------
 
 The attempts are listed in the following table. Each is conv_slow at
-ff_hot, all four levels, on the CI integration settings unless noted. No. 0
-is the signoff run. The others are scratch copies of its deck, run in
-ngspice alone, and the capacitances changed there are the core's wire
-estimates, not files of this block. CPU is the user time of the run.
+ff_hot, all four levels, on the CI integration settings unless noted. Nos.
+0, 5 and 6 are signoff runs, the last two with `--at`. Nos. 1 to 4 are
+scratch copies of the deck of no. 0, run in ngspice alone, and the
+capacitances changed there are the core's wire estimates, not files of this
+block. CPU is the user time of the run.
 
 ===  =======================================  ======  =========  =======  =====================
 No.  Change                                   Code    r2 (mV)    CPU (s)  Result
@@ -1319,10 +1320,13 @@ No.  Change                                   Code    r2 (mV)    CPU (s)  Result
      output
 3    OTA of section 10, as no. 1              35      76.73      343      every level right
 4    OTA of section 10, as no. 2              35      76.63      353      every level right
-5    no. 0, gear, reltol 1e-4, one level      35      77.97      540      right
+5    no. 0, trapezoidal rule, reltol 1e-4     35      77.93      616      every level right
+6    no. 0, gear, reltol 1e-4                 35      77.97      702      every level right
 ===  =======================================  ======  =========  =======  =====================
 
-The OTA of section 10 on the CI settings takes 389 s for the same run.
+The OTA of section 10 on the CI settings takes 389 s for the same run. The
+trapezoidal rule at reltol 1e-4 converts every level with the larger OTA at
+1.6 times the CPU time of no. 0, and its r2 lies within 0.05 mV of gear.
 Attempts 1 and 2 convert every level, but their r2 still lies 3.6 mV above
 the gear reference of the same OTA. A femtofarad on a node of about 0.6 pF
 changes the step sequence, not the circuit, so these runs show how close
