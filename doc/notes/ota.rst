@@ -998,8 +998,8 @@ OTA benches, but in the CI run of commit a2eeb2a (fresh clone, 48 min) conv_slow
 converted -93 LSB, the first level after the warm-ups, to code 32 in place of
 35 at ff_hot, against the locked limit of 2 LSB, while every other row of the
 converter was met. The schematic and the layout were returned to the sizes
-of section 10, and the cause of the slow-mode error is not yet traced. The
-section is kept as the record of the attempt.
+of section 10. Section 12 traces the slow-mode error to the step latches
+of the pair switches. The section is kept as the record of the attempt.
 
 11.1 Cause
 ----------
