@@ -611,13 +611,16 @@ r2 read -54 mV where the gear rule at reltol 1e-4 gives +78 mV with the same
 OTA. The trace (residue amplifier notes, section 12) found the error at the
 cycle 1 to 2 boundary. The trapezoidal rule crossed the falling edge of S5
 in steps of 1.24 ns and 1.28 ns, and in the second step the VI latches of
-both pairs were set while their role was low, with the middle node of each
-reset stack at 3.5 V. For the whole 5 us cycle pair A then sampled the
+both pairs flipped while their role was low and no step acted on them. The
+middle node of each reset stack then reached 3.5 V, above the supply. For
+the whole 5 us cycle pair A then sampled the
 output while joined to VIN, and the Cs bottom plates of pair B were joined
 to VCM while the DAC drove them.
 
-This is the latch flip of the pair-switch notes (section 4), which the
-clamps removed at the step sequences seen then. The signed-off OTA crosses
+The symptom is the latch flip of the pair-switch notes (section 4), which
+the clamps on the idle stack nodes removed at the step sequences seen then.
+Here the clamped node stays within 7 mV of ground and the latch flips as a
+whole. The signed-off OTA crosses
 the same edge in steps of 1.20 ns and 0.88 ns and its latches stay clear.
 With the larger OTA, 1 fF more on the summing nodes or on the outputs also
 keeps them clear. The conv_slow result on the CI settings therefore depends

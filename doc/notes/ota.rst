@@ -1278,10 +1278,12 @@ integration settings (trapezoidal rule, reltol 1e-3, 10 ns largest step),
 which gives the same residues, with every node saved around the boundary.
 S5 ends 12.5 ns after the rising CLK edge. The trapezoidal rule crosses its
 falling edge in one step of 1.24 ns and takes the next in 1.28 ns. In that
-step the VI latches of both pairs are set, although their role WVI is low,
-and the middle node of each reset stack reaches 3.5 V, above the supply,
-which no circuit path can give. The gear rule crosses the same edge in
-steps of 0.02 ns and both latches stay clear.
+step Q and QB of the VI latches of both pairs cross over, although their
+role WVI is low and no step acts on them (S3 is low, and the middle node of
+the set stack stays within 7 mV of ground). In the next step the middle
+node of each reset stack reaches 3.5 V, above the supply, which no circuit
+path can give. The gear rule crosses the same edge in steps of 0.02 ns and
+both latches stay clear.
 
 With both VI latches set, pair A joins VIN while it samples the output, and
 the Cs bottom plates of pair B join VCM (the VIN pins of pair B) while the
@@ -1289,9 +1291,10 @@ DAC drives them. The OTA outputs are then tied to VCM through the FO and VI
 switches of pair B and to the input sources through those of pair A. The
 Cs bottom plates of pair B sit at 0.519 V and 1.043 V, between the DAC
 levels and VCM, the output at -54 mV and the OTA inputs at -24 mV, for the
-whole cycle, until S3 clears the latches at the next boundary. This is the
-failure of the pair-switch notes (section 4), in which the VI latch of pair
-B was set at the end of S5 across a 2 ns step at ss_cold.
+whole cycle, until S3 clears the latches at the next boundary. The symptom
+is that of the pair-switch notes (section 4), where the VI latch of pair B
+was set at the end of S5 across a 2 ns step at ss_cold. The clamp added
+then holds here, and the latch flips as a whole.
 
 With the OTA of section 10 the rule crosses the same edge in steps of
 1.20 ns and 0.88 ns, and the latches stay clear. The error therefore comes
@@ -1347,6 +1350,6 @@ No.  Failure and cause                            Fix
 20   conv_slow at ff_hot converts -93 LSB to 32   Not fixed in this block. Sizes of section
      with the sizes of section 11. The            10 kept. The gear rule at reltol 1e-4
      trapezoidal rule crosses the end of S5 in    converts the level to 35 with the larger
-     a 1.28 ns step and sets the VI latches of    OTA.
-     both pairs, whose role is low.
+     a 1.28 ns step and the VI latches of both    OTA.
+     pairs flip, although their role is low.
 ===  ===========================================  ===========================================
