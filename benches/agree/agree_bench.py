@@ -3,6 +3,7 @@
 # agree_bench.py : model codes against transistor codes on conv_fast
 # ----------------------------------------------------------------------------
 
+import math
 import os
 import re
 import sys
@@ -12,9 +13,15 @@ sys.path.insert(0, os.path.join(HERE, "..", "model"))
 sys.path.insert(0, os.path.join(HERE, ".."))
 import blocks  # noqa: E402
 import conv_codes  # noqa: E402
+import residues  # noqa: E402
 import sndr  # noqa: E402
 
 DECK = os.path.join(blocks.ROOT, "benches", "conv_fast.sp")
+COMPARED_CYCLES = 4
+
+
+class ResidueFileError(Exception):
+    pass
 
 
 def deck_levels(lines):
@@ -48,8 +55,87 @@ def transistor_run(lines):
     os.symlink(image, link)
     body = [re.sub(r'(sim_args\s*=\s*\[\s*")[^"]*aticyc_seq\.vvp', r"\1./sequencer.vvp", line)
             for line in lines[1:] if line.strip().lower() != ".end"]
-    output = blocks.run_spice("conv_fast", body, "conv_fast, whole circuit")
-    return conv_codes.parse(output.split("\n"))
+    blocks.run_spice("conv_fast", body, "conv_fast, whole circuit")
+    return os.path.join(work, "conv_fast.log")
+
+
+# ----------------------------------------------------------------------------
+# Held residues
+# ----------------------------------------------------------------------------
+
+def read_transistor(path):
+    """Samples and held residues (mV, by sample and cycle) of a conv_fast log."""
+    try:
+        with open(path, errors="replace") as log:
+            return residues.parse(log)
+    except OSError as error:
+        raise ResidueFileError(f"{path}: {error.strerror}") from None
+    except residues.ResidueError as error:
+        raise ResidueFileError(f"{path}: {error}") from None
+
+
+def read_model(path, conversions):
+    """Held output (mV, by conversion and cycle) of model_tb's residue file."""
+    held = {}
+    try:
+        with open(path) as lines:
+            for number, line in enumerate(lines, 1):
+                words = line.split()
+                if not words:
+                    continue
+                try:
+                    if len(words) != 3:
+                        raise ValueError
+                    conversion, cycle, value = int(words[0]), int(words[1]), float(words[2])
+                except ValueError:
+                    raise ResidueFileError(f"{path} line {number}: garbled: {line.strip()}") from None
+                if not math.isfinite(value) or abs(value) > residues.RESIDUE_LIMIT_MV:
+                    raise ResidueFileError(f"{path} line {number}: held output {value} mV is out of range")
+                if (conversion, cycle) in held:
+                    raise ResidueFileError(f"{path} line {number}: conversion {conversion} cycle {cycle} given twice")
+                held[conversion, cycle] = value
+    except OSError as error:
+        raise ResidueFileError(f"{path}: {error.strerror}") from None
+
+    wanted = {(conversion, cycle) for conversion in range(conversions) for cycle in range(residues.CYCLES)}
+    if set(held) != wanted:
+        missing = sorted(wanted - set(held))
+        extra = sorted(set(held) - wanted)
+        raise ResidueFileError(f"{path}: held outputs missing {missing[:3]} or unexpected {extra[:3]}")
+    return held
+
+
+def residue_rows(samples, transistor, model, warm):
+    """(sample, level, cycle, transistor mV, model mV) for cycles 0 to 3 of every sample.
+
+    Sample k of conv_fast is conversion warm + k of the model.
+    """
+    rows = []
+    for index, level, _, _ in samples:
+        for cycle in range(COMPARED_CYCLES):
+            if (index, cycle) not in transistor or (warm + index, cycle) not in model:
+                raise ResidueFileError(f"no held output of sample {index} cycle {cycle}")
+            rows.append((index, level, cycle, transistor[index, cycle], model[warm + index, cycle]))
+    return rows
+
+
+def worst_row(rows):
+    """The row of the largest |transistor - model|, the first of equals."""
+    worst = None
+    for row in rows:
+        if worst is None or abs(row[3] - row[4]) > abs(worst[3] - worst[4]):
+            worst = row
+    if worst is None:
+        raise ResidueFileError("no held output to compare")
+    return worst
+
+
+def residue_agreement(log_path, held_path, conversions, warm):
+    """Samples of the transistor log, the rows of residue_rows and the worst of them."""
+    samples, transistor = read_transistor(log_path)
+    model = read_model(held_path, conversions)
+    rows = residue_rows(samples, transistor, model, warm)
+    return samples, rows, worst_row(rows)
 
 
 def main():
@@ -65,23 +151,37 @@ def main():
         # the model without noise, as the transistor transient has none
         found = blocks.measure_blocks()
         image = blocks.compile_model()
+        held_file = os.path.join(blocks.folder(), "levels_fast.residues")
+        if os.path.exists(held_file):
+            os.remove(held_file)
         path = blocks.run_model(image, "levels_fast", [level * lsb for level in levels],
-                                blocks.plusargs(found, 0.0))
+                                [*blocks.plusargs(found, 0.0), f"+residues={held_file}"])
         model = sndr.valid_codes(sndr.read_codes(path), warm, count)
 
-        samples = transistor_run(lines)
+        log = transistor_run(lines)
+        samples, rows, worst = residue_agreement(log, held_file, len(levels), warm)
         transistor_error = conv_codes.worst_error(samples)
-    except (blocks.BenchError, sndr.CodeError, conv_codes.SampleError, OSError) as error:
+    except (blocks.BenchError, sndr.CodeError, conv_codes.SampleError, ResidueFileError, OSError) as error:
         return blocks.fail(error)
 
-    worst = 0
-    for (index, level, code, _), model_code, want in zip(samples, model, levels[warm:]):
+    code_diff = 0
+    for (index, level, code, _), want in zip(samples, levels[warm:]):
         if abs(level - want) > 0.01:
             return blocks.fail(f"sample {index} read {level:.2f} LSB where the deck steps to {want:g}")
-        worst = max(worst, abs(model_code - int(code)))
+    for (index, level, code, _), model_code in zip(samples, model):
+        code_diff = max(code_diff, abs(model_code - int(code)))
         print(f"level {level:8.2f} LSB  transistor {int(code):3d}  model {model_code:3d}")
 
-    blocks.show("code_diff_lsb", worst)
+    # held output before the strobe that ends each cycle, outp - outn
+    print(f"{'level':>14s}  cycle  {'transistor':>11s}  {'model':>11s}  {'difference':>11s}")
+    for _, level, cycle, transistor_mv, model_mv in rows:
+        print(f"{level:10.2f} LSB  {cycle:5d}  {transistor_mv:8.3f} mV  {model_mv:8.3f} mV"
+              f"  {transistor_mv - model_mv:+8.3f} mV")
+    _, level, cycle, transistor_mv, model_mv = worst
+    print(f"largest residue difference at {level:.2f} LSB, cycle {cycle}")
+
+    blocks.show("code_diff_lsb", code_diff)
+    blocks.show("residue_agree_mv", round(abs(transistor_mv - model_mv), 4))
     blocks.show("transistor_error_lsb", transistor_error)
     for name, value in found.items():
         if not name.startswith("noise") and not name.startswith("ota_noise") and name != "ktc_uv":

@@ -35,7 +35,9 @@ module model_tb;
     real   levels[$];
     string level_file;
     string code_file;
+    string residue_file;
     int    code_out;
+    int    residue_out = 0;
 
     initial begin
         int  level_in;
@@ -63,6 +65,14 @@ module model_tb;
         if (code_out == 0) begin
             $display("model_tb: cannot write %s", code_file);
             $fatal(1);
+        end
+
+        if ($value$plusargs("residues=%s", residue_file)) begin
+            residue_out = $fopen(residue_file, "w");
+            if (residue_out == 0) begin
+                $display("model_tb: cannot write %s", residue_file);
+                $fatal(1);
+            end
         end
 
         slow_mode = 0;
@@ -97,9 +107,22 @@ module model_tb;
             $fdisplay(code_out, "%0d %0d %0d", conversion - 1, dout, dvalid);
         if (cycle == 0 && conversion == levels.size()) begin
             $fclose(code_out);
+            if (residue_out != 0) $fclose(residue_out);
             $display("model_tb: %0d conversions", levels.size());
             $finish;
         end
+    end
+
+    // ------------------------------------------------------------------------
+    // Held output before each strobe, cycles 0 to 6, in mV
+    // ------------------------------------------------------------------------
+
+    // The stage sets held at the edge that ends a cycle, so it is read 2 ns
+    // later, when cycle already counts the next one.
+    always @(posedge clk) if (rst_n && residue_out != 0) begin
+        #2;
+        if (cycle >= 1 && conversion >= 0)
+            $fdisplay(residue_out, "%0d %0d %.6f", conversion, cycle - 1, held * 1.0e3);
     end
 
     initial begin
