@@ -133,3 +133,82 @@ def test_model_writes_held_output_per_cycle(tmp_path):
     for conversion, values in expected.items():
         for cycle, value in enumerate(values):
             assert found[conversion, cycle] == pytest.approx(value, abs=0.01), (conversion, cycle)
+
+
+# ----------------------------------------------------------------------------
+# Whole bench on prepared files
+# ----------------------------------------------------------------------------
+
+def ideal_residues(volts):
+    held = [volts * 1e3]
+    for _ in range(agree_bench.residues.CYCLES - 1):
+        digit = (held[-1] > 200) - (held[-1] < -200)
+        held.append(min(max(2 * held[-1] - 800 * digit, -1000), 1000))
+    return held
+
+
+@pytest.fixture
+def bench(tmp_path, monkeypatch):
+    """agree_bench.main on the levels of conv_fast, with every simulation replaced by prepared files."""
+    lines = blocks.inline(agree_bench.DECK)
+    levels = agree_bench.deck_levels(lines)
+    warm = agree_bench.deck_parameter(lines, "nwarm")
+    lsb = 0.8 / 128
+    prepared = {"model": {}, "transistor": {}}
+
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VREFP", "1.2")
+    monkeypatch.setenv("SIGNOFF_VREFN", "0.4")
+    monkeypatch.setattr(blocks, "measure_blocks", lambda: {"vos_mv": 0.0})
+    monkeypatch.setattr(blocks, "compile_model", lambda: "model_tb.vvp")
+    monkeypatch.setattr(blocks, "plusargs", lambda found, noise: [])
+
+    def run_model(image, name, volts, arguments, slow=False):
+        codes = tmp_path / f"{name}.codes"
+        codes.write_text("".join(f"{index} {128 + round(level)} {int(index >= warm)}\n"
+                                 for index, level in enumerate(levels)))
+        held_path = next(argument.split("=", 1)[1] for argument in arguments if argument.startswith("+residues="))
+        text = "".join(f"{index} {cycle} {value + prepared['model'].get((index, cycle), 0.0):.6f}\n"
+                       for index, level in enumerate(volts)
+                       for cycle, value in enumerate(ideal_residues(level)))
+        with open(held_path, "w") as out:
+            out.write(prepared.get("model_text", text))
+        return str(codes)
+
+    def transistor_run(deck_lines):
+        log = ["conv_fast"]
+        for index, level in enumerate(levels[warm:]):
+            log.append(f"conv_sample {index} {level} {128 + round(level)} 1")
+            log += [f"conv_residue {index} {cycle} {value + prepared['transistor'].get((index, cycle), 0.0):.6f}"
+                    for cycle, value in enumerate(ideal_residues(level * lsb))]
+        log.append(f"conv_expect {len(levels) - warm}")
+        path = tmp_path / "conv_fast.log"
+        path.write_text(prepared.get("transistor_text", "\n".join(log) + "\n"))
+        return str(path)
+
+    monkeypatch.setattr(blocks, "run_model", run_model)
+    monkeypatch.setattr(agree_bench, "transistor_run", transistor_run)
+    return prepared
+
+
+def figures(text):
+    return {name: float(value) for name, value in
+            (line.split(" = ") for line in text.splitlines() if " = " in line)}
+
+
+def test_bench_prints_known_figure(bench, capsys):
+    # sample 3 is conversion 5 of the model; cycle 4 and the warm-up are not compared
+    bench["transistor"] = {(3, 2): 0.75, (5, 4): 9.0}
+    bench["model"] = {(5, 2): -0.5, (1, 0): 50.0}
+    assert agree_bench.main() == 0
+    found = figures(capsys.readouterr().out)
+    assert found["residue_agree_mv"] == pytest.approx(1.25)
+    assert found["code_diff_lsb"] == 0
+
+
+@pytest.mark.parametrize("side", ["model_text", "transistor_text"])
+@pytest.mark.parametrize("text", ["", "0 0 1.0\n", "garbled\n"])
+def test_bench_fails_without_figure(bench, capsys, side, text):
+    bench[side] = text
+    assert agree_bench.main() == 1
+    assert "residue_agree_mv" not in capsys.readouterr().out

@@ -165,7 +165,7 @@ def main():
         return blocks.fail(error)
 
     code_diff = 0
-    for (index, level, code, _), want in zip(samples, levels[warm:]):
+    for (index, level, _, _), want in zip(samples, levels[warm:]):
         if abs(level - want) > 0.01:
             return blocks.fail(f"sample {index} read {level:.2f} LSB where the deck steps to {want:g}")
     for (index, level, code, _), model_code in zip(samples, model):
