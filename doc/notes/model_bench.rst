@@ -15,7 +15,7 @@ passes what it measures to the model as plusargs, and converts a coherent
 sine in fast and in slow mode with the model in Icarus. The agreement bench
 measures the same blocks, converts the levels of the conv_fast deck with the
 model, runs conv_fast on the whole circuit, and compares the two sets of
-codes. Each bench runs once per corner and simulates on its own, so every
+codes and the held residues of cycles 0 to 3. Each bench runs once per corner and simulates on its own, so every
 block deck also runs inside the agreement bench.
 
 The files are listed in the following table.
@@ -26,20 +26,24 @@ File                          Contents
 benches/model/stage.sp        stage in hold and amplify, both modes
 benches/model/caps.sp         capacitances of the array, top plate to each
                               bottom plate
-benches/model/model_tb.sv     model on a list of levels, one per conversion
+benches/model/model_tb.sv     model on a list of levels, one per conversion,
+                              and its held output per cycle
 benches/model/blocks.py       runs of the block decks and of the model
 benches/model/sndr.py         SNDR and the reading of code files
 benches/model/model_bench.py  command of the model bench
 benches/agree/agree_bench.py  command of the agreement bench
 tests/test_model_bench.py     tests of the SNDR and of the code files
+tests/test_agree.py           tests of the residue files and their comparison
 ============================= ================================================
 
 Every deck is assembled in the run folder behind the corner's header and the
 bench's netlist, so the drawn blocks are simulated from their extracted
 netlists. The ngspice logs, the model's level and code files and its log
-stay in the run folder. A bench exits with 1 when ngspice prints an error or
-a deck does not reach its end, when a figure is missing, or when a code file
-is short, garbled or holds an invalid conversion.
+stay in the run folder, with the model's residue file of the agreement
+bench. A bench exits with 1 and prints no figure when ngspice prints an error
+or a deck does not reach its end, when a figure is missing, when a code file
+is short, garbled or holds an invalid conversion, or when the residues of the
+conv_fast log or of the model's file are missing, short or garbled.
 
 2 Block measurements
 ====================
@@ -130,7 +134,7 @@ lines are read by the conversion bench's own reader. Each sample's level must
 equal the deck's step. code_diff_lsb is the largest difference between the
 model code and the transistor code over the nlev levels. The bench also
 prints transistor_error_lsb, the conversion bench's code error of the same
-run.
+run, and residue_agree_mv (section 9).
 
 5 Results
 =========
@@ -245,3 +249,108 @@ sndr_slow_db        48.70    48.83    48.59
 
 One run at tt took 17 s of CPU, with other runs sharing the machine.
 
+
+9 Held residue agreement
+========================
+
+9.1 Method
+----------
+
+The conversion harness prints the differential OTA output (outp - outn) 1 ns
+before the strobe that ends each of cycles 0 to 6, in mV. Cycle 0 holds the
+sampled input and its strobe takes the first digit, and cycle n holds the
+residue of the n-th amplify. Given ``+residues=FILE``, model_tb writes the
+stage model's ``held`` for the same cycles, one line of conversion, cycle and
+mV each. The stage model sets ``held`` at the clock edge that ends a cycle,
+before its comparators strobe it, and the testbench reads it 2 ns after that
+edge. The model holds the differential output in volts, so the only scaling
+is to mV. Sample k of conv_fast is conversion nwarm + k of the model, and the
+warm-up conversions are not compared.
+
+residue_agree_mv is the largest |transistor - model| over the 16 levels and
+cycles 0 to 3. The bench prints both values and their difference for every
+level and cycle, and names the level and cycle of the largest. Where a strobe
+gives a different digit, the residues that follow differ by about 800 mV
+(one reference step), even when the redundancy gives the same code, so the
+row fails on a digit decision as well as on an analog error. An error that
+enters in one transfer is doubled by every later one, so cycle 3 carries
+four times an error made in cycle 1 and eight times one made in the hold of
+cycle 0. The 3 mV of the row is thus about 0.4 mV at the input.
+
+9.2 Results
+-----------
+
+The bench was run with the bench code of commit 4976307 on branch resagree
+(drawn OTA, CMFB and array extracted, the rest as schematics):
+
+.. code-block:: sh
+
+   signoff sim signoff/aticyc.toml agree --corner C --samples 0 --out /tmp/resagree/agree_C
+
+The figures are listed in the following table, together with the largest
+difference that was found when the same model files were compared with
+conv_fast run on gear integration at reltol 1e-4 with the 10 ns largest step
+(``signoff sim signoff/aticyc.toml conv_fast --corner C --samples 0 --at
+gear=1 --at reltol=1e-4``). On six conv_edges levels at ff_hot these
+settings gave r0 to r3 within 0.045 mV of the converged reference
+(whole-converter notes, section 14).
+
+========================== ============= ============= =============
+Figure                     tt            ss_cold       ff_hot
+========================== ============= ============= =============
+residue_agree_mv           4.81          798.97        27.75
+largest at (LSB, cycle)    50, 3         16, 2         127, 3
+levels over 3 mV           3             1             12
+code_diff_lsb              0             0             1
+transistor_error_lsb       0             0             1
+gear, reltol 1e-4 (mV)     5.33          798.83        9.34
+gear, largest at           33, 3         16, 2         -120, 3
+========================== ============= ============= =============
+
+The row is missed at every corner. Each agree run took about 7 min of wall
+time and each gear run of conv_fast about 26 min, with other runs sharing the
+machine.
+
+9.3 Causes
+----------
+
+At ss_cold the held output of cycle 1 at 16 LSB (2 x 100 mV) is 200.03 mV
+on the transistors and 199.89 mV in the model, astride the +Vref/4 threshold
+of 200 mV. The transistor comparator gives +1 and the model gives 0, so r2 is
+-399.40 mV against +399.57 mV. The strobe of cycle 2 then gives -1 and +1,
+and r3 agrees within 1.5 mV. Both codes are 144. The conv_fast level of
+16 LSB is placed on the threshold, and the model's thresholds are typed in at
+exactly +-Vref/4. The gear run holds 200.05 mV there and takes the same
+digits. Without that level the largest difference at ss_cold is 2.49 mV
+(-120 LSB, cycle 3), and 2.60 mV on gear (50 LSB, cycle 3).
+
+At tt the difference does not come from the step control. The gear run
+differs from the bench's own transient by at most 1.1 mV (118 LSB, cycle 3)
+and gives 5.33 mV against the model. The bench's table shows three terms
+that the model does not hold.
+
+- The held input of cycle 0 is -0.02 mV to +0.42 mV off the model's, mostly
+  above it (the model's VOS_MV is 0 without mismatch).
+- Where the strobe of cycle 0 gives +1 (33 and 50 LSB), r1 - 2 r0 is 0.72
+  to 0.84 mV less negative than in the model, and where it gives -1 (-120
+  and -103 LSB) it is 0.30 to 0.41 mV less positive. The model subtracts
+  exactly Cs/Cf x 0.8 V, with Cs/Cf = 1.000 from the array deck, and the
+  same step for either digit.
+- With digit 0 (-1 LSB) each transfer multiplies by 1.9962 to 1.9980,
+  against 1.9990 to 1.9997 in the model, whose closed-loop gain comes from
+  the small-signal OTA gain at the operating point.
+
+33 and 50 LSB, which take +1 in cycle 0, are the worst at tt, with 4.7 mV
+and 4.8 mV in cycle 3.
+
+At ff_hot the bench's own transient differs from the gear run by up to
+8.4 mV in r2 and 23.9 mV in r3 (127 LSB gives r3 = 719.85 mV, against
+743.70 mV on gear and 747.60 mV in the model), which is the step control of
+the whole-converter notes (section 13). On gear the difference is 9.34 mV
+and is made of the same three terms as at tt. The transfers are off the
+model's by up to 1.6 mV, and with digit 0 each multiplies by 1.9907 to
+1.9976.
+
+The stage terms are not traced to devices. The model takes no hold offset,
+no reference step other than Cs/Cf x 0.8 V, and its thresholds and its
+other typed-in parameters as listed in the pending item model_block_figures.
