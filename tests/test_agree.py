@@ -16,6 +16,7 @@ import blocks  # noqa: E402
 CASES = os.path.join(os.path.dirname(__file__), "cases", "agree")
 LOG = os.path.join(CASES, "conv_fast.log")
 HELD = os.path.join(CASES, "model.residues")
+VREF_MV = 800.0
 
 
 def case(name):
@@ -30,7 +31,8 @@ def test_known_worst():
     # Only sample 1 cycle 2 differs by 0.85 mV. A factor of 2 or a sign on
     # either side, a shifted cycle or conversion, or a cycle past 3 (60 mV in
     # sample 0 cycle 5) gives tens of mV or more.
-    samples, rows, worst = agree_bench.residue_agreement(LOG, HELD, 3, 1)
+    samples, rows, differing, worst = agree_bench.residue_agreement(LOG, HELD, 3, 1, VREF_MV)
+    assert differing == []
     assert len(samples) == 2
     assert len(rows) == 8
     index, level, cycle, transistor_mv, model_mv = worst
@@ -41,20 +43,29 @@ def test_known_worst():
 
 
 def test_rows_pair_sample_with_conversion_after_warm_up():
-    _, rows, _ = agree_bench.residue_agreement(LOG, HELD, 3, 1)
+    _, rows, _, _ = agree_bench.residue_agreement(LOG, HELD, 3, 1, VREF_MV)
     assert rows[0] == (0, 16, 0, pytest.approx(99.91), pytest.approx(99.96))
     assert rows[7] == (1, -35, 3, pytest.approx(-150.50), pytest.approx(-150.0))
     assert [row[2] for row in rows] == [0, 1, 2, 3, 0, 1, 2, 3]
 
 
-def test_differing_digit_shows_a_reference_step(tmp_path):
-    # digit 0 in place of +1 after cycle 0 of sample 1 moves cycle 1 by 800 mV
+def test_differing_digit_ends_the_comparison_of_its_level(tmp_path):
+    # digit 0 in place of +1 after cycle 0 of sample 1 moves cycle 1 by 800 mV;
+    # cycle 0 is still compared, cycles 1 to 3 of that sample are not
     text = open(HELD).read().replace("2 1 362.000000", "2 1 -437.600000")
     path = tmp_path / "digit.residues"
     path.write_text(text)
-    _, _, worst = agree_bench.residue_agreement(LOG, str(path), 3, 1)
-    assert worst[:3] == (1, -35, 1)
-    assert abs(worst[3] - worst[4]) == pytest.approx(800.0, abs=1e-9)
+    _, rows, differing, worst = agree_bench.residue_agreement(LOG, str(path), 3, 1, VREF_MV)
+    assert differing == [(1, -35, 1)]
+    assert [(row[0], row[2]) for row in rows] == [(0, 0), (0, 1), (0, 2), (0, 3), (1, 0)]
+    assert abs(worst[3] - worst[4]) < 1
+
+
+@pytest.mark.parametrize("before, after, want", [(100.0, 200.0, 0), (300.0, -200.0, 1), (-300.0, 200.0, -1),
+                                                 (199.9, 399.8, 0), (200.1, -399.8, 1), (1000.0, 1000.0, 1)])
+def test_digit_of_a_transfer(before, after, want):
+    assert agree_bench.digit(before, after, VREF_MV) == want
+    assert agree_bench.digit(-before, -after, VREF_MV) == -want
 
 
 def test_worst_in_both_orders():
@@ -87,12 +98,12 @@ def test_no_rows_fail():
 ])
 def test_bad_input_fails(log, held):
     with pytest.raises(agree_bench.ResidueFileError):
-        agree_bench.residue_agreement(case(log), case(held), 3, 1)
+        agree_bench.residue_agreement(case(log), case(held), 3, 1, VREF_MV)
 
 
 def test_model_file_for_fewer_conversions_fails():
     with pytest.raises(agree_bench.ResidueFileError):
-        agree_bench.residue_agreement(LOG, HELD, 4, 1)
+        agree_bench.residue_agreement(LOG, HELD, 4, 1, VREF_MV)
 
 
 @pytest.mark.parametrize("line", ["2 7 1.0", "2 1 362.0", "2 1 nan", "2 1 1e9", "2 x 1.0", "2 1 1.0 mV"])

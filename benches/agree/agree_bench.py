@@ -105,18 +105,34 @@ def read_model(path, conversions):
     return held
 
 
-def residue_rows(samples, transistor, model, warm):
-    """(sample, level, cycle, transistor mV, model mV) for cycles 0 to 3 of every sample.
+def digit(before_mv, after_mv, vref_mv):
+    """Digit of the transfer from before_mv to after_mv, from r = 2 r' - d Vref."""
+    return max(-1, min(1, round((2 * before_mv - after_mv) / vref_mv)))
 
-    Sample k of conv_fast is conversion warm + k of the model.
+
+def residue_rows(samples, transistor, model, warm, vref_mv):
+    """(sample, level, cycle, transistor mV, model mV) for cycles 0 to 3 of every sample, and the
+    (sample, level, cycle) where the digits first differ.
+
+    Sample k of conv_fast is conversion warm + k of the model. Where the two
+    take different digits, as a residue within the threshold error of a
+    comparator can, the residues after that transfer differ by a reference
+    step by design, so the level is compared only up to it.
     """
     rows = []
+    differing = []
     for index, level, _, _ in samples:
         for cycle in range(COMPARED_CYCLES):
             if (index, cycle) not in transistor or (warm + index, cycle) not in model:
                 raise ResidueFileError(f"no held output of sample {index} cycle {cycle}")
+            if cycle > 0:
+                taken = digit(transistor[index, cycle - 1], transistor[index, cycle], vref_mv)
+                modelled = digit(model[warm + index, cycle - 1], model[warm + index, cycle], vref_mv)
+                if taken != modelled:
+                    differing.append((index, level, cycle))
+                    break
             rows.append((index, level, cycle, transistor[index, cycle], model[warm + index, cycle]))
-    return rows
+    return rows, differing
 
 
 def worst_row(rows):
@@ -130,12 +146,12 @@ def worst_row(rows):
     return worst
 
 
-def residue_agreement(log_path, held_path, conversions, warm):
-    """Samples of the transistor log, the rows of residue_rows and the worst of them."""
+def residue_agreement(log_path, held_path, conversions, warm, vref_mv):
+    """Samples of the transistor log, the rows and digit differences of residue_rows, and the worst row."""
     samples, transistor = read_transistor(log_path)
     model = read_model(held_path, conversions)
-    rows = residue_rows(samples, transistor, model, warm)
-    return samples, rows, worst_row(rows)
+    rows, differing = residue_rows(samples, transistor, model, warm, vref_mv)
+    return samples, rows, differing, worst_row(rows)
 
 
 def main():
@@ -159,7 +175,7 @@ def main():
         model = sndr.valid_codes(sndr.read_codes(path), warm, count)
 
         log = transistor_run(lines)
-        samples, rows, worst = residue_agreement(log, held_file, len(levels), warm)
+        samples, rows, differing, worst = residue_agreement(log, held_file, len(levels), warm, 128 * lsb * 1e3)
         transistor_error = conv_codes.worst_error(samples)
     except (blocks.BenchError, sndr.CodeError, conv_codes.SampleError, ResidueFileError, OSError) as error:
         return blocks.fail(error)
@@ -177,11 +193,14 @@ def main():
     for _, level, cycle, transistor_mv, model_mv in rows:
         print(f"{level:10.2f} LSB  {cycle:5d}  {transistor_mv:8.3f} mV  {model_mv:8.3f} mV"
               f"  {transistor_mv - model_mv:+8.3f} mV")
+    for _, level, cycle in differing:
+        print(f"{level:10.2f} LSB  digit {cycle} differs, so cycles {cycle} to {COMPARED_CYCLES - 1} are not compared")
     _, level, cycle, transistor_mv, model_mv = worst
     print(f"largest residue difference at {level:.2f} LSB, cycle {cycle}")
 
     blocks.show("code_diff_lsb", code_diff)
     blocks.show("residue_agree_mv", round(abs(transistor_mv - model_mv), 4))
+    blocks.show("residue_digit_differences", len(differing))
     blocks.show("transistor_error_lsb", transistor_error)
     for name, value in found.items():
         if not name.startswith("noise") and not name.startswith("ota_noise") and name != "ktc_uv":
