@@ -626,3 +626,27 @@ With the larger OTA, 1 fF more on the summing nodes or on the outputs also
 keeps them clear. The conv_slow result on the CI settings therefore depends
 on the step sequence at the S5 edge, not only on the circuit, and the step
 latch still flips across a step of about 1.3 ns at ff_hot.
+
+16 Damped trapezoidal rule
+==========================
+
+ngspice damps the trapezoidal rule when its option xmu is set below 0.5,
+which would remove the ringing of the latch nodes without the cost of the
+gear rule. Two runs were made with xmu 0.3 and the CI settings otherwise
+(trapezoidal rule, reltol 1e-3, 10 ns largest step), with the deck
+parameter passed by ``--at xmu=0.3`` on a scratch copy of the conversion
+decks. The results are listed in the following table.
+
+==========================  =======  =============================  ============
+Run                         Corner   Codes                          Analysis
+==========================  =======  =============================  ============
+conv_fast, xmu 0.5 (CI)     tt       every level exact              about 6 min
+conv_fast, xmu 0.3          tt       code_error_lsb 2               about 7 min
+edges_cut, xmu 0.3          ff_hot   31.6 LSB to 158 (ideal 160),   about 7 min
+                                     -126.65 LSB to 2 (ideal 1)
+==========================  =======  =============================  ============
+
+The damping moves the codes by up to 2 LSB, more than the undamped rule
+does, because it acts on every node, including the floating summing nodes
+whose charge carries the residue. The conversion decks therefore keep
+xmu 0.5, and the option is not a deck parameter.
