@@ -18,6 +18,9 @@ module aticyc_model #(
     parameter real CMP_HI_OFFSET_MV = 0.0,
     parameter real CMP_LO_OFFSET_MV = 0.0,
     parameter real CMP_DELAY_NS     = 10.0,
+    parameter real FLOAT_MV         = 0.0,
+    parameter real FLOAT_MV_PER_V   = 0.0,
+    parameter real FLOAT_DIGIT_MV   = 0.0,
     parameter real NOISE_RMS_MV     = 0.2,
     parameter real SWING_V          = 1.0,
     parameter int  SEED             = 1
@@ -52,6 +55,9 @@ module aticyc_model #(
         .CMP_HI_OFFSET_MV (CMP_HI_OFFSET_MV),
         .CMP_LO_OFFSET_MV (CMP_LO_OFFSET_MV),
         .CMP_DELAY_NS     (CMP_DELAY_NS),
+        .FLOAT_MV         (FLOAT_MV),
+        .FLOAT_MV_PER_V   (FLOAT_MV_PER_V),
+        .FLOAT_DIGIT_MV   (FLOAT_DIGIT_MV),
         .NOISE_RMS_MV     (NOISE_RMS_MV),
         .SWING_V          (SWING_V),
         .SEED             (SEED)

@@ -18,6 +18,9 @@ module aticyc_stage_model #(
     parameter real CMP_HI_OFFSET_MV = 0.0,
     parameter real CMP_LO_OFFSET_MV = 0.0,
     parameter real CMP_DELAY_NS     = 10.0,
+    parameter real FLOAT_MV         = 0.0,
+    parameter real FLOAT_MV_PER_V   = 0.0,
+    parameter real FLOAT_DIGIT_MV   = 0.0,
     parameter real NOISE_RMS_MV     = 0.2,
     parameter real SWING_V          = 1.0,
     parameter int  SEED             = 1
@@ -59,6 +62,9 @@ module aticyc_stage_model #(
     real cmp_hi_offset;
     real cmp_lo_offset;
     real cmp_delay_ns;
+    real float_offset;
+    real float_per_v;
+    real float_digit;
     real noise_rms;
     real swing;
     int  seed;
@@ -84,6 +90,9 @@ module aticyc_stage_model #(
         cmp_hi_offset = plusarg_real("cmp_hi_offset_mv", CMP_HI_OFFSET_MV) * 1.0e-3;
         cmp_lo_offset = plusarg_real("cmp_lo_offset_mv", CMP_LO_OFFSET_MV) * 1.0e-3;
         cmp_delay_ns  = plusarg_real("cmp_delay_ns", CMP_DELAY_NS);
+        float_offset  = plusarg_real("float_mv", FLOAT_MV) * 1.0e-3;
+        float_per_v   = plusarg_real("float_mv_per_v", FLOAT_MV_PER_V) * 1.0e-3;
+        float_digit   = plusarg_real("float_digit_mv", FLOAT_DIGIT_MV) * 1.0e-3;
         noise_rms     = plusarg_real("noise_rms_mv", NOISE_RMS_MV) * 1.0e-3;
         swing         = plusarg_real("swing_v", SWING_V);
         // model_seed, to keep clear of a testbench's own +seed
@@ -103,6 +112,12 @@ module aticyc_stage_model #(
         if (value > swing) return swing;
         if (value < -swing) return -swing;
         return value;
+    endfunction
+
+    // Input step that the float from S3 to S5 leaves when an amplifying pair
+    // hands the loop over, against the output and the digit just decided
+    function automatic real float_step(real level, int decided);
+        return float_offset + float_per_v * level + float_digit * decided;
     endfunction
 
     // Gaussian draw with 1 ppm resolution, since $dist_normal works in integers
@@ -127,6 +142,7 @@ module aticyc_stage_model #(
     logic [5:0] role_b       = 6'b0;
     logic       in_reset     = 1'b0;
     logic       in_loop      = 1'b0;
+    logic       in_amp       = 1'b0;
     int         digit        = 0;
     int         role_errors  = 0;
 
@@ -180,13 +196,14 @@ module aticyc_stage_model #(
         if (in_reset)
             node_error = 0.0;
         else if (in_loop)
-            node_error = loop_beta * out_lost;
+            node_error = loop_beta * out_lost + (in_amp ? float_step(held, digit) : 0.0);
 
         // roles of the new cycle
         role_a   = wa;
         role_b   = wb;
         in_reset = wr;
         in_loop  = 1'b1;
+        in_amp   = 1'b0;
         gain_db  = slow_q ? gain_slow_db : gain_fast_db;
         fcl_mhz  = slow_q ? fcl_slow_mhz : fcl_fast_mhz;
 
@@ -217,6 +234,7 @@ module aticyc_stage_model #(
                 loop_beta = beta_hold;
                 target    = closed_loop_gain(gain_db, beta_hold) * sample + vos;
             end else if (role == AMP) begin
+                in_amp    = 1'b1;
                 loop_beta = beta;
                 target    = closed_loop_gain(gain_db, beta)
                           * ((1.0 + c) * sample - c * digit * VREF) + 2.0 * vos;

@@ -104,21 +104,74 @@ def deck_body(path):
 # Block measurements
 # ----------------------------------------------------------------------------
 
-def measure_blocks():
-    """Model parameters of this corner from the stage and array decks."""
-    caps = figures(run_spice("caps", deck_body(os.path.join(HERE, "caps.sp")), "capacitor array"))
-    stage = figures(run_spice("stage", deck_body(os.path.join(HERE, "stage.sp")), "stage in hold and amplify"))
-    for name, found in (("caps", caps), ("stage", stage)):
-        if found.get(f"{name}_done") != 1:
-            raise BenchError(f"the {name} deck did not run to its end; see {folder()}/{name}.log")
+THRESHOLD_MV  = 200.0
+FLOAT_LINE    = re.compile(r"^\s*core_float:(.*)$")
+STAGE_WANTED  = ["a_fast_amp_db", "a_slow_amp_db", "beta_fast_amp", "beta_fast_hold", "fcl_fast_amp_mhz",
+                 "fcl_slow_amp_mhz", "vos_fast_amp_mv", "noise_fast_uv", "noise_slow_uv",
+                 "swing_pos_v", "swing_neg_v"]
+CAPS_WANTED   = [f"c_{plate}{pair}{side}_ff" for plate in "sf" for pair in "ab" for side in "pn"]
+CORE_WANTED   = ["thr_hi_mv", "thr_lo_mv", "t_s7_ns", "t_stb_ns"]
+DELAY_WANTED  = ["delay_ns"]
 
-    wanted = ["a_fast_amp_db", "a_slow_amp_db", "beta_fast_amp", "beta_fast_hold", "fcl_fast_amp_mhz",
-              "fcl_slow_amp_mhz", "vos_fast_amp_mv", "noise_fast_uv", "noise_slow_uv"]
-    wanted_caps = [f"c_{plate}{pair}{side}_ff" for plate in "sf" for pair in "ab" for side in "pn"]
-    missing = [name for name in wanted if not math.isfinite(stage.get(name, math.nan))]
-    missing += [name for name in wanted_caps if not caps.get(name, 0) > 0]
-    if missing:
-        raise BenchError(f"no value for {', '.join(missing)}")
+
+def float_rows(output):
+    """Boundaries of the core deck: output level (V), digit of its strobe, input step (mV)."""
+    rows = []
+    for line in output.split("\n"):
+        match = FLOAT_LINE.match(line)
+        if not match:
+            continue
+        fields = match[1].split()
+        try:
+            level_mv, digit, loss_mv = (float(field) for field in fields)
+        except ValueError:
+            raise BenchError(f"garbled boundary line: {line.strip()}") from None
+        if digit not in (-1, 0, 1) or not all(map(math.isfinite, (level_mv, loss_mv))):
+            raise BenchError(f"garbled boundary line: {line.strip()}")
+        rows.append((level_mv * 1e-3, int(digit), loss_mv))
+    return rows
+
+
+def float_fit(rows):
+    """Least-squares plane loss = offset + slope * level + step * digit, with its worst residual."""
+    if len(rows) < 4:
+        raise BenchError(f"{len(rows)} boundaries, at least 4 are needed for the floating-input fit")
+    if len({digit for _, digit, _ in rows}) < 2 or max(abs(level) for level, _, _ in rows) < 0.1:
+        raise BenchError("the boundaries do not separate the level from the digit")
+
+    # normal equations, solved by Cramer's rule
+    columns = [[1.0] * len(rows), [level for level, _, _ in rows], [float(digit) for _, digit, _ in rows]]
+    losses = [loss for _, _, loss in rows]
+    gram = [[sum(x * y for x, y in zip(first, second)) for second in columns] for first in columns]
+    right = [sum(x * y for x, y in zip(column, losses)) for column in columns]
+    det = determinant(gram)
+    if abs(det) < 1e-9 * max(abs(value) for row in gram for value in row) ** 3:
+        raise BenchError("the floating-input fit is singular")
+    terms = []
+    for index in range(3):
+        swapped = [row[:index] + [right[number]] + row[index + 1:] for number, row in enumerate(gram)]
+        terms.append(determinant(swapped) / det)
+    offset, slope, step = terms
+    worst = max(abs(loss - offset - slope * level - step * digit) for level, digit, loss in rows)
+    return offset, slope, step, worst
+
+
+def determinant(matrix):
+    (a, b, c), (d, e, f), (g, h, i) = matrix
+    return a * (e * i - f * h) - b * (d * i - f * g) + c * (d * h - e * g)
+
+
+def missing(found, wanted, positive=False):
+    return [name for name in wanted
+            if not math.isfinite(found.get(name, math.nan)) or (positive and not found[name] > 0)]
+
+
+def model_figures(stage, caps, core, delay, rows, temp_c):
+    """Model parameters and their sources from the figures of the block decks."""
+    absent = missing(stage, STAGE_WANTED) + missing(caps, CAPS_WANTED, positive=True)
+    absent += missing(core, CORE_WANTED) + missing(delay, DELAY_WANTED, positive=True)
+    if absent:
+        raise BenchError(f"no value for {', '.join(absent)}")
 
     # ratio of each pair, both sides averaged as the differential signal sees them
     ratio = {pair: sum(caps[f"c_s{pair}{side}_ff"] / caps[f"c_f{pair}{side}_ff"] for side in "pn") / 2
@@ -126,8 +179,18 @@ def measure_blocks():
 
     # kT/C of Cs + Cf on each side, both sides in the differential sample
     sampled_ff = min(caps[f"c_s{pair}{side}_ff"] + caps[f"c_f{pair}{side}_ff"] for pair in "ab" for side in "pn")
-    kelvin = float(environment("SIGNOFF_TEMP")) + 273.15
-    ktc_uv = math.sqrt(2 * BOLTZMANN * kelvin / (sampled_ff * 1e-15)) * 1e6
+    ktc_uv = math.sqrt(2 * BOLTZMANN * (temp_c + 273.15) / (sampled_ff * 1e-15)) * 1e6
+
+    # swing edges: positive above, negative below, the nearer one counts
+    if not stage["swing_pos_v"] > 0 > stage["swing_neg_v"]:
+        raise BenchError(f"swing edges {stage['swing_pos_v']} V and {stage['swing_neg_v']} V are not on their sides")
+    swing_v = min(stage["swing_pos_v"], -stage["swing_neg_v"])
+
+    # thresholds: the upper one near +Vref/4, the lower one near -Vref/4
+    if not core["thr_hi_mv"] > 0 > core["thr_lo_mv"]:
+        raise BenchError(f"thresholds {core['thr_hi_mv']} mV and {core['thr_lo_mv']} mV are not on their sides")
+
+    offset_mv, slope_mv_v, digit_mv, fit_error_mv = float_fit(rows)
 
     return {
         "a_fast_db":         stage["a_fast_amp_db"],
@@ -145,22 +208,62 @@ def measure_blocks():
         "ota_noise_slow_uv": stage["noise_slow_uv"],
         "noise_fast_uv":     math.hypot(stage["noise_fast_uv"], ktc_uv),
         "noise_slow_uv":     math.hypot(stage["noise_slow_uv"], ktc_uv),
+        "swing_v":           swing_v,
+        "thr_hi_mv":         core["thr_hi_mv"],
+        "thr_lo_mv":         core["thr_lo_mv"],
+        "cmp_hi_offset_mv":  core["thr_hi_mv"] - THRESHOLD_MV,
+        "cmp_lo_offset_mv":  core["thr_lo_mv"] + THRESHOLD_MV,
+        "dac_delay_ns":      core["t_s7_ns"],
+        "cmp_delay_ns":      core["t_stb_ns"] + delay["delay_ns"],
+        "float_mv":          offset_mv,
+        "float_mv_per_v":    slope_mv_v,
+        "float_digit_mv":    digit_mv,
+        "float_fit_mv":      fit_error_mv,
     }
+
+
+def measure_blocks():
+    """Model parameters of this corner and sample from the stage, array, core and comparator decks."""
+    decks = {
+        "caps":       ("capacitor array", os.path.join(HERE, "caps.sp")),
+        "stage":      ("stage in hold and amplify", os.path.join(HERE, "stage.sp")),
+        "core":       ("thresholds, steps and floating inputs in the core", os.path.join(HERE, "core.sp")),
+        "comparator": ("comparator pair", os.path.join(ROOT, "benches", "comparator.sp")),
+    }
+    found = {}
+    outputs = {}
+    for name, (title, path) in decks.items():
+        outputs[name] = run_spice(name, deck_body(path), title)
+        found[name] = figures(outputs[name])
+    for name in ("caps", "stage", "core"):
+        if found[name].get(f"{name}_done") != 1:
+            raise BenchError(f"the {name} deck did not run to its end; see {folder()}/{name}.log")
+
+    return model_figures(found["stage"], found["caps"], found["core"], found["comparator"],
+                         float_rows(outputs["core"]), float(environment("SIGNOFF_TEMP")))
 
 
 def plusargs(blocks, noise_uv):
     """The model's plusargs for one run, noise given per mode."""
     given = {
-        "gain_fast_db": blocks["a_fast_db"],
-        "gain_slow_db": blocks["a_slow_db"],
-        "beta":         blocks["beta"],
-        "beta_hold":    blocks["beta_hold"],
-        "fcl_fast_mhz": blocks["fcl_fast_mhz"],
-        "fcl_slow_mhz": blocks["fcl_slow_mhz"],
-        "vos_mv":       blocks["vos_mv"],
-        "cap_error_a":  blocks["c_ratio_a"] - 1,
-        "cap_error_b":  blocks["c_ratio_b"] - 1,
-        "noise_rms_mv": noise_uv * 1e-3,
+        "gain_fast_db":     blocks["a_fast_db"],
+        "gain_slow_db":     blocks["a_slow_db"],
+        "beta":             blocks["beta"],
+        "beta_hold":        blocks["beta_hold"],
+        "fcl_fast_mhz":     blocks["fcl_fast_mhz"],
+        "fcl_slow_mhz":     blocks["fcl_slow_mhz"],
+        "dac_delay_ns":     blocks["dac_delay_ns"],
+        "vos_mv":           blocks["vos_mv"],
+        "cap_error_a":      blocks["c_ratio_a"] - 1,
+        "cap_error_b":      blocks["c_ratio_b"] - 1,
+        "cmp_hi_offset_mv": blocks["cmp_hi_offset_mv"],
+        "cmp_lo_offset_mv": blocks["cmp_lo_offset_mv"],
+        "cmp_delay_ns":     blocks["cmp_delay_ns"],
+        "float_mv":         blocks["float_mv"],
+        "float_mv_per_v":   blocks["float_mv_per_v"],
+        "float_digit_mv":   blocks["float_digit_mv"],
+        "noise_rms_mv":     noise_uv * 1e-3,
+        "swing_v":          blocks["swing_v"],
     }
     return [f"+{name}={value:.9g}" for name, value in given.items()]
 

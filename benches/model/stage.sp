@@ -78,13 +78,17 @@ cwrn  sinn 0 3f
 * Differential loop broken at the OTA inputs for Middlebrook's double
 * injection. Inductors of 1 TH close the loop at DC and are open above 1 Hz,
 * so the operating point is the stage in unity feedback and its output
-* differential is the offset that the reset of cycle 7 leaves.
+* differential is the offset that the reset of cycle 7 leaves. The sources
+* in the DC loop are 0 except in the swing sweep, where they move the output.
 vbp   inp sinp dc 0 ac 0
 vbn   inn sinn dc 0 ac 0
 ibp   0 inp dc 0 ac 0
 ibn   0 inn dc 0 ac 0
-lhp   outp inn 1e12
-lhn   outn inp 1e12
+vswing swing 0 dc 0
+eswp  outp loopp swing 0 0.5
+eswn  loopn outn swing 0 0.5
+lhp   loopp inn 1e12
+lhn   loopn inp 1e12
 bcm   cmx 0 v = v(vbcm) + 0.5 * (v(outp) + v(outn)) - v(vcm)
 lcm   cmx cmc_fb 1e12
 vbc   cmc_ota cmc_fb 0
@@ -95,6 +99,9 @@ vbc   cmc_ota cmc_fb 0
 .option rshunt=1e14
 
 .control
+* The stage needs gmin stepping at every operating point, and more Newton
+* iterations let each point of the swing sweeps converge without it.
+option itl2=300
 op
 let vdd = v(vdda)
 set vddv = "$&vdd"
@@ -250,6 +257,7 @@ foreach mode 0 1
         set fails = 1
       end
       let beta = 10 ^ ((t_mid - a_mid) / 20)
+      set betav = "$&beta"
       if a0 lt $aw
         set aw = "$&a0"
       end
@@ -270,6 +278,35 @@ foreach mode 0 1
         let noise_uv = onoise_total * 1e6
         if noise_uv gt $nw
           set nw = "$&noise_uv"
+        end
+      end
+
+      * --- swing: output at which the incremental loop gain has fallen to
+      * 1 on each side, with the strobe low so that no latch regenerates.
+      * Fast mode only, because the slow bias leaves more headroom (1.55 V
+      * against 1.51 V at tt).
+      if $cfg - $mode = 1
+        if $ph = 1
+          foreach side 1 -1
+            let from = 1.0 * $side
+            let to = 1.8 * $side
+            let by = 0.05 * $side
+            dc vswing $&from $&to $&by
+            let vo = v(outp) - v(outn)
+            let vi = v(inp) - v(inn)
+            let tdb = db(abs(deriv(vo) / deriv(vi)) * $betav)
+            let edge = 1e3
+            meas dc edge find vo when tdb=0 fall=1
+            if abs(edge) gt 10
+              echo "stage_fault: no swing edge on side $side, $mn $cn CM$ph"
+              set fails = 1
+            end
+            if $side = 1
+              echo "swing_pos_v = $&edge"
+            else
+              echo "swing_neg_v = $&edge"
+            end
+          end
         end
       end
       destroy all

@@ -1,0 +1,371 @@
+* model core
+* ----------------------------------------------------------------------------
+* core.sp : thresholds, step times and floating-input loss in the core
+* ----------------------------------------------------------------------------
+
+.param tclk   = 500n
+.param nwarm  = 1
+.param nzero  = 5
+.param step0  = 16m
+.param big    = 0.7
+.param dvref  = {vrefp - vrefn}
+.param thr    = {dvref / 4}
+.param tmax   = 10n
+.param reltol = 3e-4
+
+* amplify strobes at t1 + j tper, even j upper threshold, odd j lower
+.param tper  = {2 * tclk}
+.param t1    = {3.5 * tclk}
+.param mend  = {nwarm + nzero}
+.param tbig  = {t1 + (2 * nwarm - 2) * tper + 300n}
+.param tend  = {t1 + (2 * mend - 1) * tper + 250n}
+.csparam tclk   = {tclk}
+.csparam tper   = {tper}
+.csparam t1     = {t1}
+.csparam tend   = {tend}
+.csparam nwarm  = {nwarm}
+.csparam mend   = {mend}
+.csparam thr    = {thr}
+.csparam tmax   = {tmax}
+.csparam reltol = {reltol}
+.csparam vth    = {vdd / 2}
+
+.include $ROOT/spice/aticyc_core.spice
+
+* ----------------------------------------------------------------------------
+* Supply, references, input and clock
+* ----------------------------------------------------------------------------
+
+vdda  vdda      0 {vdd}
+vrefp vrefp_src 0 {vrefp}
+vrefn vrefn_src 0 {vrefn}
+vcm   vcm_src   0 {vcm}
+vslow slowq     0 0
+rrefp vrefp_src vrefp 100
+rrefn vrefn_src vrefn 100
+rcm   vcm_src   vcm   100
+rinp  vinp_src  vinp  10k
+rinn  vinn_src  vinn  10k
+rclk  clk_src   clk   50
+
+vclk  clk_src 0 pulse(0 {vdd} {tclk / 2} 1n 1n {tclk / 2 - 1n} {tclk})
+
+* ----------------------------------------------------------------------------
+* Roles
+* ----------------------------------------------------------------------------
+
+* Roles change at the falling edges, as the sequencer's bridges drive them.
+* The first cycle is a reset, and then the hold of pair A with pair B
+* sampling alternates with the amplify of pair B with pair A tracking.
+vhold hold 0 pulse(0 {vdd} {tclk} 0.3n 0.3n {tclk - 0.3n} {tper})
+vamp  amp  0 pulse(0 {vdd} {2 * tclk} 0.3n 0.3n {tclk - 0.3n} {tper})
+bnhld nhold 0 v = ({vdd}) - v(hold)
+bnamp namp  0 v = ({vdd}) - v(amp)
+breset reset 0 v = ({vdd}) - v(hold) - v(amp)
+vlow  low  0 0
+vhigh high 0 {vdd}
+
+xcore vdda 0 vinp vinn vrefp vrefn vcm clk slowq
++     nhold hold hold hold nhold low namp amp high namp low amp reset hi lo aticyc_core
+
+* The switched-capacitor CMFB leaves CMC without a DC path, so the operating
+* point puts the output common mode far off and the CMFB takes about eight
+* cycles to recover. CMC is held at VBCM through 1 kohm for the operating
+* point, which charges every CMFB capacitor to its settled value, and let go
+* over the first 100 ns.
+bcmc  xcore.cmc xcore.vbcm i = (v(xcore.cmc) - v(xcore.vbcm)) * 1m * max(0, 1 - time / 100n)
+
+* ----------------------------------------------------------------------------
+* Search
+* ----------------------------------------------------------------------------
+
+* One successive search for each threshold, as in the in-core threshold
+* testbench, with digit 0 at every hold. The state is kept on capacitors,
+* computed in window A after the digit latch has taken the decision and
+* copied in window B, both while pair A holds.
+.subckt search up first step wa wb acc
+brev  rev  0 v = v(first) > 0.5 ? 0 : abs(v(up) - v(prv))
+bbrkd brkd 0 v = v(first) > 0.5 ? 0 : (v(brk) + v(rev) > 0.5 ? 1 : 0)
+bcntd cntd 0 v = (v(first) > 0.5 ? 0 : v(cnt)) + v(brkd)
+baccd accd 0 v = v(acc) + (v(up) > 0.5 ? -1 : 1) * v(step) * pow(0.5, v(cntd))
+bbrkm 0 brkm i = 1m * v(wa) * (v(brkd) - v(brkm))
+bcntm 0 cntm i = 1m * v(wa) * (v(cntd) - v(cntm))
+baccm 0 accm i = 1m * v(wa) * (v(accd) - v(accm))
+bprvm 0 prvm i = 1m * v(wa) * (v(up) - v(prvm))
+bbrk  0 brk  i = 1m * v(wb) * (v(brkm) - v(brk))
+bcnt  0 cnt  i = 1m * v(wb) * (v(cntm) - v(cnt))
+bacc  0 acc  i = 1m * v(wb) * (v(accm) - v(acc))
+bprv  0 prv  i = 1m * v(wb) * (v(prvm) - v(prv))
+cbrkm brkm 0 1p
+ccntm cntm 0 1p
+caccm accm 0 1p
+cprvm prvm 0 1p
+cbrk  brk  0 1p
+ccnt  cnt  0 1p
+cacc  acc  0 1p
+cprv  prv  0 1p
+rbrkm brkm 0 1e15
+rcntm cntm 0 1e15
+raccm accm 0 1e15
+rprvm prvm 0 1e15
+rbrk  brk  0 1e15
+rcnt  cnt  0 1e15
+racc  acc  0 1e15
+rprv  prv  0 1e15
+.ends search
+
+* strobe j in the update windows and its index m within its threshold
+bidx  idx   0 v = floor((time - ({t1})) / ({tper}) + 0.5)
+bm    mnum  0 v = floor(v(idx) / 2 + 0.25)
+bfst  first 0 v = abs(v(mnum) - ({nwarm})) < 0.5 ? 1 : 0
+vstep step  0 {step0}
+
+* decisions, 1 for an output above the threshold
+bup0  up0 0 v = v(hi) > ({vdd / 2}) ? 1 : 0
+bup1  up1 0 v = v(lo) > ({vdd / 2}) ? 0 : 1
+
+* sel is high while the level of the lower threshold is applied
+vsel  sel 0 pulse(0 1 {t1 - 750n} 5n 5n {tper - 5n} {2 * tper})
+vwa   wa  0 pulse(0 1 {t1 + 60n} 5n 5n 70n {tper})
+vwb   wb  0 pulse(0 1 {t1 + 160n} 5n 5n 70n {tper})
+bwa0  wa0 0 v = time > ({t1 + (2 * nwarm - 0.5) * tper}) ? v(wa) * v(sel) : 0
+bwb0  wb0 0 v = time > ({t1 + (2 * nwarm - 0.5) * tper}) ? v(wb) * v(sel) : 0
+bwa1  wa1 0 v = time > ({t1 + (2 * nwarm - 0.5) * tper}) ? v(wa) * (1 - v(sel)) : 0
+bwb1  wb1 0 v = time > ({t1 + (2 * nwarm - 0.5) * tper}) ? v(wb) * (1 - v(sel)) : 0
+xshi  up0 first step wa0 wb0 acchi search
+xslo  up1 first step wa1 wb1 acclo search
+
+* The warm-up strobes take +big and -big, so that the floating inputs are
+* also seen near the ends of the output range.
+bvd   vdiff 0 v = time < ({tbig}) ? ({big}) * (1 - 2 * v(sel))
++               : (1 - v(sel)) * (({thr}) + v(acchi)) / 2 + v(sel) * (-({thr}) + v(acclo)) / 2
+bvinp vinp_src 0 v = ({vcm}) + v(vdiff) / 2
+bvinn vinn_src 0 v = ({vcm}) - v(vdiff) / 2
+
+.control
+* The latch of the strobe regenerates within a fraction of a nanosecond, and
+* at the default reltol the step control can decide it against the input.
+option reltol=$&reltol
+
+save xcore.outp xcore.outn xcore.inp xcore.inn xcore.stb xcore.s3 xcore.s5 xcore.s7 clk hi lo
+tran 1n $&tend 0 $&tmax
+let vod = v(xcore.outp) - v(xcore.outn)
+let voc = (v(xcore.outp) + v(xcore.outn)) / 2
+let vid = v(xcore.inp) - v(xcore.inn)
+
+let sentinel = -1e30
+let failed = 0
+
+* ----------------------------------------------------------------------------
+* Thresholds
+* ----------------------------------------------------------------------------
+
+* comparator 0 upper and 1 lower
+let below = unitvec(2) * (-1e30)
+let above = unitvec(2) * 1e30
+let cm_min = 1e30
+let cm_max = -1e30
+
+let j = 2 * nwarm
+while j lt 2 * mend
+  let n = j - 2 * floor(j / 2)
+  let tedge = t1 + j * tper
+
+  * held output at the strobe crossing, decision after step 7
+  let tstb = sentinel
+  meas tran tstb when v(xcore.stb)=$&vth rise=1 td=$&tedge
+  let vheld = sentinel
+  let vcom = sentinel
+  let dec = sentinel
+  let tdec = tedge + 200e-9
+  if tstb = sentinel
+    let failed = 1
+  else
+    meas tran vheld find vod at=$&tstb
+    meas tran vcom find voc at=$&tstb
+  end
+  if n = 0
+    meas tran dec find v(hi) at=$&tdec
+  else
+    meas tran dec find v(lo) at=$&tdec
+  end
+  if vheld = sentinel
+    let failed = 1
+  end
+  if vcom = sentinel
+    let failed = 1
+  end
+  if dec = sentinel
+    let failed = 1
+  end
+
+  * the hold before must give digit 0
+  let thold = tedge - tclk + 200e-9
+  let dhi = sentinel
+  let dlo = sentinel
+  meas tran dhi find v(hi) at=$&thold
+  meas tran dlo find v(lo) at=$&thold
+  if dhi = sentinel
+    let failed = 1
+  end
+  if dlo = sentinel
+    let failed = 1
+  end
+  if (dhi gt vth) + (dlo gt vth) gt 0
+    echo "error: digit not 0 at the hold before strobe $&j"
+    let failed = 1
+  end
+
+  * the lower comparator is high below its threshold
+  let up = dec gt vth
+  if n = 1
+    let up = 1 - up
+  end
+  let vheld_mv = vheld * 1e3
+  let vcom_mv = vcom * 1e3
+  echo "core: strobe $&j comparator $&n held $&vheld_mv mV, common mode $&vcom_mv mV, decision $&up"
+  if vcom lt cm_min
+    let cm_min = vcom
+  end
+  if vcom gt cm_max
+    let cm_max = vcom
+  end
+  if up
+    if vheld lt above[$&n]
+      let above[$&n] = vheld
+    end
+  else
+    if vheld gt below[$&n]
+      let below[$&n] = vheld
+    end
+  end
+  let j = j + 1
+end
+
+* both sides reached, and the bracket no wider than 6 mV
+let thr_case = unitvec(2) * sentinel
+let res_mv = 0
+let n = 0
+while n lt 2
+  if below[$&n] gt -1e29
+    if above[$&n] lt 1e29
+      let thr_case[$&n] = (above[$&n] + below[$&n]) / 2
+      let res = (above[$&n] - below[$&n]) * 1e3
+      if abs(res) gt res_mv
+        let res_mv = abs(res)
+      end
+      if res lt -1
+        echo "error: threshold $&n crossed by $&res mV"
+        let failed = 1
+      end
+    end
+  end
+  if thr_case[$&n] = sentinel
+    echo "error: threshold $&n did not turn within the search"
+    let failed = 1
+  end
+  let n = n + 1
+end
+if res_mv gt 6
+  echo "error: threshold bracket of $&res_mv mV"
+  let failed = 1
+end
+
+* ----------------------------------------------------------------------------
+* Steps and floating inputs at every amplify strobe
+* ----------------------------------------------------------------------------
+
+* Pair B leaves the loop from amplify at the strobe edge, as every pair does
+* in cycles 1 to 6, and pair A joins it. The leaving pair opens its TI
+* switches at S3 and the joining pair closes its own at S5. The differential
+* input moves by the charge that the float leaves on Cpi. Each boundary is
+* printed with the output at S3 and the digit of its strobe, since the
+* kickback of the deciding comparator is still on the outputs at S3.
+let nb = 2 * mend
+let t_s7 = 0
+let t_stb = 0
+let b = 0
+while b lt nb
+  let tedge = t1 + b * tper - 20e-9
+  let tdec = tedge + 220e-9
+  let tc = sentinel
+  let t3 = sentinel
+  let t5 = sentinel
+  let t7 = sentinel
+  let ts = sentinel
+  let dhi = sentinel
+  let dlo = sentinel
+  meas tran tc when v(clk)=$&vth rise=1 td=$&tedge
+  meas tran t3 when v(xcore.s3)=$&vth rise=1 td=$&tedge
+  meas tran t5 when v(xcore.s5)=$&vth rise=1 td=$&tedge
+  meas tran t7 when v(xcore.s7)=$&vth rise=1 td=$&tedge
+  meas tran ts when v(xcore.stb)=$&vth rise=1 td=$&tedge
+  meas tran dhi find v(hi) at=$&tdec
+  meas tran dlo find v(lo) at=$&tdec
+  if tc = sentinel
+    let failed = 1
+  end
+  if t3 = sentinel
+    let failed = 1
+  end
+  if t5 = sentinel
+    let failed = 1
+  end
+  if t7 = sentinel
+    let failed = 1
+  end
+  if ts = sentinel
+    let failed = 1
+  end
+  if dhi = sentinel
+    let failed = 1
+  end
+  if dlo = sentinel
+    let failed = 1
+  end
+  let v3 = sentinel
+  let v5 = sentinel
+  let vo = sentinel
+  if failed = 0
+    meas tran v3 find vid at=$&t3
+    meas tran v5 find vid at=$&t5
+    meas tran vo find vod at=$&t3
+  end
+  if v3 = sentinel
+    let failed = 1
+  end
+  if v5 = sentinel
+    let failed = 1
+  end
+  if vo = sentinel
+    let failed = 1
+  end
+  let level_mv = vo * 1e3
+  let loss_mv = (v5 - v3) * 1e3
+  let digit = (dhi gt vth) - (dlo gt vth)
+  echo "core_float: $&level_mv $&digit $&loss_mv"
+  let t_s7 = t_s7 + (t7 - tc) * 1e9 / nb
+  let t_stb = t_stb + (ts - tc) * 1e9 / nb
+  let b = b + 1
+end
+
+if failed gt 0
+  echo "error: a measurement did not run"
+  quit 1
+end
+
+let thr_hi_mv = thr_case[0] * 1e3
+let thr_lo_mv = thr_case[1] * 1e3
+echo "thr_hi_mv = $&thr_hi_mv"
+echo "thr_lo_mv = $&thr_lo_mv"
+echo "thr_res_mv = $&res_mv"
+let cm_min_mv = cm_min * 1e3
+let cm_max_mv = cm_max * 1e3
+echo "cm_min_mv = $&cm_min_mv"
+echo "cm_max_mv = $&cm_max_mv"
+echo "t_s7_ns = $&t_s7"
+echo "t_stb_ns = $&t_stb"
+echo "core_done = 1"
+.endc
+
+.end
