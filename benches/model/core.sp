@@ -7,22 +7,28 @@
 .param nwarm  = 1
 .param nzero  = 5
 .param step0  = 16m
-.param big    = 0.7
+.param vconv  = 0.63
+.param ntran  = 7
 .param dvref  = {vrefp - vrefn}
 .param thr    = {dvref / 4}
 .param tmax   = 10n
 .param reltol = 3e-4
 
-* amplify strobes at t1 + j tper, even j upper threshold, odd j lower
+* amplify strobes at t1 + j tper, even j upper threshold, odd j lower; a
+* conversion of vconv follows the last strobe, with its hold at tlast
 .param tper  = {2 * tclk}
 .param t1    = {3.5 * tclk}
 .param mend  = {nwarm + nzero}
-.param tbig  = {t1 + (2 * nwarm - 2) * tper + 300n}
-.param tend  = {t1 + (2 * mend - 1) * tper + 250n}
+.param tlast = {t1 + (2 * mend - 1) * tper}
+.param tin   = {tlast - tper + 300n}
+.param tconv = {tlast + tclk / 2}
+.param tend  = {tlast + (ntran + 1) * tclk + 250n}
 .csparam tclk   = {tclk}
 .csparam tper   = {tper}
 .csparam t1     = {t1}
 .csparam tend   = {tend}
+.csparam tlast  = {tlast}
+.csparam ntran  = {ntran}
 .csparam nwarm  = {nwarm}
 .csparam mend   = {mend}
 .csparam thr    = {thr}
@@ -59,14 +65,27 @@ vclk  clk_src 0 pulse(0 {vdd} {tclk / 2} 1n 1n {tclk / 2 - 1n} {tclk})
 * sampling alternates with the amplify of pair B with pair A tracking.
 vhold hold 0 pulse(0 {vdd} {tclk} 0.3n 0.3n {tclk - 0.3n} {tper})
 vamp  amp  0 pulse(0 {vdd} {2 * tclk} 0.3n 0.3n {tclk - 0.3n} {tper})
-bnhld nhold 0 v = ({vdd}) - v(hold)
-bnamp namp  0 v = ({vdd}) - v(amp)
-breset reset 0 v = ({vdd}) - v(hold) - v(amp)
 vlow  low  0 0
 vhigh high 0 {vdd}
 
+* After the hold at tlast the pairs take turns as in cycles 1 to 6 of a
+* conversion, A amplifying while odd is high and B while it is low.
+vconv conv 0 pwl(0 0 {tconv} 0 {tconv + 0.3n} 1)
+vodd  odd  0 pulse(0 1 {tconv} 0.3n 0.3n {tclk - 0.3n} {tper})
+bwatc  watc  0 v = v(conv) * (1 - v(odd)) * {vdd} + (1 - v(conv)) * ({vdd} - v(hold))
+bwati  wati  0 v = v(conv) * v(odd) * {vdd} + (1 - v(conv)) * v(hold)
+bwafo  wafo  0 v = v(conv) * {vdd} + (1 - v(conv)) * v(hold)
+bwaso  waso  0 v = v(conv) * (1 - v(odd)) * {vdd} + (1 - v(conv)) * v(hold)
+bwavi  wavi  0 v = (1 - v(conv)) * ({vdd} - v(hold))
+bwaamp waamp 0 v = v(conv) * v(odd) * {vdd}
+bwbtc  wbtc  0 v = v(conv) * v(odd) * {vdd} + (1 - v(conv)) * ({vdd} - v(amp))
+bwbti  wbti  0 v = v(conv) * (1 - v(odd)) * {vdd} + (1 - v(conv)) * v(amp)
+bwbso  wbso  0 v = v(conv) * v(odd) * {vdd} + (1 - v(conv)) * ({vdd} - v(amp))
+bwbamp wbamp 0 v = v(conv) * (1 - v(odd)) * {vdd} + (1 - v(conv)) * v(amp)
+breset reset 0 v = (1 - v(conv)) * ({vdd} - v(hold) - v(amp))
+
 xcore vdda 0 vinp vinn vrefp vrefn vcm clk slowq
-+     nhold hold hold hold nhold low namp amp high namp low amp reset hi lo aticyc_core
++     watc wati wafo waso wavi waamp wbtc wbti high wbso low wbamp reset hi lo aticyc_core
 
 * The switched-capacitor CMFB leaves CMC without a DC path, so the operating
 * point puts the output common mode far off and the CMFB takes about eight
@@ -135,9 +154,8 @@ bwb1  wb1 0 v = time > ({t1 + (2 * nwarm - 0.5) * tper}) ? v(wb) * (1 - v(sel)) 
 xshi  up0 first step wa0 wb0 acchi search
 xslo  up1 first step wa1 wb1 acclo search
 
-* The warm-up strobes take +big and -big, so that the floating inputs are
-* also seen near the ends of the output range.
-bvd   vdiff 0 v = time < ({tbig}) ? ({big}) * (1 - 2 * v(sel))
+* The input of the conversion is taken at tlast.
+bvd   vdiff 0 v = time > ({tin}) ? ({vconv})
 +               : (1 - v(sel)) * (({thr}) + v(acchi)) / 2 + v(sel) * (-({thr}) + v(acclo)) / 2
 bvinp vinp_src 0 v = ({vcm}) + v(vdiff) / 2
 bvinn vinn_src 0 v = ({vcm}) - v(vdiff) / 2
@@ -272,21 +290,22 @@ if res_mv gt 6
 end
 
 * ----------------------------------------------------------------------------
-* Steps and floating inputs at every amplify strobe
+* Steps and floating inputs at every transfer of the conversion
 * ----------------------------------------------------------------------------
 
-* Pair B leaves the loop from amplify at the strobe edge, as every pair does
-* in cycles 1 to 6, and pair A joins it. The leaving pair opens its TI
-* switches at S3 and the joining pair closes its own at S5. The differential
-* input moves by the charge that the float leaves on Cpi. Each boundary is
-* printed with the output at S3 and the digit of its strobe, since the
-* kickback of the deciding comparator is still on the outputs at S3.
-let nb = 2 * mend
+* At each transfer the amplifying pair leaves the loop and the sampling pair
+* joins it, as in cycles 1 to 6. The leaving pair opens its TI switches at
+* S3 and the joining pair closes its own at S5. The differential input moves
+* by the charge that the float leaves on Cpi, read from the crossing of S3
+* to 0.5 ns before that of S5. Each transfer is printed with the output at
+* S3 and the digit of its strobe, since the kickback of the deciding
+* comparator is still on the outputs at S3.
+let nb = ntran
 let t_s7 = 0
 let t_stb = 0
 let b = 0
 while b lt nb
-  let tedge = t1 + b * tper - 20e-9
+  let tedge = tlast + (b + 2) * tclk - 20e-9
   let tdec = tedge + 220e-9
   let tc = sentinel
   let t3 = sentinel
@@ -328,7 +347,8 @@ while b lt nb
   let vo = sentinel
   if failed = 0
     meas tran v3 find vid at=$&t3
-    meas tran v5 find vid at=$&t5
+    let tend5 = t5 - 0.5e-9
+    meas tran v5 find vid at=$&tend5
     meas tran vo find vod at=$&t3
   end
   if v3 = sentinel
