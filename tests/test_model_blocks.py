@@ -95,7 +95,7 @@ def test_boundary_lines_are_read_in_volts():
 def test_boundary_file_of_a_run_is_read():
     with open(os.path.join(CASES, "core_good.log")) as log:
         rows = blocks.float_rows(log.read())
-    assert len(rows) == 12
+    assert len(rows) == 7
     assert {digit for _, digit, _ in rows} == {-1, 0, 1}
 
 

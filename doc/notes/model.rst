@@ -28,18 +28,31 @@ closes the loop, as follows (Vref = 0.8 V differential, d in {-1, 0, +1}).
 ::
 
     hold (cycle 0)      r0 = Gh * Vin + Vos
-    amplify (k = 1..6)  rk = G * ((1 + c) * r(k-1) - c * dk * Vref) + 2 * Vos
+    amplify (k = 1..6)  rk = G * ((1 + c) * r(k-1) + Kpi * e(k-1) - c * dk * Vref) + 2 * Vos
     reset (cycle 7)     r  = Vos
 
-    G  = 1 / (1 + 1 / (A * beta))
-    Gh = 1 / (1 + 1 / (A * beta_hold))
-    c  = Cs / Cf = 1 + capacitor ratio error of the pair
+    G   = 1 / (1 + 1 / (A * beta))
+    Gh  = 1 / (1 + 1 / (A * beta_hold))
+    c   = Cs / Cf = 1 + capacitor ratio error of the pair
+    Kpi = Cpi / Cf = 1 / beta - 2
+    ek  = beta * (lost swing of rk) + Ef0 + Ef1 * rk + Efd * d(k+1)
 
-In cycle 1 pair A amplifies its own charge, so r(k-1) is Vin there and the
-hold output r0 only feeds the comparators. Every later r(k-1) is the residue
-that the other pair sampled. The input-referred offset is therefore about
-2 Vos, and a ramp run with ``+vos_mv=1`` moves the 127 to 128 transition by
-0.30 LSB (1.9 mV).
+In cycle 1 pair A amplifies its own charge, so r(k-1) is Vin there, e0 holds
+only a clip of the hold, and the hold output r0 only feeds the comparators. Every later r(k-1) is the
+residue that the other pair sampled. The input-referred offset is therefore
+about 2 Vos, and a ramp run with ``+vos_mv=1`` moves the 127 to 128
+transition by 0.30 LSB (1.9 mV).
+
+The term ek is the differential voltage that the summing nodes keep when
+the pair that amplified rk leaves the loop, and Cpi carries it into the next
+pair. Its first part is the input error of a clipped output. The rest is
+the floating-input loss. The TI switches of the leaving pair open at S3 and
+those of the joining pair close at S5, so the OTA inputs float for about
+4 ns at each boundary, and the charge that the opening switches and the
+comparator kickback leave there stays on Cpi. The loss is taken as a plane
+in the output rk at S3 and the digit d(k+1) that the comparators decide at
+the same edge. It is added at every boundary where an amplifying pair hands
+over (cycles 1 to 6). The reset of cycle 7 clears e.
 
 The output settles to the fraction 1 - exp(-2 pi f t) of its step from the
 value held at the end of the previous cycle. The time t runs from the DAC
@@ -61,7 +74,10 @@ The output is clipped at +-SWING_V. When it clips, the summing node keeps
 the error beta times the lost swing, and the charge that Cpi holds is passed
 to the next pair that closes the loop, spread over its Cs and Cf. The
 cycle-7 reset clears it. Without the reset, an over-range conversion moves
-the next code by about 10 LSB in the model.
+the next code by about 10 LSB in the model. The clip keeps the whole loop
+gain inside the swing and none outside it, so SWING_V is measured as the
+output at which the incremental loop gain of the stage has fallen to 1,
+where the incremental closed-loop gain is half its small-signal value.
 
 2 Parameters
 ============
@@ -87,7 +103,10 @@ CAP_ERROR_A         0               Cs/Cf - 1 of pair A
 CAP_ERROR_B         0               Cs/Cf - 1 of pair B
 CMP_HI_OFFSET_MV    0        mV     offset of the +Vref/4 comparator
 CMP_LO_OFFSET_MV    0        mV     offset of the -Vref/4 comparator
-CMP_DELAY_NS        10       ns     comparator output after the strobe
+CMP_DELAY_NS        10       ns     comparator output after the rising edge
+FLOAT_MV            0        mV     floating-input loss Ef0, at zero output
+FLOAT_MV_PER_V      0        mV/V   floating-input loss Ef1, per volt of output
+FLOAT_DIGIT_MV      0        mV     floating-input loss Efd, per unit of the digit
 NOISE_RMS_MV        0.2      mV     noise of each sampled value, rms
 SWING_V             1.0      V      output clip level, differential
 SEED                1               seed of the noise draws
@@ -99,6 +118,34 @@ tenth of the bias current. The noise figure is kT/Co of 0.14 mV with about
 as much again from the OTA. A bench that takes these figures from block
 simulations states the noise as an estimate from ``.noise``, because ngspice
 has no periodic noise analysis.
+
+The model bench takes every parameter but SEED from a deck that it runs at
+the same corner and mismatch sample, as listed in the following table. The
+decks and their settings are described in the model bench notes. SEED stays
+at 1, so that every run draws the same noise and two corners or samples
+differ only by their blocks.
+
+================= ======================== ===================================================
+Parameter         Term                     Deck and figure
+================= ======================== ===================================================
+GAIN_FAST_DB      A in G and Gh, fast      stage.sp, OTA gain at 10 Hz in amplify
+GAIN_SLOW_DB      A in G and Gh, slow      stage.sp, the same in slow mode
+BETA              beta in G, Kpi           stage.sp, loop gain over OTA gain at 100 kHz
+BETA_HOLD         beta_hold in Gh          stage.sp, the same in hold
+FCL_FAST_MHZ      f in the settling, fast  stage.sp, unity-gain frequency of the loop gain
+FCL_SLOW_MHZ      f in the settling, slow  stage.sp, the same in slow mode
+DAC_DELAY_NS      start of t               core.sp, S7 after the rising edge (t_s7_ns)
+VOS_MV            Vos                      stage.sp, output at the operating point
+CAP_ERROR_A, _B   c - 1 of each pair       caps.sp, Cs/Cf of both sides averaged
+CMP_HI_OFFSET_MV  upper threshold - Vref/4 core.sp, thr_hi_mv - 200 mV
+CMP_LO_OFFSET_MV  lower threshold + Vref/4 core.sp, thr_lo_mv + 200 mV
+CMP_DELAY_NS      CMP_HI, CMP_LO delay     core.sp t_stb_ns + comparator.sp delay_ns
+FLOAT_MV          Ef0 in ek                core.sp, plane through the boundary losses
+FLOAT_MV_PER_V    Ef1 in ek                core.sp, the same plane
+FLOAT_DIGIT_MV    Efd in ek                core.sp, the same plane
+NOISE_RMS_MV      noise draw               stage.sp ``.noise`` and kT/C of caps.sp
+SWING_V           clip of rk               stage.sp, swing sweep in fast mode
+================= ======================== ===================================================
 
 3 Ports
 =======

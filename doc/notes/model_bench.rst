@@ -23,15 +23,21 @@ The files are listed in the following table.
 ============================= ================================================
 File                          Contents
 ============================= ================================================
-benches/model/stage.sp        stage in hold and amplify, both modes
+benches/model/stage.sp        stage in hold and amplify, both modes, and its
+                              swing
 benches/model/caps.sp         capacitances of the array, top plate to each
                               bottom plate
+benches/model/core.sp         thresholds, step times and floating-input loss
+                              in the core
+benches/comparator.sp         comparator delay (the comparator bench itself)
 benches/model/model_tb.sv     model on a list of levels, one per conversion
 benches/model/blocks.py       runs of the block decks and of the model
 benches/model/sndr.py         SNDR and the reading of code files
 benches/model/model_bench.py  command of the model bench
 benches/agree/agree_bench.py  command of the agreement bench
 tests/test_model_bench.py     tests of the SNDR and of the code files
+tests/test_model_blocks.py    tests of the block figures and of the
+                              floating-input term
 ============================= ================================================
 
 Every deck is assembled in the run folder behind the corner's header and the
@@ -70,13 +76,27 @@ FCL_SLOW_MHZ  the same in slow mode                                    fcl_slow_
 VOS_MV        output differential at the operating point, amplify      vos_mv
 CAP_ERROR_A/B Cs/Cf - 1 of each pair, both sides averaged              c_ratio_a/b
 NOISE_RMS_MV  OTA noise and kT/C, per mode                             noise_*_uv
+SWING_V       output where the loop gain falls to 1, fast mode, CM1    swing_v
 ============= ======================================================== ============
 
 The inductors that close the loop at DC place the stage in unity feedback at
 its operating point, so the output differential there is the offset that
 the reset of cycle 7 leaves. A nominal run has no mismatch and gives 0 mV.
-A run with a mismatch seed gives that sample's offset. The comparator
-offsets, DAC_DELAY_NS, CMP_DELAY_NS and SWING_V keep their nominal values.
+A run with a mismatch seed gives that sample's offset.
+
+The swing comes from two DC sweeps of the amplify configuration in fast mode
+with the CMFB in CM1, so that the strobe is low and no latch regenerates.
+Two voltage-controlled sources in the DC feedback path move the output
+differential outwards from 1.0 V to 1.8 V on each side in steps of 50 mV.
+The incremental OTA gain is the derivative of the output over that of the
+OTA input differential, and the loop gain is that gain times beta of the
+same phase. The edge of each side is the output at which the loop gain falls
+to 1 (0 dB), and SWING_V is the nearer of the two edges (swing_pos_v and
+swing_neg_v in stage.log). This matches the model's clip, which keeps the
+whole loop gain inside the swing and none outside it. The slow mode is not
+swept, because its tenth of the current leaves more headroom (1.55 V against
+1.51 V at tt, signoff sim at tt on branch modelpar before the sweep was
+limited to fast mode).
 
 The model widens the hold bandwidth from FCL by BETA_HOLD / BETA. With the
 measured factors this gives about 8 MHz at tt, where the hold loop itself
@@ -103,6 +123,71 @@ where the model adds its draw. The differential kT/C of the smallest Cs + Cf
 of the array, at the corner's temperature, is added in power. The model
 bench runs each mode with its own figure. The agreement bench runs the
 model without noise, because the transistor transient has none.
+
+2.4 Core
+--------
+
+core.sp runs the whole core (aticyc_core.spice, so every leaf and the phase
+generator) with the sources, role pattern and search of the in-core
+threshold testbench (comparator notes, section 6). Only the case after
+digit 0 is searched. Each comparator takes one warm-up strobe and five
+search strobes, which start at the nominal threshold with a step of 16 mV at
+the output and halve it once the decision has turned. Five strobes resolve a
+threshold within 16 mV of the start to 2 mV and one within 32 mV to 4 mV.
+After the last search strobe pair A holds an input of 0.63 V, and the pairs
+then take turns in amplify and sample as in cycles 1 to 6 of a conversion,
+with the digits of the core's own comparators. The residues of this
+conversion run from -0.40 V to +0.46 V with all three digits. The run is 34
+clock cycles (17 us) at reltol 3e-4 with a 10 ns largest step, the settings
+of the threshold testbench.
+
+The threshold of each comparator is the middle of the highest output decided
+low and the lowest decided high, with the output read at the crossing of
+STB. The deck fails if a hold gives a digit other than 0, if a threshold
+never turns, or if its outputs cross by more than 1 mV or lie more than 6 mV
+apart (thr_res_mv). CMP_HI_OFFSET_MV is thr_hi_mv - 200 mV and
+CMP_LO_OFFSET_MV is thr_lo_mv + 200 mV. The model has one threshold for each
+comparator, and the case after digit 0 is taken for it. After digits +1 and
+-1 the thresholds at ss_cold sit 13 mV to 17 mV further in (comparator notes,
+section 6.2), which moves a code transition by at most 17 / 400 = 0.04 LSB,
+because only the last comparison lacks redundancy.
+
+The conversion has seven transfers, in each of which the amplifying pair
+leaves the loop and the sampling pair joins it. DAC_DELAY_NS is the mean
+over them of the time from the crossing of CLK at half supply to that of
+S7, and t_stb_ns the same for STB. The floating-input loss is the change of
+the OTA input differential from the crossing of S3 to 0.5 ns before that of
+S5. Each transfer is printed with the output differential at S3 and the
+digit that the strobe of that edge gave (``core_float:`` lines), and
+blocks.py fits the plane FLOAT_MV + FLOAT_MV_PER_V * output +
+FLOAT_DIGIT_MV * digit through them by least squares. The digit enters
+because the kickback of the deciding comparator is still on the outputs at
+S3. float_fit_mv is the largest residual of the fit.
+
+2.5 Comparator delay
+--------------------
+
+The comparator bench (benches/comparator.sp) runs as it is. Its delay_ns is
+the longest time from the strobe at the comparator's clock pin to the output
+crossing, over the strobes at 1 mV overdrive. The model counts its delay from
+the rising edge, so CMP_DELAY_NS is t_stb_ns of core.sp plus delay_ns. The
+sequencer registers the digit at the falling edge, so the delay only has to
+stay below half a period.
+
+2.6 Mismatch
+------------
+
+In a mismatch sample signoff sets MC_MM_SWITCH to 1 and the seed in the
+header of every deck. Each deck draws its devices in the order of its own
+instances, so the OTA of stage.sp and that of core.sp are different draws of
+the same sample, and every parameter is a draw of its own block. The VOS_MV
+and CAP_ERROR figures move from sample to sample. The kit's MIM capacitor
+(sky130_fd_pr__cap_mim_m3_1) carries an area mismatch term, an AGAUSS draw
+scaled by sw_mm_cmim = 4.7e-3 over the root of the area in square microns,
+and the extracted caparray netlist instantiates that subcircuit for every
+4.85 um x 4.85 um unit. The array therefore carries mismatch: one unit of
+25 um2 (with the model's 0.15 um edge) has a sigma of 0.094 %, and Cs/Cf of a
+pair, averaged over both sides, about 0.047 %.
 
 3 SNDR
 ======
@@ -219,6 +304,56 @@ failed. The array deck now skips the operating point (``noopac``), since it
 is linear, and the stage deck gives every node 1e14 ohm to ground. This moved
 no nominal figure by more than about 1 %.
 
+7.4 Common mode after the operating point
+-----------------------------------------
+
+The switched-capacitor CMFB leaves CMC without a DC path, so the operating
+point of the core deck put the output common mode far off. In the threshold
+testbench it reads 298 mV, 534 mV, 738 mV and 790 mV at the first four
+amplify strobes, and that testbench spends two warm-up strobes of each
+comparator on it. With one warm-up strobe the first search strobes of
+core.sp were taken at 738 mV and 790 mV, and the thresholds came out
+200.5 mV and -200.7 mV at tt against 197.9 mV and -198.2 mV from the
+threshold testbench. core.sp now holds CMC at VBCM through 1 kohm for the
+operating point and lets go over the first 100 ns, which charges every CMFB
+capacitor to its settled value. The common mode at the first search strobe
+is then within 1.2 mV of its final value at tt.
+
+7.5 Input levels of the warm-up strobes
+---------------------------------------
+
+A version that took the floating-input loss at +-0.6 V outputs in the two
+warm-up strobes gave a first amplify output of 467 mV in place of 600 mV at
+ff_hot, with a loss of 4.5 mV on the inputs. The fit then gave 2.9 mV/V,
+and sndr_slow_db fell to 47.63 dB against the limit of 48 dB. The loss is no
+longer read in the first cycles after the operating point.
+
+7.6 Loss read through the joining pair
+--------------------------------------
+
+The next version read the loss at the amplify strobes of the search, where
+pair A joins the loop from tracking. Its bottom plates then move from its
+new input to the output at S4, while the OTA inputs still float. At ff_hot
+the transfer at which pair A took +0.7 V lost -0.97 mV, where those with
++-0.1 V lost about +-0.35 mV with the sign of the output, and the fitted
+slope was 2.4 mV/V. Reading 0.5 ns before S5 in place of at S5 moved these
+losses by less than 0.02 mV. The likely path is the capacitance of the open
+TI switches of pair A, and it was not traced. In cycles 1 to 6 of a
+conversion the joining pair comes from sampling with its bottom plates
+already on the output, so the loss is now read on the transfers of a
+conversion. Pair A does join from tracking at the start of cycle 0, so the
+hold may carry a share of this coupling, which the model does not contain.
+
+7.7 Swing sweep
+---------------
+
+Every point of the first swing sweep fell back to gmin stepping and took
+about 0.45 s, and the loop nodes of the sweep were first named fbp and fbn,
+which are the Cf bottom plates of pair B in stage.sp. That short put the
+hold at a gain of -7.9 dB with no crossover. The nodes are now loopp and
+loopn, and itl2 = 300 lets each point converge directly, so 17 points take
+a few seconds.
+
 8 Stage deck with the core's load and bias
 ==========================================
 
@@ -245,3 +380,98 @@ sndr_slow_db        48.70    48.83    48.59
 
 One run at tt took 17 s of CPU, with other runs sharing the machine.
 
+
+9 Every parameter from its deck
+===============================
+
+9.1 Figures at the three corners
+--------------------------------
+
+With every parameter but SEED taken from the decks of section 2 (`signoff
+sim signoff/aticyc.toml model --corner X --samples 0`, branch modelpar, drawn
+OTA, CMFB and array extracted, the other blocks from their schematics), the
+model bench gives the figures in the following table. The stage figures are
+those of section 8 and are not repeated.
+
+==================  =======  =======  =======
+Figure              tt       ss_cold  ff_hot
+==================  =======  =======  =======
+sndr_fast_db        48.74    48.70    48.54
+sndr_slow_db        48.72    48.73    48.52
+swing_v             1.513    1.411    1.592
+thr_hi_mv           198.70   181.74   196.76
+thr_lo_mv           -198.71  -184.49  -196.65
+dac_delay_ns        20.63    28.37    17.06
+cmp_delay_ns        3.51     6.45     2.78
+float_mv            -0.005   -0.007   -0.088
+float_mv_per_v      0.469    0.238    -0.143
+float_digit_mv      -0.146   -0.036   -0.014
+float_fit_mv        0.029    0.094    0.272
+==================  =======  =======  =======
+
+Both SNDR rows are met at every corner. Against the figures of section 8
+the SNDR moves by 0.1 dB at most, because no new term is large: the
+thresholds lie within 19 mV of +-Vref/4, the swing lies above the largest
+residue of 0.8 V, and the floating-input loss stays below 0.4 mV on the
+inputs, which Kpi of 3.4 to 4.4 turns into at most 1.5 mV on the next
+residue. The loss does not follow a plane closely at ff_hot, where the worst
+residual of the fit (0.27 mV) is as large as the losses themselves, so
+the model keeps little more than their mean of about -0.1 mV there.
+
+9.2 Comparison with the block testbenches
+-----------------------------------------
+
+The thresholds of core.sp and those of the in-core threshold testbench
+after digit 0 (`signoff sim signoff/aticyc.toml cmp_threshold --corner X
+--samples 0`, same branch) are compared in the following table, in mV.
+The figures in brackets are res_mv, the wider bracket of the two thresholds
+of each run.
+
+=========  ===============================  ===============================
+Corner     core.sp, upper / lower           cmp_threshold, upper / lower
+=========  ===============================  ===============================
+tt         198.70 / -198.71 (2.7)           197.87 / -198.16 (2.0)
+ss_cold    181.74 / -184.49 (4.2)           182.75 / -184.01 (4.2)
+ff_hot     196.76 / -196.65 (3.0)           198.15 / -198.13 (5.0)
+=========  ===============================  ===============================
+
+The two differ by 0.5 mV to 1.5 mV, less than half the wider bracket in
+every case. The threshold testbench was shown converged against reltol 1e-4
+with a 2 ns largest step (comparator notes, section 7), and core.sp runs the
+same circuit at its settings with one warm-up strobe and five search strobes
+in place of two and six. The shorter run therefore resolves the thresholds
+as far as its brackets, 2.7 mV to 4.2 mV wide, and gives the same common
+mode at the strobes (802.8 mV to 803.7 mV at tt and 821.2 mV to 823.1 mV at
+ss_cold, against 801.1 mV to 803.3 mV and 820.0 mV to 846.3 mV over all six
+cases of the threshold testbench).
+
+The step times of core.sp are those of the phase generator with the core as
+its load. The phase generator bench (`signoff sim signoff/aticyc.toml
+phasegen_steps comparator --corner X --samples 0`) gives them with its own
+loads, as in the following table (ns).
+
+=========  =========================  ===========================
+Corner     t_s7, core.sp / phasegen   t_stb, core.sp / phasegen
+=========  =========================  ===========================
+tt         20.63 / 20.64              1.148 / 1.158
+ss_cold    28.37 / 28.46              1.440 / 1.467
+ff_hot     17.06 / 16.99              0.987 / 0.984
+=========  =========================  ===========================
+
+The comparator bench of the same runs gives delay_ns of 2.361 ns, 5.014 ns
+and 1.789 ns at tt, ss_cold and ff_hot, which is the figure that the model
+bench adds to t_stb_ns. The model bench takes the step times from core.sp,
+which runs anyway, in place of running phasegen_steps, which takes about
+53 s of CPU at tt.
+
+9.3 Simulation time
+-------------------
+
+One model bench run took 175 s of CPU at tt, 195 s at ss_cold and 180 s at
+ff_hot, each beside another model run and the runs of other work on the
+machine (load average about 4.5 on 8 cores), so these are not the times of
+an idle machine. From the times of the files in the run folders, core.sp
+took 143 s, 151 s and 150 s of it, the stage deck with its swing sweeps
+25 s, 35 s and 22 s, the comparator bench 3 s to 4 s and the two model runs
+about 1 s. The threshold search is 27.5 of the 34 clock cycles of core.sp,
+so it takes about 2 minutes of the bench at these loads.
