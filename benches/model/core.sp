@@ -5,8 +5,8 @@
 
 .param tclk   = 500n
 .param nwarm  = 1
-.param nzero  = 5
-.param step0  = 16m
+.param nzero  = 6
+.param step0  = 32m
 .param vconv  = 0.63
 .param ntran  = 7
 .param dvref  = {vrefp - vrefn}
@@ -99,38 +99,26 @@ bcmc  xcore.cmc xcore.vbcm i = (v(xcore.cmc) - v(xcore.vbcm)) * 1m * max(0, 1 - 
 * ----------------------------------------------------------------------------
 
 * One successive search for each threshold, as in the in-core threshold
-* testbench, with digit 0 at every hold. The state is kept on capacitors,
+* testbench, with digit 0 at every hold. The step halves at every strobe,
+* so that six strobes reach 62 mV from the nominal threshold, which a
+* mismatch sample at ss_cold needs. The state is kept on capacitors,
 * computed in window A after the digit latch has taken the decision and
 * copied in window B, both while pair A holds.
 .subckt search up first step wa wb acc
-brev  rev  0 v = v(first) > 0.5 ? 0 : abs(v(up) - v(prv))
-bbrkd brkd 0 v = v(first) > 0.5 ? 0 : (v(brk) + v(rev) > 0.5 ? 1 : 0)
-bcntd cntd 0 v = (v(first) > 0.5 ? 0 : v(cnt)) + v(brkd)
+bcntd cntd 0 v = v(first) > 0.5 ? 0 : v(cnt) + 1
 baccd accd 0 v = v(acc) + (v(up) > 0.5 ? -1 : 1) * v(step) * pow(0.5, v(cntd))
-bbrkm 0 brkm i = 1m * v(wa) * (v(brkd) - v(brkm))
 bcntm 0 cntm i = 1m * v(wa) * (v(cntd) - v(cntm))
 baccm 0 accm i = 1m * v(wa) * (v(accd) - v(accm))
-bprvm 0 prvm i = 1m * v(wa) * (v(up) - v(prvm))
-bbrk  0 brk  i = 1m * v(wb) * (v(brkm) - v(brk))
 bcnt  0 cnt  i = 1m * v(wb) * (v(cntm) - v(cnt))
 bacc  0 acc  i = 1m * v(wb) * (v(accm) - v(acc))
-bprv  0 prv  i = 1m * v(wb) * (v(prvm) - v(prv))
-cbrkm brkm 0 1p
 ccntm cntm 0 1p
 caccm accm 0 1p
-cprvm prvm 0 1p
-cbrk  brk  0 1p
 ccnt  cnt  0 1p
 cacc  acc  0 1p
-cprv  prv  0 1p
-rbrkm brkm 0 1e15
 rcntm cntm 0 1e15
 raccm accm 0 1e15
-rprvm prvm 0 1e15
-rbrk  brk  0 1e15
 rcnt  cnt  0 1e15
 racc  acc  0 1e15
-rprv  prv  0 1e15
 .ends search
 
 * strobe j in the update windows and its index m within its threshold

@@ -37,11 +37,11 @@ closes the loop, as follows (Vref = 0.8 V differential, d in {-1, 0, +1}).
     Kpi = Cpi / Cf = 1 / beta - 2
     ek  = beta * (lost swing of rk) + Ef0 + Ef1 * rk + Efd * d(k+1)
 
-In cycle 1 pair A amplifies its own charge, so r(k-1) is Vin there, e0 holds
-only a clip of the hold, and the hold output r0 only feeds the comparators. Every later r(k-1) is the
-residue that the other pair sampled. The input-referred offset is therefore
-about 2 Vos, and a ramp run with ``+vos_mv=1`` moves the 127 to 128
-transition by 0.30 LSB (1.9 mV).
+In cycle 1 pair A amplifies its own charge, so r(k-1) is Vin there, e0
+holds only a clip of the hold, and the hold output r0 only feeds the
+comparators. Every later r(k-1) is the residue that the other pair sampled.
+The input-referred offset is therefore about 2 Vos, and a ramp run with
+``+vos_mv=1`` moves the 127 to 128 transition by 0.30 LSB (1.9 mV).
 
 The term ek is the differential voltage that the summing nodes keep when
 the pair that amplified rk leaves the loop, and Cpi carries it into the next

@@ -128,17 +128,17 @@ model without noise, because the transistor transient has none.
 --------
 
 core.sp runs the whole core (aticyc_core.spice, so every leaf and the phase
-generator) with the sources, role pattern and search of the in-core
-threshold testbench (comparator notes, section 6). Only the case after
-digit 0 is searched. Each comparator takes one warm-up strobe and five
-search strobes, which start at the nominal threshold with a step of 16 mV at
-the output and halve it once the decision has turned. Five strobes resolve a
-threshold within 16 mV of the start to 2 mV and one within 32 mV to 4 mV.
-After the last search strobe pair A holds an input of 0.63 V, and the pairs
+generator) with the sources and role pattern of the in-core threshold
+testbench (comparator notes, section 6). Only the case after digit 0 is
+searched. Each comparator takes one warm-up strobe and six search strobes,
+which start at the nominal threshold and step against the decision by
+32 mV at the output, halving the step at every strobe. They reach 62 mV from
+the nominal threshold and resolve it to 2 mV to 4 mV. After the last search
+strobe pair A holds an input of 0.63 V, and the pairs
 then take turns in amplify and sample as in cycles 1 to 6 of a conversion,
 with the digits of the core's own comparators. The residues of this
-conversion run from -0.40 V to +0.46 V with all three digits. The run is 34
-clock cycles (17 us) at reltol 3e-4 with a 10 ns largest step, the settings
+conversion run from -0.40 V to +0.46 V with all three digits. The run is 38
+clock cycles (19 us) at reltol 3e-4 with a 10 ns largest step, the settings
 of the threshold testbench.
 
 The threshold of each comparator is the middle of the highest output decided
@@ -344,7 +344,17 @@ already on the output, so the loss is now read on the transfers of a
 conversion. Pair A does join from tracking at the start of cycle 0, so the
 hold may carry a share of this coupling, which the model does not contain.
 
-7.7 Swing sweep
+7.7 Search range
+----------------
+
+The search first started with a step of 16 mV and halved it only once the
+decision had turned, as the threshold testbench does, with five strobes for
+each comparator. In mismatch sample 1 at ss_cold the lower threshold lay at
+about -158 mV, 42 mV inside -Vref/4, and five strobes left a bracket of
+7.9 mV, so the deck failed. The step now starts at 32 mV and halves at every
+strobe, with six strobes, which reaches 62 mV.
+
+7.8 Swing sweep
 ---------------
 
 Every point of the first swing sweep fell back to gmin stepping and took
