@@ -31,7 +31,7 @@ def caps_figures():
 
 
 def core_figures(**changes):
-    found = {"thr_hi_mv": 198.4, "thr_lo_mv": -198.7, "t_s7_ns": 20.6, "t_stb_ns": 1.15}
+    found = {"thr_hi_mv": 198.4, "thr_lo_mv": -198.7, "t_s7_ns": 20.6, "t_stb_ns": 1.15, "delay_ns": 2.36}
     found.update(changes)
     return found
 
@@ -44,8 +44,7 @@ def plane_rows(offset, slope, step):
 
 def figures(**changes):
     return blocks.model_figures(stage_figures(**changes.get("stage", {})), caps_figures(),
-                                core_figures(**changes.get("core", {})), {"delay_ns": 2.36},
-                                plane_rows(0.03, 0.66, -0.2), 27.0)
+                                core_figures(**changes.get("core", {})), plane_rows(0.03, 0.66, -0.2), 27.0)
 
 
 # ----------------------------------------------------------------------------
@@ -138,24 +137,21 @@ def test_swapped_thresholds_fail():
         figures(core={"thr_hi_mv": -198.7, "thr_lo_mv": 198.4})
 
 
-@pytest.mark.parametrize("name", ["thr_hi_mv", "t_s7_ns", "t_stb_ns"])
+@pytest.mark.parametrize("name", ["thr_hi_mv", "t_s7_ns", "t_stb_ns", "delay_ns"])
 def test_missing_core_figure_fails(name):
     core = core_figures()
     del core[name]
     with pytest.raises(blocks.BenchError):
-        blocks.model_figures(stage_figures(), caps_figures(), core, {"delay_ns": 2.36},
-                             plane_rows(0.03, 0.66, -0.2), 27.0)
+        blocks.model_figures(stage_figures(), caps_figures(), core, plane_rows(0.03, 0.66, -0.2), 27.0)
 
 
-def test_missing_delay_or_swing_fails():
+def test_zero_delay_or_missing_swing_fails():
     with pytest.raises(blocks.BenchError):
-        blocks.model_figures(stage_figures(), caps_figures(), core_figures(), {},
-                             plane_rows(0.03, 0.66, -0.2), 27.0)
+        figures(core={"delay_ns": 0.0})
     stage = stage_figures()
     del stage["swing_neg_v"]
     with pytest.raises(blocks.BenchError):
-        blocks.model_figures(stage, caps_figures(), core_figures(), {"delay_ns": 2.36},
-                             plane_rows(0.03, 0.66, -0.2), 27.0)
+        blocks.model_figures(stage, caps_figures(), core_figures(), plane_rows(0.03, 0.66, -0.2), 27.0)
 
 
 def test_pair_ratio_from_its_own_plates():

@@ -166,10 +166,10 @@ def missing(found, wanted, positive=False):
             if not math.isfinite(found.get(name, math.nan)) or (positive and not found[name] > 0)]
 
 
-def model_figures(stage, caps, core, delay, rows, temp_c):
+def model_figures(stage, caps, core, rows, temp_c):
     """Model parameters and their sources from the figures of the block decks."""
     absent = missing(stage, STAGE_WANTED) + missing(caps, CAPS_WANTED, positive=True)
-    absent += missing(core, CORE_WANTED) + missing(delay, DELAY_WANTED, positive=True)
+    absent += missing(core, CORE_WANTED) + missing(core, DELAY_WANTED, positive=True)
     if absent:
         raise BenchError(f"no value for {', '.join(absent)}")
 
@@ -214,7 +214,7 @@ def model_figures(stage, caps, core, delay, rows, temp_c):
         "cmp_hi_offset_mv":  core["thr_hi_mv"] - THRESHOLD_MV,
         "cmp_lo_offset_mv":  core["thr_lo_mv"] + THRESHOLD_MV,
         "dac_delay_ns":      core["t_s7_ns"],
-        "cmp_delay_ns":      core["t_stb_ns"] + delay["delay_ns"],
+        "cmp_delay_ns":      core["t_stb_ns"] + core["delay_ns"],
         "float_mv":          offset_mv,
         "float_mv_per_v":    slope_mv_v,
         "float_digit_mv":    digit_mv,
@@ -223,24 +223,23 @@ def model_figures(stage, caps, core, delay, rows, temp_c):
 
 
 def measure_blocks():
-    """Model parameters of this corner and sample from the stage, array, core and comparator decks."""
+    """Model parameters of this corner and sample from the stage, array and core decks."""
     decks = {
-        "caps":       ("capacitor array", os.path.join(HERE, "caps.sp")),
-        "stage":      ("stage in hold and amplify", os.path.join(HERE, "stage.sp")),
-        "core":       ("thresholds, steps and floating inputs in the core", os.path.join(HERE, "core.sp")),
-        "comparator": ("comparator pair", os.path.join(ROOT, "benches", "comparator.sp")),
+        "caps":  ("capacitor array", os.path.join(HERE, "caps.sp")),
+        "stage": ("stage in hold and amplify", os.path.join(HERE, "stage.sp")),
+        "core":  ("thresholds, steps and floating inputs in the core", os.path.join(HERE, "core.sp")),
     }
     found = {}
     outputs = {}
     for name, (title, path) in decks.items():
         outputs[name] = run_spice(name, deck_body(path), title)
         found[name] = figures(outputs[name])
-    for name in ("caps", "stage", "core"):
+    for name in decks:
         if found[name].get(f"{name}_done") != 1:
             raise BenchError(f"the {name} deck did not run to its end; see {folder()}/{name}.log")
 
-    return model_figures(found["stage"], found["caps"], found["core"], found["comparator"],
-                         float_rows(outputs["core"]), float(environment("SIGNOFF_TEMP")))
+    return model_figures(found["stage"], found["caps"], found["core"], float_rows(outputs["core"]),
+                         float(environment("SIGNOFF_TEMP")))
 
 
 def plusargs(blocks, noise_uv):

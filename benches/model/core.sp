@@ -153,7 +153,7 @@ bvinn vinn_src 0 v = ({vcm}) - v(vdiff) / 2
 * at the default reltol the step control can decide it against the input.
 option reltol=$&reltol
 
-save xcore.outp xcore.outn xcore.inp xcore.inn xcore.stb xcore.s3 xcore.s5 xcore.s7 clk hi lo
+save xcore.outp xcore.outn xcore.inp xcore.inn xcore.stb xcore.s3 xcore.s5 xcore.s7 xcore.chi xcore.clo clk hi lo
 tran 1n $&tend 0 $&tmax
 let vod = v(xcore.outp) - v(xcore.outn)
 let voc = (v(xcore.outp) + v(xcore.outn)) / 2
@@ -171,6 +171,7 @@ let below = unitvec(2) * (-1e30)
 let above = unitvec(2) * 1e30
 let cm_min = 1e30
 let cm_max = -1e30
+let delay = 0
 
 let j = 2 * nwarm
 while j lt 2 * mend
@@ -232,6 +233,28 @@ while j lt 2 * mend
   echo "core: strobe $&j comparator $&n held $&vheld_mv mV, common mode $&vcom_mv mV, decision $&up"
   if vcom lt cm_min
     let cm_min = vcom
+  end
+
+  * Both comparators decided low at the hold before, so the one that
+  * decides high here drives its output up: delay from STB, worst of all
+  if up = 1 - n
+    let tout = sentinel
+    if n = 0
+      meas tran tout when v(xcore.chi)=$&vth rise=1 td=$&tstb
+    else
+      meas tran tout when v(xcore.clo)=$&vth rise=1 td=$&tstb
+    end
+    if tout = sentinel
+      let failed = 1
+    else
+      if tout - tstb gt 100e-9
+        echo "error: comparator $&n output $&tout s after its strobe"
+        let failed = 1
+      end
+      if tout - tstb gt delay
+        let delay = tout - tstb
+      end
+    end
   end
   if vcom gt cm_max
     let cm_max = vcom
@@ -373,6 +396,8 @@ echo "cm_min_mv = $&cm_min_mv"
 echo "cm_max_mv = $&cm_max_mv"
 echo "t_s7_ns = $&t_s7"
 echo "t_stb_ns = $&t_stb"
+let delay_ns = delay * 1e9
+echo "delay_ns = $&delay_ns"
 echo "core_done = 1"
 .endc
 

@@ -139,7 +139,7 @@ VOS_MV            Vos                      stage.sp, output at the operating poi
 CAP_ERROR_A, _B   c - 1 of each pair       caps.sp, Cs/Cf of both sides averaged
 CMP_HI_OFFSET_MV  upper threshold - Vref/4 core.sp, thr_hi_mv - 200 mV
 CMP_LO_OFFSET_MV  lower threshold + Vref/4 core.sp, thr_lo_mv + 200 mV
-CMP_DELAY_NS      CMP_HI, CMP_LO delay     core.sp t_stb_ns + comparator.sp delay_ns
+CMP_DELAY_NS      CMP_HI, CMP_LO delay     core.sp, t_stb_ns + delay_ns
 FLOAT_MV          Ef0 in ek                core.sp, plane through the boundary losses
 FLOAT_MV_PER_V    Ef1 in ek                core.sp, the same plane
 FLOAT_DIGIT_MV    Efd in ek                core.sp, the same plane

@@ -10,13 +10,14 @@ Model SNDR and model agreement benches
 ========
 
 Two command benches join the real-number model to the transistor blocks.
-The model bench simulates the stage and the capacitor array at one corner,
-passes what it measures to the model as plusargs, and converts a coherent
-sine in fast and in slow mode with the model in Icarus. The agreement bench
-measures the same blocks, converts the levels of the conv_fast deck with the
-model, runs conv_fast on the whole circuit, and compares the two sets of
-codes. Each bench runs once per corner and simulates on its own, so every
-block deck also runs inside the agreement bench.
+The model bench simulates the stage, the capacitor array, the core and the
+comparator pair at one corner and mismatch sample, passes what it measures
+to the model as plusargs, and converts a coherent sine in fast and in slow
+mode with the model in Icarus. The agreement bench measures the same blocks,
+converts the levels of the conv_fast deck with the model, runs conv_fast on
+the whole circuit, and compares the two sets of codes. Each bench runs once
+per corner and sample and simulates on its own, so every block deck also
+runs inside the agreement bench.
 
 The files are listed in the following table.
 
@@ -27,9 +28,8 @@ benches/model/stage.sp        stage in hold and amplify, both modes, and its
                               swing
 benches/model/caps.sp         capacitances of the array, top plate to each
                               bottom plate
-benches/model/core.sp         thresholds, step times and floating-input loss
-                              in the core
-benches/comparator.sp         comparator delay (the comparator bench itself)
+benches/model/core.sp         thresholds, comparator delay, step times and
+                              floating-input loss in the core
 benches/model/model_tb.sv     model on a list of levels, one per conversion
 benches/model/blocks.py       runs of the block decks and of the model
 benches/model/sndr.py         SNDR and the reading of code files
@@ -167,12 +167,14 @@ S3. float_fit_mv is the largest residual of the fit.
 2.5 Comparator delay
 --------------------
 
-The comparator bench (benches/comparator.sp) runs as it is. Its delay_ns is
-the longest time from the strobe at the comparator's clock pin to the output
-crossing, over the strobes at 1 mV overdrive. The model counts its delay from
-the rising edge, so CMP_DELAY_NS is t_stb_ns of core.sp plus delay_ns. The
-sequencer registers the digit at the falling edge, so the delay only has to
-stay below half a period.
+At every search strobe at which a comparator decides high, core.sp reads the
+time from the crossing of STB to that of the comparator's output (CHI or CLO)
+at half supply. Both outputs are low before, because the hold before gives
+digit 0. The delay_ns of core.sp is the longest of these times, and the
+last strobes of each search are within a few millivolts of the threshold.
+The model counts its delay from the rising edge, so CMP_DELAY_NS is
+t_stb_ns plus delay_ns. The sequencer registers the digit at the falling
+edge, so the delay only has to stay below half a period.
 
 2.6 Mismatch
 ------------
@@ -354,7 +356,16 @@ about -158 mV, 42 mV inside -Vref/4, and five strobes left a bracket of
 7.9 mV, so the deck failed. The step now starts at 32 mV and halves at every
 strobe, with six strobes, which reaches 62 mV.
 
-7.8 Swing sweep
+7.8 Comparator bench in mismatch samples
+----------------------------------------
+
+The delay was first taken from the comparator bench, run as it is inside
+the model bench. In mismatch sample 1 at ss_cold one of its strobes at 1 mV
+overdrive did not flip its comparator, because the sample's offset exceeds
+1 mV, and the bench stopped. The delay is now read in core.sp, on strobes
+near the threshold of each comparator as that sample has it.
+
+7.9 Swing sweep
 ---------------
 
 Every point of the first swing sweep fell back to gmin stepping and took
