@@ -417,27 +417,27 @@ those of section 8 and are not repeated.
 ==================  =======  =======  =======
 Figure              tt       ss_cold  ff_hot
 ==================  =======  =======  =======
-sndr_fast_db        48.74    48.70    48.54
-sndr_slow_db        48.72    48.73    48.52
+sndr_fast_db        48.74    48.72    48.54
+sndr_slow_db        48.72    48.74    48.56
 swing_v             1.513    1.411    1.592
-thr_hi_mv           198.70   181.74   196.76
-thr_lo_mv           -198.71  -184.49  -196.65
-dac_delay_ns        20.63    28.37    17.06
-cmp_delay_ns        3.51     6.45     2.78
-float_mv            -0.005   -0.007   -0.088
-float_mv_per_v      0.469    0.238    -0.143
-float_digit_mv      -0.146   -0.036   -0.014
-float_fit_mv        0.029    0.094    0.272
+thr_hi_mv           198.72   184.49   196.81
+thr_lo_mv           -198.74  -184.52  -196.73
+dac_delay_ns        20.63    28.40    17.06
+cmp_delay_ns        3.18     5.38     2.54
+float_mv            -0.007   -0.007   -0.076
+float_mv_per_v      0.473    0.233    0.007
+float_digit_mv      -0.147   -0.035   -0.043
+float_fit_mv        0.029    0.094    0.241
 ==================  =======  =======  =======
 
 Both SNDR rows are met at every corner. Against the figures of section 8
 the SNDR moves by 0.1 dB at most, because no new term is large: the
-thresholds lie within 19 mV of +-Vref/4, the swing lies above the largest
+thresholds lie within 16 mV of +-Vref/4, the swing lies above the largest
 residue of 0.8 V, and the floating-input loss stays below 0.4 mV on the
 inputs, which Kpi of 3.4 to 4.4 turns into at most 1.5 mV on the next
 residue. The loss does not follow a plane closely at ff_hot, where the worst
-residual of the fit (0.27 mV) is as large as the losses themselves, so
-the model keeps little more than their mean of about -0.1 mV there.
+residual of the fit (0.24 mV) is as large as the losses themselves, so the
+model keeps little more than their mean of about -0.08 mV there.
 
 9.2 Comparison with the block testbenches
 -----------------------------------------
@@ -451,48 +451,80 @@ of each run.
 =========  ===============================  ===============================
 Corner     core.sp, upper / lower           cmp_threshold, upper / lower
 =========  ===============================  ===============================
-tt         198.70 / -198.71 (2.7)           197.87 / -198.16 (2.0)
-ss_cold    181.74 / -184.49 (4.2)           182.75 / -184.01 (4.2)
-ff_hot     196.76 / -196.65 (3.0)           198.15 / -198.13 (5.0)
+tt         198.72 / -198.74 (2.8)           197.87 / -198.16 (2.0)
+ss_cold    184.49 / -184.52 (2.3)           182.75 / -184.01 (4.2)
+ff_hot     196.81 / -196.73 (3.1)           198.15 / -198.13 (5.0)
 =========  ===============================  ===============================
 
-The two differ by 0.5 mV to 1.5 mV, less than half the wider bracket in
+The two differ by 0.5 mV to 1.7 mV, less than half the wider bracket in
 every case. The threshold testbench was shown converged against reltol 1e-4
 with a 2 ns largest step (comparator notes, section 7), and core.sp runs the
-same circuit at its settings with one warm-up strobe and five search strobes
-in place of two and six. The shorter run therefore resolves the thresholds
-as far as its brackets, 2.7 mV to 4.2 mV wide, and gives the same common
-mode at the strobes (802.8 mV to 803.7 mV at tt and 821.2 mV to 823.1 mV at
-ss_cold, against 801.1 mV to 803.3 mV and 820.0 mV to 846.3 mV over all six
-cases of the threshold testbench).
+same circuit at its settings with one warm-up strobe and six search strobes
+in place of two and six, from an operating point with the CMFB settled. It
+therefore resolves the thresholds as far as its brackets, 2.3 mV to 3.1 mV
+wide, and gives the same common mode at the strobes (802.8 mV to 803.8 mV
+at tt and 821.2 mV to 823.5 mV at ss_cold, against 801.1 mV to 803.3 mV and
+820.0 mV to 846.3 mV over all six cases of the threshold testbench).
 
 The step times of core.sp are those of the phase generator with the core as
 its load. The phase generator bench (`signoff sim signoff/aticyc.toml
 phasegen_steps comparator --corner X --samples 0`) gives them with its own
-loads, as in the following table (ns).
+loads, as in the following table (ns), beside the comparator delay of
+core.sp and of the comparator bench at 1 mV overdrive.
 
-=========  =========================  ===========================
-Corner     t_s7, core.sp / phasegen   t_stb, core.sp / phasegen
-=========  =========================  ===========================
-tt         20.63 / 20.64              1.148 / 1.158
-ss_cold    28.37 / 28.46              1.440 / 1.467
-ff_hot     17.06 / 16.99              0.987 / 0.984
-=========  =========================  ===========================
+=========  ===================  ===================  ===================
+Corner     t_s7, core / bench   t_stb, core / bench  delay, core / bench
+=========  ===================  ===================  ===================
+tt         20.63 / 20.64        1.149 / 1.158        2.03 / 2.36
+ss_cold    28.40 / 28.46        1.440 / 1.467        3.94 / 5.01
+ff_hot     17.06 / 16.99        0.989 / 0.984        1.55 / 1.79
+=========  ===================  ===================  ===================
 
-The comparator bench of the same runs gives delay_ns of 2.361 ns, 5.014 ns
-and 1.789 ns at tt, ss_cold and ff_hot, which is the figure that the model
-bench adds to t_stb_ns. The model bench takes the step times from core.sp,
+The comparator delay of core.sp is shorter than that of the comparator bench
+because the last search strobes are 1 mV to 4 mV from the threshold, where
+that bench holds 1 mV. The model bench takes the step times from core.sp,
 which runs anyway, in place of running phasegen_steps, which takes about
 53 s of CPU at tt.
 
 9.3 Simulation time
 -------------------
 
-One model bench run took 175 s of CPU at tt, 195 s at ss_cold and 180 s at
-ff_hot, each beside another model run and the runs of other work on the
-machine (load average about 4.5 on 8 cores), so these are not the times of
-an idle machine. From the times of the files in the run folders, core.sp
-took 143 s, 151 s and 150 s of it, the stage deck with its swing sweeps
-25 s, 35 s and 22 s, the comparator bench 3 s to 4 s and the two model runs
-about 1 s. The threshold search is 27.5 of the 34 clock cycles of core.sp,
-so it takes about 2 minutes of the bench at these loads.
+One model bench run took 175 s of CPU at tt and 195 s at ss_cold before the
+comparator delay moved into core.sp, and 265 s at tt and 253 s at ff_hot
+after it, each beside another model run and the runs of other work on the
+machine (load average 3 to 5 on 8 cores). The stage deck, which did not
+change between those runs, took 24 s and 37 s at tt, so the machine itself
+was about half as fast again for the later runs, and none of these are the
+times of an idle machine. From the times of the files in the run folders,
+core.sp takes about 80 % of a run (143 s of 176 s at tt in the faster
+runs), the stage deck with its swing sweeps most of the rest, and the two
+model runs about 1 s. The threshold search is 29.5 of the 38 clock cycles
+of core.sp, so it takes about 110 s of CPU in the faster runs.
+
+9.4 Mismatch samples
+--------------------
+
+With five mismatch samples at ss_cold (`signoff sim signoff/aticyc.toml
+model --corner ss_cold --samples 5 -j 2`, branch modelpar) the rows
+sndr_fast_mismatch and sndr_slow_mismatch are met in every sample. The
+figures of each sample are listed in the following table.
+
+======  =======  =========  =========  =========  =========  ===========  ===========
+Sample  vos_mv   c_ratio_a  c_ratio_b  thr_hi_mv  thr_lo_mv  sndr_fast_db sndr_slow_db
+======  =======  =========  =========  =========  =========  ===========  ===========
+1       -0.651   1.00009    1.00052    184.0      -165.2     48.55        48.57
+2       0.578    1.00049    1.00125    210.8      -196.1     48.72        48.77
+3       -0.143   0.99987    0.99966    186.3      -161.0     48.56        48.59
+4       0.698    0.99997    0.99965    197.7      -199.4     48.72        48.74
+5       -0.389   0.99999    0.99987    217.4      -201.6     48.76        48.79
+======  =======  =========  =========  =========  =========  ===========  ===========
+
+The OTA offset, the ratios of both pairs and both thresholds move from
+sample to sample. The sigma of the ratios over the five samples is 0.024 %
+for pair A and 0.069 % for pair B, about the 0.047 % that the kit's MIM
+mismatch gives (section 2.6). The thresholds spread by 14.7 mV and 19.8 mV
+(sigma), as the threshold testbench found at tt (comparator notes, section
+8), and the lower one of samples 1 and 3 sits 35 mV and 39 mV inside
+-Vref/4. The samples lose at most 0.17 dB against the nominal run (48.72 dB
+and 48.74 dB). The run of six took 1,310 s of CPU, 218 s a run, on two cores
+beside other work.
