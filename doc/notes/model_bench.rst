@@ -134,12 +134,13 @@ searched. Each comparator takes one warm-up strobe and six search strobes,
 which start at the nominal threshold and step against the decision by
 32 mV at the output, halving the step at every strobe. They reach 62 mV from
 the nominal threshold and resolve it to 2 mV to 4 mV. After the last search
-strobe pair A holds an input of 0.63 V, and the pairs
-then take turns in amplify and sample as in cycles 1 to 6 of a conversion,
-with the digits of the core's own comparators. The residues of this
-conversion run from -0.40 V to +0.46 V with all three digits. The run is 38
-clock cycles (19 us) at reltol 3e-4 with a 10 ns largest step, the settings
-of the threshold testbench.
+strobe pair A holds an input of 0.63 V, and the pairs then take turns in
+amplify and sample as in cycles 1 to 6 of a conversion, with the digits of
+the core's own comparators. The residues of this conversion run from
+-0.40 V to +0.46 V with all three digits. The run is 38 clock cycles (19 us)
+at reltol 3e-4 with a 10 ns largest step, the settings of the threshold
+testbench. CMC is held at VBCM for the operating point, so that the output
+common mode starts settled (section 7.4).
 
 The threshold of each comparator is the middle of the highest output decided
 low and the lowest decided high, with the output read at the crossing of
@@ -314,7 +315,8 @@ point of the core deck put the output common mode far off. In the threshold
 testbench it reads 298 mV, 534 mV, 738 mV and 790 mV at the first four
 amplify strobes, and that testbench spends two warm-up strobes of each
 comparator on it. With one warm-up strobe the first search strobes of
-core.sp were taken at 738 mV and 790 mV, and the thresholds came out
+core.sp fell where that testbench reads 738 mV and 790 mV, and the
+thresholds came out
 200.5 mV and -200.7 mV at tt against 197.9 mV and -198.2 mV from the
 threshold testbench. core.sp now holds CMC at VBCM through 1 kohm for the
 operating point and lets go over the first 100 ns, which charges every CMFB
@@ -339,7 +341,7 @@ new input to the output at S4, while the OTA inputs still float. At ff_hot
 the transfer at which pair A took +0.7 V lost -0.97 mV, where those with
 +-0.1 V lost about +-0.35 mV with the sign of the output, and the fitted
 slope was 2.4 mV/V. Reading 0.5 ns before S5 in place of at S5 moved these
-losses by less than 0.02 mV. The likely path is the capacitance of the open
+losses by 0.025 mV at most. The likely path is the capacitance of the open
 TI switches of pair A, and it was not traced. In cycles 1 to 6 of a
 conversion the joining pair comes from sampling with its bottom plates
 already on the output, so the loss is now read on the transfers of a
@@ -351,9 +353,9 @@ hold may carry a share of this coupling, which the model does not contain.
 
 The search first started with a step of 16 mV and halved it only once the
 decision had turned, as the threshold testbench does, with five strobes for
-each comparator. In mismatch sample 1 at ss_cold the lower threshold lay at
-about -158 mV, 42 mV inside -Vref/4, and five strobes left a bracket of
-7.9 mV, so the deck failed. The step now starts at 32 mV and halves at every
+each comparator. In mismatch sample 1 at ss_cold the lower threshold lay
+between -170 mV and -162 mV, about 34 mV inside -Vref/4, and five strobes
+left that bracket of 7.9 mV, so the deck failed. The step now starts at 32 mV and halves at every
 strobe, with six strobes, which reaches 62 mV.
 
 7.8 Comparator bench in mismatch samples
