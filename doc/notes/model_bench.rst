@@ -530,3 +530,28 @@ mismatch gives (section 2.6). The thresholds spread by 14.7 mV and 19.8 mV
 -Vref/4. The samples lose at most 0.17 dB against the nominal run (48.72 dB
 and 48.74 dB). The run of six took 1,310 s of CPU, 218 s a run, on two cores
 beside other work.
+
+9.5 Convergence of core.sp
+--------------------------
+
+core.sp was run again at tt and ff_hot with reltol 1e-4 and a 2 ns largest
+step in place of 3e-4 and 10 ns (the deck of the runs of section 9.1 with
+those two parameters changed, run with ngspice in the same run folders).
+The figures of the two settings are compared in the following table.
+
+==========================  ===================  ===================
+Figure                      tt, 3e-4 / 1e-4      ff_hot, 3e-4 / 1e-4
+==========================  ===================  ===================
+thr_hi_mv                   198.73 / 198.75      196.81 / 196.91
+thr_lo_mv                   -198.74 / -198.77    -196.73 / -196.83
+t_s7_ns                     20.63 / 20.65        17.06 / 17.05
+t_stb_ns                    1.149 / 1.150        0.989 / 0.990
+delay_ns                    2.03 / 2.06          1.55 / 1.57
+largest change of a loss    0.004 mV             0.029 mV
+==========================  ===================  ===================
+
+The thresholds move by 0.1 mV at most, well inside their brackets, and no
+floating-input loss of the seven transfers moves by more than 0.029 mV, a
+tenth of the largest loss at ff_hot. The settings of core.sp are thus
+converged for every figure that it passes to the model. The reference runs
+took 286 s and 300 s of CPU, beside each other.
