@@ -280,6 +280,11 @@ sndr_fast_db     48.79    28.44
 sndr_slow_db     48.75    28.50
 ================ ======== =========
 
+With the decks of section 9, a copy of the branch with the patch applied
+gives c_ratio_a of 1.167 and sndr_fast_db of 28.19 dB at ss_cold (`signoff
+sim signoff/aticyc.toml model --corner ss_cold --samples 0`), and core.sp
+runs to its end with the floating plate.
+
 7 Notes
 =======
 
