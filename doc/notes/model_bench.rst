@@ -10,22 +10,27 @@ Model SNDR and model agreement benches
 ========
 
 Two command benches join the real-number model to the transistor blocks.
-The model bench simulates the stage and the capacitor array at one corner,
-passes what it measures to the model as plusargs, and converts a coherent
-sine in fast and in slow mode with the model in Icarus. The agreement bench
-measures the same blocks, converts the levels of the conv_fast deck with the
-model, runs conv_fast on the whole circuit, and compares the two sets of
-codes and the held residues of cycles 0 to 3. Each bench runs once per corner and simulates on its own, so every
-block deck also runs inside the agreement bench.
+The model bench simulates the stage, the capacitor array, the core and the
+comparator pair at one corner and mismatch sample, passes what it measures
+to the model as plusargs, and converts a coherent sine in fast and in slow
+mode with the model in Icarus. The agreement bench measures the same blocks,
+converts the levels of the conv_fast deck with the model, runs conv_fast on
+the whole circuit, and compares the two sets of codes and the held
+residues of cycles 0 to 3. Each bench runs once
+per corner and sample and simulates on its own, so every block deck also
+runs inside the agreement bench.
 
 The files are listed in the following table.
 
 ============================= ================================================
 File                          Contents
 ============================= ================================================
-benches/model/stage.sp        stage in hold and amplify, both modes
+benches/model/stage.sp        stage in hold and amplify, both modes, and its
+                              swing
 benches/model/caps.sp         capacitances of the array, top plate to each
                               bottom plate
+benches/model/core.sp         thresholds, comparator delay, step times and
+                              floating-input loss in the core
 benches/model/model_tb.sv     model on a list of levels, one per conversion,
                               and its held output per cycle
 benches/model/blocks.py       runs of the block decks and of the model
@@ -34,6 +39,8 @@ benches/model/model_bench.py  command of the model bench
 benches/agree/agree_bench.py  command of the agreement bench
 tests/test_model_bench.py     tests of the SNDR and of the code files
 tests/test_agree.py           tests of the residue files and their comparison
+tests/test_model_blocks.py    tests of the block figures and of the
+                              floating-input term
 ============================= ================================================
 
 Every deck is assembled in the run folder behind the corner's header and the
@@ -74,13 +81,27 @@ FCL_SLOW_MHZ  the same in slow mode                                    fcl_slow_
 VOS_MV        output differential at the operating point, amplify      vos_mv
 CAP_ERROR_A/B Cs/Cf - 1 of each pair, both sides averaged              c_ratio_a/b
 NOISE_RMS_MV  OTA noise and kT/C, per mode                             noise_*_uv
+SWING_V       output where the loop gain falls to 1, fast mode, CM1    swing_v
 ============= ======================================================== ============
 
 The inductors that close the loop at DC place the stage in unity feedback at
 its operating point, so the output differential there is the offset that
 the reset of cycle 7 leaves. A nominal run has no mismatch and gives 0 mV.
-A run with a mismatch seed gives that sample's offset. The comparator
-offsets, DAC_DELAY_NS, CMP_DELAY_NS and SWING_V keep their nominal values.
+A run with a mismatch seed gives that sample's offset.
+
+The swing comes from two DC sweeps of the amplify configuration in fast mode
+with the CMFB in CM1, so that the strobe is low and no latch regenerates.
+Two voltage-controlled sources in the DC feedback path move the output
+differential outwards from 1.0 V to 1.8 V on each side in steps of 50 mV.
+The incremental OTA gain is the derivative of the output over that of the
+OTA input differential, and the loop gain is that gain times beta of the
+same phase. The edge of each side is the output at which the loop gain falls
+to 1 (0 dB), and SWING_V is the nearer of the two edges (swing_pos_v and
+swing_neg_v in stage.log). This matches the model's clip, which keeps the
+whole loop gain inside the swing and none outside it. The slow mode is not
+swept, because its tenth of the current leaves more headroom (1.55 V against
+1.51 V at tt, signoff sim at tt on branch modelpar before the sweep was
+limited to fast mode).
 
 The model widens the hold bandwidth from FCL by BETA_HOLD / BETA. With the
 measured factors this gives about 8 MHz at tt, where the hold loop itself
@@ -107,6 +128,74 @@ where the model adds its draw. The differential kT/C of the smallest Cs + Cf
 of the array, at the corner's temperature, is added in power. The model
 bench runs each mode with its own figure. The agreement bench runs the
 model without noise, because the transistor transient has none.
+
+2.4 Core
+--------
+
+core.sp runs the whole core (aticyc_core.spice, so every leaf and the phase
+generator) with the sources and role pattern of the in-core threshold
+testbench (comparator notes, section 6). Only the case after digit 0 is
+searched. Each comparator takes one warm-up strobe and six search strobes,
+which start at the nominal threshold and step against the decision by
+32 mV at the output, halving the step at every strobe. They reach 62 mV from
+the nominal threshold and resolve it to 2 mV to 4 mV. After the last search
+strobe pair A holds an input of 0.63 V, and the pairs then take turns in
+amplify and sample as in cycles 1 to 6 of a conversion, with the digits of
+the core's own comparators. The residues of this conversion run from
+-0.40 V to +0.46 V with all three digits. The run is 38 clock cycles (19 us)
+at reltol 3e-4 with a 10 ns largest step, the settings of the threshold
+testbench. CMC is held at VBCM for the operating point, so that the output
+common mode starts settled (section 7.4).
+
+The threshold of each comparator is the middle of the highest output decided
+low and the lowest decided high, with the output read at the crossing of
+STB. The deck fails if a hold gives a digit other than 0, if a threshold
+never turns, or if its outputs cross by more than 1 mV or lie more than 6 mV
+apart (thr_res_mv). CMP_HI_OFFSET_MV is thr_hi_mv - 200 mV and
+CMP_LO_OFFSET_MV is thr_lo_mv + 200 mV. The model has one threshold for each
+comparator, and the case after digit 0 is taken for it. After digits +1 and
+-1 the thresholds at ss_cold sit 13 mV to 17 mV further in (comparator notes,
+section 6.2), which moves a code transition by at most 17 / 400 = 0.04 LSB,
+because only the last comparison lacks redundancy.
+
+The conversion has seven transfers, in each of which the amplifying pair
+leaves the loop and the sampling pair joins it. DAC_DELAY_NS is the mean
+over them of the time from the crossing of CLK at half supply to that of
+S7, and t_stb_ns the same for STB. The floating-input loss is the change of
+the OTA input differential from the crossing of S3 to 0.5 ns before that of
+S5. Each transfer is printed with the output differential at S3 and the
+digit that the strobe of that edge gave (``core_float:`` lines), and
+blocks.py fits the plane FLOAT_MV + FLOAT_MV_PER_V * output +
+FLOAT_DIGIT_MV * digit through them by least squares. The digit enters
+because the kickback of the deciding comparator is still on the outputs at
+S3. float_fit_mv is the largest residual of the fit.
+
+2.5 Comparator delay
+--------------------
+
+At every search strobe at which a comparator decides high, core.sp reads the
+time from the crossing of STB to that of the comparator's output (CHI or CLO)
+at half supply. Both outputs are low before, because the hold before gives
+digit 0. The delay_ns of core.sp is the longest of these times, and the
+last strobes of each search are within a few millivolts of the threshold.
+The model counts its delay from the rising edge, so CMP_DELAY_NS is
+t_stb_ns plus delay_ns. The sequencer registers the digit at the falling
+edge, so the delay only has to stay below half a period.
+
+2.6 Mismatch
+------------
+
+In a mismatch sample signoff sets MC_MM_SWITCH to 1 and the seed in the
+header of every deck. Each deck draws its devices in the order of its own
+instances, so the OTA of stage.sp and that of core.sp are different draws of
+the same sample, and every parameter is a draw of its own block. The VOS_MV
+and CAP_ERROR figures move from sample to sample. The kit's MIM capacitor
+(sky130_fd_pr__cap_mim_m3_1) carries an area mismatch term, an AGAUSS draw
+scaled by sw_mm_cmim = 4.7e-3 over the root of the area in square microns,
+and the extracted caparray netlist instantiates that subcircuit for every
+4.85 um x 4.85 um unit. The array therefore carries mismatch: one unit of
+25 um2 (with the model's 0.15 um edge) has a sigma of 0.094 %, and Cs/Cf of a
+pair, averaged over both sides, about 0.047 %.
 
 3 SNDR
 ======
@@ -196,6 +285,11 @@ sndr_fast_db     48.79    28.44
 sndr_slow_db     48.75    28.50
 ================ ======== =========
 
+With the decks of section 9, a copy of the branch with the patch applied
+gives c_ratio_a of 1.167 and sndr_fast_db of 28.19 dB at ss_cold (`signoff
+sim signoff/aticyc.toml model --corner ss_cold --samples 0`), and core.sp
+runs to its end with the floating plate.
+
 7 Notes
 =======
 
@@ -222,6 +316,76 @@ which put 52 mV on the output of the stage, and the crossover measure then
 failed. The array deck now skips the operating point (``noopac``), since it
 is linear, and the stage deck gives every node 1e14 ohm to ground. This moved
 no nominal figure by more than about 1 %.
+
+7.4 Common mode after the operating point
+-----------------------------------------
+
+The switched-capacitor CMFB leaves CMC without a DC path, so the operating
+point of the core deck put the output common mode far off. In the threshold
+testbench it reads 298 mV, 534 mV, 738 mV and 790 mV at the first four
+amplify strobes, and that testbench spends two warm-up strobes of each
+comparator on it. With one warm-up strobe the first search strobes of
+core.sp fell where that testbench reads 738 mV and 790 mV, and the
+thresholds came out
+200.5 mV and -200.7 mV at tt against 197.9 mV and -198.2 mV from the
+threshold testbench. core.sp now holds CMC at VBCM through 1 kohm for the
+operating point and lets go over the first 100 ns, which charges every CMFB
+capacitor to its settled value. The common mode at the first search strobe
+is then within 1.2 mV of its final value at tt.
+
+7.5 Input levels of the warm-up strobes
+---------------------------------------
+
+A version that took the floating-input loss at +-0.6 V outputs in the two
+warm-up strobes gave a first amplify output of 467 mV in place of 600 mV at
+ff_hot, with a loss of 4.5 mV on the inputs. The fit then gave 2.9 mV/V,
+and sndr_slow_db fell to 47.63 dB against the limit of 48 dB. The loss is no
+longer read in the first cycles after the operating point.
+
+7.6 Loss read through the joining pair
+--------------------------------------
+
+The next version read the loss at the amplify strobes of the search, where
+pair A joins the loop from tracking. Its bottom plates then move from its
+new input to the output at S4, while the OTA inputs still float. At ff_hot
+the transfer at which pair A took +0.7 V lost -0.97 mV, where those with
++-0.1 V lost about +-0.35 mV with the sign of the output, and the fitted
+slope was 2.4 mV/V. Reading 0.5 ns before S5 in place of at S5 moved these
+losses by 0.025 mV at most. The likely path is the capacitance of the open
+TI switches of pair A, and it was not traced. In cycles 1 to 6 of a
+conversion the joining pair comes from sampling with its bottom plates
+already on the output, so the loss is now read on the transfers of a
+conversion. Pair A does join from tracking at the start of cycle 0, so the
+hold may carry a share of this coupling, which the model does not contain.
+
+7.7 Search range
+----------------
+
+The search first started with a step of 16 mV and halved it only once the
+decision had turned, as the threshold testbench does, with five strobes for
+each comparator. In mismatch sample 1 at ss_cold the lower threshold lay
+between -170 mV and -162 mV, about 34 mV inside -Vref/4, and five strobes
+left that bracket of 7.9 mV, so the deck failed. The step now starts at 32 mV and halves at every
+strobe, with six strobes, which reaches 62 mV.
+
+7.8 Comparator bench in mismatch samples
+----------------------------------------
+
+The delay was first taken from the comparator bench, run as it is inside
+the model bench. In mismatch sample 1 at ss_cold one of its strobes at 1 mV
+overdrive did not flip its comparator, because the sample's offset exceeds
+1 mV, and the bench stopped. The delay is now read in core.sp, on strobes
+near the threshold of each comparator as that sample has it.
+
+7.9 Swing sweep
+---------------
+
+Every point of the first swing sweep fell back to gmin stepping and took
+about 0.45 s, and the loop nodes of the sweep were first named fbp and fbn,
+which are the Cf bottom plates of pair B in stage.sp. That short put the
+hold at a gain of -7.9 dB with no crossover. The nodes are now loopp and
+loopn, and itl2 = 300 lets each point converge directly, so 17 points take
+a few seconds.
 
 8 Stage deck with the core's load and bias
 ==========================================
@@ -250,11 +414,164 @@ sndr_slow_db        48.70    48.83    48.59
 One run at tt took 17 s of CPU, with other runs sharing the machine.
 
 
-9 Held residue agreement
-========================
+9 Every parameter from its deck
+===============================
 
-9.1 Method
-----------
+9.1 Figures at the three corners
+--------------------------------
+
+With every parameter but SEED taken from the decks of section 2 (`signoff
+sim signoff/aticyc.toml model --corner X --samples 0`, branch modelpar, drawn
+OTA, CMFB and array extracted, the other blocks from their schematics), the
+model bench gives the figures in the following table. The stage figures are
+those of section 8 and are not repeated.
+
+==================  =======  =======  =======
+Figure              tt       ss_cold  ff_hot
+==================  =======  =======  =======
+sndr_fast_db        48.74    48.72    48.54
+sndr_slow_db        48.72    48.74    48.56
+swing_v             1.513    1.411    1.592
+thr_hi_mv           198.72   184.49   196.81
+thr_lo_mv           -198.74  -184.52  -196.73
+dac_delay_ns        20.63    28.40    17.06
+cmp_delay_ns        3.18     5.38     2.54
+float_mv            -0.007   -0.007   -0.076
+float_mv_per_v      0.473    0.233    0.007
+float_digit_mv      -0.147   -0.035   -0.043
+float_fit_mv        0.029    0.094    0.241
+==================  =======  =======  =======
+
+Both SNDR rows are met at every corner. Against the figures of section 8
+the SNDR moves by 0.1 dB at most, because no new term is large: the
+thresholds lie within 16 mV of +-Vref/4, the swing lies above the largest
+residue of 0.8 V, and the floating-input loss stays below 0.4 mV on the
+inputs, which Kpi of 3.4 to 4.4 turns into at most 1.5 mV on the next
+residue. The loss does not follow a plane closely at ff_hot, where the worst
+residual of the fit (0.24 mV) is as large as the losses themselves, so the
+model keeps little more than their mean of about -0.08 mV there.
+
+9.2 Comparison with the block testbenches
+-----------------------------------------
+
+The thresholds of core.sp and those of the in-core threshold testbench
+after digit 0 (`signoff sim signoff/aticyc.toml cmp_threshold --corner X
+--samples 0`, same branch) are compared in the following table, in mV.
+The figures in brackets are res_mv, the wider bracket of the two thresholds
+of each run.
+
+=========  ===============================  ===============================
+Corner     core.sp, upper / lower           cmp_threshold, upper / lower
+=========  ===============================  ===============================
+tt         198.72 / -198.74 (2.8)           197.87 / -198.16 (2.0)
+ss_cold    184.49 / -184.52 (2.3)           182.75 / -184.01 (4.2)
+ff_hot     196.81 / -196.73 (3.1)           198.15 / -198.13 (5.0)
+=========  ===============================  ===============================
+
+The two differ by 0.5 mV to 1.7 mV, less than half the wider bracket in
+every case. The threshold testbench was shown converged against reltol 1e-4
+with a 2 ns largest step (comparator notes, section 7), and core.sp runs the
+same circuit at its settings with one warm-up strobe and six search strobes
+in place of two and six, from an operating point with the CMFB settled. It
+therefore resolves the thresholds as far as its brackets, 2.3 mV to 3.1 mV
+wide, and gives the same common mode at the strobes (802.8 mV to 803.8 mV
+at tt and 821.2 mV to 823.5 mV at ss_cold, against 801.1 mV to 803.3 mV and
+820.0 mV to 846.3 mV over all six cases of the threshold testbench).
+
+The step times of core.sp are those of the phase generator with the core as
+its load. The phase generator bench (`signoff sim signoff/aticyc.toml
+phasegen_steps comparator --corner X --samples 0`) gives them with its own
+loads, as in the following table (ns), beside the comparator delay of
+core.sp and of the comparator bench at 1 mV overdrive.
+
+=========  ===================  ===================  ===================
+Corner     t_s7, core / bench   t_stb, core / bench  delay, core / bench
+=========  ===================  ===================  ===================
+tt         20.63 / 20.64        1.149 / 1.158        2.03 / 2.36
+ss_cold    28.40 / 28.46        1.440 / 1.467        3.94 / 5.01
+ff_hot     17.06 / 16.99        0.989 / 0.984        1.55 / 1.79
+=========  ===================  ===================  ===================
+
+The comparator delay of core.sp is shorter than that of the comparator bench
+because the last search strobes are 1 mV to 4 mV from the threshold, where
+that bench holds 1 mV. The model bench takes the step times from core.sp,
+which runs anyway, in place of running phasegen_steps, which takes about
+53 s of CPU at tt.
+
+9.3 Simulation time
+-------------------
+
+One model bench run took 175 s of CPU at tt and 195 s at ss_cold before the
+comparator delay moved into core.sp, and 265 s at tt and 253 s at ff_hot
+after it, each beside another model run and the runs of other work on the
+machine (load average 3 to 5 on 8 cores). The stage deck, which did not
+change between those runs, took 24 s and 37 s at tt, so the machine itself
+was about half as fast again for the later runs, and none of these are the
+times of an idle machine. From the times of the files in the run folders,
+core.sp takes about 80 % of a run (143 s of 176 s at tt in the faster
+runs), the stage deck with its swing sweeps most of the rest, and the two
+model runs about 1 s. The threshold search is 29.5 of the 38 clock cycles
+of core.sp, so it takes about 110 s of CPU in the faster runs.
+
+9.4 Mismatch samples
+--------------------
+
+With five mismatch samples at ss_cold (`signoff sim signoff/aticyc.toml
+model --corner ss_cold --samples 5 -j 2`, branch modelpar) the rows
+sndr_fast_mismatch and sndr_slow_mismatch are met in every sample. The
+figures of each sample are listed in the following table.
+
+======  =======  =========  =========  =========  =========  ===========  ===========
+Sample  vos_mv   c_ratio_a  c_ratio_b  thr_hi_mv  thr_lo_mv  sndr_fast_db sndr_slow_db
+======  =======  =========  =========  =========  =========  ===========  ===========
+1       -0.651   1.00009    1.00052    184.0      -165.2     48.55        48.57
+2       0.578    1.00049    1.00125    210.8      -196.1     48.72        48.77
+3       -0.143   0.99987    0.99966    186.3      -161.0     48.56        48.59
+4       0.698    0.99997    0.99965    197.7      -199.4     48.72        48.74
+5       -0.389   0.99999    0.99987    217.4      -201.6     48.76        48.79
+======  =======  =========  =========  =========  =========  ===========  ===========
+
+The OTA offset, the ratios of both pairs and both thresholds move from
+sample to sample. The sigma of the ratios over the five samples is 0.024 %
+for pair A and 0.069 % for pair B, about the 0.047 % that the kit's MIM
+mismatch gives (section 2.6). The thresholds spread by 14.7 mV and 19.8 mV
+(sigma), as the threshold testbench found at tt (comparator notes, section
+8), and the lower one of samples 1 and 3 sits 35 mV and 39 mV inside
+-Vref/4. The samples lose at most 0.17 dB against the nominal run (48.72 dB
+and 48.74 dB). The run of six took 1,310 s of CPU, 218 s a run, on two cores
+beside other work.
+
+9.5 Convergence of core.sp
+--------------------------
+
+core.sp was run again at tt and ff_hot with reltol 1e-4 and a 2 ns largest
+step in place of 3e-4 and 10 ns (the deck of the runs of section 9.1 with
+those two parameters changed, run with ngspice in the same run folders).
+The figures of the two settings are compared in the following table.
+
+==========================  ===================  ===================
+Figure                      tt, 3e-4 / 1e-4      ff_hot, 3e-4 / 1e-4
+==========================  ===================  ===================
+thr_hi_mv                   198.73 / 198.75      196.81 / 196.91
+thr_lo_mv                   -198.74 / -198.77    -196.73 / -196.83
+t_s7_ns                     20.63 / 20.65        17.06 / 17.05
+t_stb_ns                    1.149 / 1.150        0.989 / 0.990
+delay_ns                    2.03 / 2.06          1.55 / 1.57
+largest change of a loss    0.004 mV             0.029 mV
+==========================  ===================  ===================
+
+The thresholds move by 0.1 mV at most, well inside their brackets, and no
+floating-input loss of the seven transfers moves by more than 0.029 mV, a
+tenth of the largest loss at ff_hot. The settings of core.sp are thus
+converged for every figure that it passes to the model. The reference runs
+took 286 s and 300 s of CPU, beside each other.
+
+
+10 Held residue agreement
+=========================
+
+10.1 Method
+-----------
 
 The conversion harness prints the differential OTA output (outp - outn) 1 ns
 before the strobe that ends each of cycles 0 to 6, in mV. Cycle 0 holds the
@@ -277,8 +594,8 @@ enters in one transfer is doubled by every later one, so cycle 3 carries
 four times an error made in cycle 1 and eight times one made in the hold of
 cycle 0. The 3 mV of the row is thus about 0.4 mV at the input.
 
-9.2 Results
------------
+10.2 Results
+------------
 
 The bench was run with the bench code of commit 4976307 on branch resagree
 (drawn OTA, CMFB and array extracted, the rest as schematics):
@@ -311,8 +628,8 @@ The row is missed at every corner. Each agree run took about 7 min of wall
 time and each gear run of conv_fast about 26 min, with other runs sharing the
 machine.
 
-9.3 Causes
-----------
+10.3 Causes
+-----------
 
 At ss_cold the held output of cycle 1 at 16 LSB (2 x 100 mV) is 200.03 mV
 on the transistors and 199.89 mV in the model, astride the +Vref/4 threshold
