@@ -103,7 +103,7 @@ crossings: all
 
 # datasheet tables and plots from the last whole sign-off runs in build/signoff
 datasheet:
-	$(PYTHON) doc/datasheet_tables.py --runs build/signoff --signoff signoff --out doc/datasheet_figures.rst --power aticyc aticyc ota cmfb caparray
+	$(PYTHON) doc/datasheet_tables.py --runs build/signoff --signoff signoff --out doc/datasheet_figures.rst --converter aticyc aticyc ota cmfb caparray
 	$(PYTHON) doc/plots/datasheet_plots.py build/signoff/aticyc
 
 clean:

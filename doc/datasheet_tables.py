@@ -20,6 +20,28 @@ LAYOUT_CHECKS = ["drc", "lvs", "pex"]
 STATUS_WORDS = {"pass": "met", "fail": "not met"}
 CHECK_WORDS = {"pass": "passed", "fail": "failed"}
 SOURCE_WORDS = {"layout": "extracted layout", "schematic": "schematic"}
+MODEL_CORNERS = ["tt", "ss_cold", "ff_hot"]
+MODEL_FIGURES = [
+    ("a_fast_db",      "OTA gain, fast mode (dB)"),
+    ("a_slow_db",      "OTA gain, slow mode (dB)"),
+    ("beta",           "feedback factor, amplify"),
+    ("beta_hold",      "feedback factor, hold"),
+    ("fcl_fast_mhz",   "closed-loop bandwidth, fast mode (MHz)"),
+    ("fcl_slow_mhz",   "closed-loop bandwidth, slow mode (MHz)"),
+    ("dac_delay_ns",   "DAC step after the rising edge (ns)"),
+    ("vos_mv",         "OTA offset (mV)"),
+    ("c_ratio_a",      "Cs/Cf, pair A"),
+    ("c_ratio_b",      "Cs/Cf, pair B"),
+    ("thr_hi_mv",      "upper threshold in the core (mV)"),
+    ("thr_lo_mv",      "lower threshold in the core (mV)"),
+    ("cmp_delay_ns",   "comparator output after the rising edge (ns)"),
+    ("float_mv",       "floating-input loss at zero output (mV)"),
+    ("float_mv_per_v", "floating-input loss per volt of output (mV/V)"),
+    ("float_digit_mv", "floating-input loss per unit of digit (mV)"),
+    ("noise_fast_uv",  "noise of a sampled value, fast mode (uV rms)"),
+    ("noise_slow_uv",  "noise of a sampled value, slow mode (uV rms)"),
+    ("swing_v",        "output swing, differential (V)"),
+]
 POWER_MODES = [("fast", "conv_fast", 250e3, "sndr_fast"), ("slow", "conv_slow", 25e3, "sndr_slow")]
 BENCH_SOURCES = {"model": "model", "agree": "model and transistors", "logic": "RTL", "flow": "routed layout"}
 
@@ -309,11 +331,19 @@ def power_table(folder, figures, vdd, corner="tt"):
     return header, body
 
 
+def model_table(folder):
+    names = [name for name, _ in MODEL_FIGURES]
+    found = {corner: log_figures(os.path.join(folder, "spec", "model", corner, "command.log"), names)
+             for corner in MODEL_CORNERS}
+    body = [[text] + [f"{found[corner][name]:.4g}" for corner in MODEL_CORNERS] for name, text in MODEL_FIGURES]
+    return ["Parameter"] + MODEL_CORNERS, body
+
+
 def title(text, mark):
     return [text, mark * len(text), ""]
 
 
-def render(runs, signoff, names, command, power=None):
+def render(runs, signoff, names, command, converter=None):
     lines = [
         ".. " + "-" * 76,
         ".. datasheet_figures.rst : figures of every row by corner",
@@ -343,13 +373,17 @@ def render(runs, signoff, names, command, power=None):
             lines += [f"The layout checks of {name} in the same run are listed in the following table.", ""]
             lines += rst_table(header, body)
             lines.append("")
-        if name == power:
+        if name == converter:
             vdd = next(corner["vdd"] for corner in configuration["corner"] if corner["name"] == "tt")
             lines += [f"The power of {name} at tt is listed in the following table. Analog power is VDDA "
                       f"times the supply current of conv_fast and conv_slow, reference power is that drawn "
                       f"from VREFP, VREFN and VCM in the same runs, and SNDR is that of the model at tt "
                       f"in the same CI run. The sequencer's power is not included.", ""]
             lines += rst_table(*power_table(folder, figures, vdd))
+            lines.append("")
+            lines += [f"The parameters that the model bench of {name} measured on the blocks at each corner "
+                      f"of the same run and passed to the model are listed in the following table.", ""]
+            lines += rst_table(*model_table(folder))
             lines.append("")
     return "\n".join(lines)
 
@@ -359,15 +393,15 @@ def main(argv=None):
     parser.add_argument("--runs", default=os.path.join("build", "signoff"), help="folder of the run folders")
     parser.add_argument("--signoff", default="signoff", help="folder of the configurations")
     parser.add_argument("--out", default=os.path.join("doc", "datasheet_figures.rst"))
-    parser.add_argument("--power", help="configuration whose conversion runs give the power table")
+    parser.add_argument("--converter", help="configuration whose runs give the power and model tables")
     parser.add_argument("names", nargs="*", default=CONFIGURATIONS)
     options = parser.parse_args(argv)
 
     command = "python3 doc/datasheet_tables.py " + " ".join(
         [f"--runs {options.runs}", f"--signoff {options.signoff}", f"--out {options.out}"]
-        + ([f"--power {options.power}"] if options.power else []) + options.names)
+        + ([f"--converter {options.converter}"] if options.converter else []) + options.names)
     try:
-        text = render(options.runs, options.signoff, options.names, command, options.power)
+        text = render(options.runs, options.signoff, options.names, command, options.converter)
     except TableError as error:
         print(f"datasheet_tables: {error}", file=sys.stderr)
         return 1

@@ -236,3 +236,40 @@ def test_power_table_without_sndr_fails(tmp_path):
     write_power_run(tmp_path, ["idd_ua = 50", "pref_uw = 10"], ["idd_ua = 5", "pref_uw = 2"])
     with pytest.raises(datasheet_tables.TableError):
         datasheet_tables.power_table(str(tmp_path), {("sndr_fast", ""): {"tt": (49.92, "model")}}, 1.8)
+
+
+# ----------------------------------------------------------------------------
+# Model parameters
+# ----------------------------------------------------------------------------
+
+def write_model_runs(root, value_of):
+    for corner in datasheet_tables.MODEL_CORNERS:
+        folder = root / "spec" / "model" / corner
+        folder.mkdir(parents=True)
+        lines = [f"{name} = {value_of(corner, index)}" for index, (name, _) in enumerate(datasheet_tables.MODEL_FIGURES)]
+        (folder / "command.log").write_text("sndr_fast_db = 48.7\n" + "\n".join(lines) + "\n")
+
+
+def test_model_table_keeps_corner_and_parameter(tmp_path):
+    offset = {"tt": 0, "ss_cold": 1000, "ff_hot": 2000}
+    write_model_runs(tmp_path, lambda corner, index: offset[corner] + index)
+    header, body = datasheet_tables.model_table(str(tmp_path))
+    assert header == ["Parameter", "tt", "ss_cold", "ff_hot"]
+    assert len(body) == len(datasheet_tables.MODEL_FIGURES)
+    assert body[0][1:] == ["0", "1000", "2000"]
+    assert body[6] == [datasheet_tables.MODEL_FIGURES[6][1], "6", "1006", "2006"]
+
+
+def test_model_table_with_a_figure_missing_fails(tmp_path):
+    write_model_runs(tmp_path, lambda corner, index: index)
+    path = tmp_path / "spec" / "model" / "ff_hot" / "command.log"
+    path.write_text(path.read_text().replace("swing_v", "swing"))
+    with pytest.raises(datasheet_tables.TableError):
+        datasheet_tables.model_table(str(tmp_path))
+
+
+def test_model_table_without_a_corner_fails(tmp_path):
+    write_model_runs(tmp_path, lambda corner, index: index)
+    shutil.rmtree(tmp_path / "spec" / "model" / "ss_cold")
+    with pytest.raises(datasheet_tables.TableError):
+        datasheet_tables.model_table(str(tmp_path))
