@@ -462,18 +462,32 @@ named in the design notes; the CI figures are in the README.
      - cmp_threshold (threshold_error at every corner, threshold_mismatch
        with five samples, both within 50 mV), conv_edges
    * - 29
-     - The model agrees with the transistors only on code centres.
-     - Not built in this change. conv_edges and the conversion decks now
-       print the held residue of every cycle, which the residue agreement
-       will read.
-     - pending, with the model's own work
+     - The model agrees with the transistors only on code centres, and has
+       no term for the charge lost while the OTA inputs float.
+     - agree compares the held output before each strobe of cycles 0 to 3
+       of the 16 conv_fast levels with the model's, up to the transfer where
+       the two take different digits. The model takes the floating-input
+       loss per transfer from the core deck of the model bench (at most
+       0.34 mV on the OTA inputs, model bench notes, section 9). The row is
+       missed at every corner (5.61 mV at tt, 3.80 mV at ss_cold, 26.2 mV at
+       ff_hot on the runs of the model bench notes, section 10), by a
+       per-transfer error of about 1.2 mV at tt that the model does not yet
+       hold and by the step control of conv_fast at ff_hot.
+     - agree (residue_agree_mv); pending
    * - 30
      - The model's block figures came from a stage deck with an ideal bias
-       and 10 fF comparators.
+       and 10 fF comparators, without mismatch, and with typed-in delays,
+       thresholds and swing.
      - The stage deck carries the core's load and bias in both CMFB phases.
-       Mismatch, delays, thresholds and swing from their testbenches are
-       not built yet.
-     - model (sndr_fast_db, sndr_slow_db); pending
+       Every model parameter but the seed comes from a deck that the model
+       bench runs at the same corner and mismatch sample: the OTA offset and
+       both Cs/Cf ratios, the thresholds in the core, the DAC step and
+       comparator delay in the core, and the swing from a DC sweep. SNDR
+       with the blocks of five mismatch samples at ss_cold is 48.55 to
+       48.76 dB in fast mode, and the code-density DNL and INL stay within
+       0.25 and 0.19 LSB.
+     - model (sndr_fast_mismatch, sndr_slow_mismatch, dnl_fast, inl_fast,
+       missing_codes_fast and their slow-mode stretch rows)
    * - 31
      - Start-up figures read zero because the bias settled before the end
        of a 10 us ramp.
