@@ -388,7 +388,53 @@ The layout plots below are drawn from the GDS of ``make layouts`` by
 
    Capacitor array layout.
 
-11 Open items
+11 Behavioural model
+====================
+
+A real-number model of the analog core runs the unchanged sequencer in
+Icarus and gives the SNDR, spectrum, DNL and INL figures of section 5. It
+converts the 8228 levels of the ramp in about 1.1 s of CPU (one fast-mode
+run at ss_cold). Its stage equation and
+parameters are described in the model notes. Every parameter but the seed of
+its noise draws is measured by the model bench on the blocks at the corner
+and mismatch sample of the run, with the drawn blocks extracted, and the
+values of the CI run are listed in the last table of the converter's results
+in section 5. The decks that give them are listed in the following table.
+
+==================================  ==========================================
+Parameter                           Testbench inside the model bench
+==================================  ==========================================
+OTA gain, feedback factors,         stage deck: OTA, CMFB, array, pair and
+closed-loop bandwidth, offset       reset switches, comparators, ladder and
+                                    bias cell, both CMFB phases
+Cs/Cf of each pair                  capacitance deck of the extracted array
+upper and lower threshold           core deck: search in the core after
+                                    digit 0
+DAC step and comparator delay       core deck: S7 and the comparator outputs
+                                    after the rising edge
+floating-input loss per transfer    core deck: charge on the OTA inputs
+                                    between step 3 and step 5
+noise of a sampled value            stage deck (.noise) and kT/C of the array
+output swing                        stage deck: DC sweep in fast mode
+==================================  ==========================================
+
+The model leaves out the following, so its figures do not carry them.
+
+* The residues of the transistors differ from the model's by up to 5.6 mV
+  at tt in cycle 3 (residue_agree), which points to an error of about
+  1.2 mV per transfer that no parameter holds yet.
+* The thresholds are those found after digit 0. After a digit of +1 or -1
+  the thresholds in the core move by up to 33 mV at ss_cold (cmp_threshold).
+* Settling is a single pole at the closed-loop bandwidth, with no slewing
+  and no common-mode loop, so the output common mode does not reach the
+  thresholds.
+* Noise is an estimate from the OTA's noise in a small-signal analysis and
+  kT/C, because ngspice has no periodic noise analysis.
+* The swing of slow mode is taken equal to that of fast mode.
+* The supplies, the references and their source impedance are ideal, and
+  the bias cell is always settled except through the mode of the bias.
+
+12 Open items
 =============
 
 The open items are kept in the pending list (signoff/pending), which CI
@@ -411,9 +457,9 @@ conv_cpu_time              one conv_fast run takes about 6 min of CPU
 threshold_digit_coverage   at ss_cold the thresholds after a large amplify
                            step sit about 33 mV inside plus or minus Vref/4,
                            and mismatch is run at tt only
-residue_agree              the model is not yet compared with the held
-                           residues of the transistors
-model_block_figures        the model takes typed-in block figures
+residue_agree              the held residues of the transistors differ
+                           from the model's by more than 3 mV at every
+                           corner
 bias_start_load            the start-up testbench loads the bias cell with a
                            simplified OTA load
 =========================  ===================================================
