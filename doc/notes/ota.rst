@@ -993,13 +993,14 @@ No.  Failure and cause                            Fix
 11 Offset and bandwidth at 85 C
 ===============================
 
-The design of this section is not the one built. It met every row of the
+The design of this section is the one built. It met every row of the
 OTA benches, but in the CI run of commit a2eeb2a (fresh clone, 48 min) conv_slow
 converted -93 LSB, the first level after the warm-ups, to code 32 in place of
 35 at ff_hot, against the locked limit of 2 LSB, while every other row of the
-converter was met. The schematic and the layout were returned to the sizes
-of section 10. Section 12 traces the slow-mode error to the step latches
-of the pair switches. The section is kept as the record of the attempt.
+converter was met. The schematic and the layout were then returned to the
+sizes of section 10. Section 12 traces the slow-mode error to the step
+latches of the pair switches. With the step latch mended (section 12.5) the
+sizes of this section are used again.
 
 11.1 Cause
 ----------
@@ -1336,8 +1337,8 @@ changes the step sequence, not the circuit, so these runs show how close
 the latch flip is rather than a fix. A change of the OTA sizes could only
 move the step sequence in the same way, because the cause lies in the step
 latch across a long step, which is not part of this block. The schematic
-and the layout keep the sizes of section 10, and the offset row and
-fcl_fast at ff_hot_rc_high stay open.
+and the layout were therefore kept at the sizes of section 10 until the step
+latch was mended (section 12.5).
 
 12.4 Design failures
 --------------------
@@ -1347,9 +1348,9 @@ The failure is listed in the following table.
 ===  ===========================================  ===========================================
 No.  Failure and cause                            Fix
 ===  ===========================================  ===========================================
-20   conv_slow at ff_hot converts -93 LSB to 32   Not fixed in this block. Sizes of section
-     with the sizes of section 11. The            10 kept. The gear rule at reltol 1e-4
-     trapezoidal rule crosses the end of S5 in    converts the level to 35 with the larger
-     a 1.28 ns step and the VI latches of both    OTA.
+20   conv_slow at ff_hot converts -93 LSB to 32   Weak pull-ups on the pMOS stack nodes of
+     with the sizes of section 11. The            the step latch (step latch notes, section
+     trapezoidal rule crosses the end of S5 in    5). The level converts to 35, and the
+     a 1.28 ns step and the VI latches of both    sizes of section 11 are built again.
      pairs flip, although their role is low.
 ===  ===========================================  ===========================================

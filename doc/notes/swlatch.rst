@@ -49,6 +49,17 @@ left for the time after it. The two pull-down keepers have a 1 um channel,
 which keeps the loop gain of the cross-coupled pair low over a simulator step
 of about 1 ns.
 
+Each pMOS stack node (set_p, reset_p) has a weak pull-up to VDDA whose gate
+is at VSSA. While a step sets or clears the latch, both parallel pMOS of
+that node are off, and once the follower node has risen the feedback pMOS
+is off as well. Without the pull-up the node is then left floating below the
+supply, and the step pMOS pulls it to VDDA in the simulator step in which the
+step falls, beside a forced node that only its keeper holds. The pull-up
+returns the node to VDDA while the step is still high, so the end of the step
+finds it at the supply. Until the follower node rises, the pull-up adds a
+small current through the feedback pMOS into the forced node, against a
+stack many times stronger.
+
 The W device of each stack is at the latch node and the step device at
 ground. The middle node of an idle stack (the set stack while W is low, the
 reset stack while W is high) is held at ground by a small nMOS gated by the W
@@ -89,6 +100,10 @@ The devices are sized as in the following table.
    * - idle stack clamps
      - W 0.42, L 0.15
      - hold the middle node of the idle stack at ground
+   * - stack pull-ups
+     - W 0.42, L 4
+     - hold set_p and reset_p at VDDA while the step is high, weak against
+       the stacks
    * - W inverter
      - W 0.42 and 0.84
      - drives three gates of the cell only
@@ -209,11 +224,14 @@ the sequencer co-simulated. The results are given in the following table.
 4 Size and simulation time
 ==========================
 
-Each latch has 16 MOS devices, so the latches hold 96 of the 176 devices of
-each pairsw and 192 of the 352 in the two pairs. The converter core has 655
-MOS devices, the same as with the copies drawn in each cell. The CPU time of
-one conv_fast run at tt is given in the following table for the shared cell
-and for the two simpler forms of section 5. Each figure is the user time of
+Each latch had 16 MOS devices, so the latches held 96 of the 176 devices of
+each pairsw and 192 of the 352 in the two pairs. The converter core had 655
+MOS devices, the same as with the copies drawn in each cell. The pull-ups of
+section 1 add two devices to each latch, so each latch now has 18, the
+latches hold 108 of the 188 devices of each pairsw, and the core has 30
+devices more. The CPU time of one conv_fast run at tt before the pull-ups is
+given in the following table for the shared cell and for the two simpler
+forms of section 5. Each figure is the user time of
 the whole ``signoff sim`` command, taken with ``/usr/bin/time -v`` while six
 to eight other simulations shared the eight cores, so differences below
 about 5 % are not significant. The budget is 5 minutes.
@@ -280,3 +298,140 @@ reset switches open 0.36 ns, 0.60 ns and 0.24 ns after S3). conv_fast gave
 converted to 74. The former latch gives 1 LSB at ff_hot. That run was not
 traced. The cell therefore keeps the former latch, whose forced node never
 fights the supply while its step is high.
+
+With the larger OTA input pair of the residue amplifier notes (section 11),
+conv_slow at ff_hot converted -93 LSB to 32 in place of 35. The trace of the
+residue amplifier notes (section 12) found that Q and QB of the VI latches of
+both pairs crossed over in one simulator step of 1.28 ns at the end of S5,
+while W and S3 were low. A scratch copy of that conv_slow deck (OTA, CMFB
+and array extracted, CI integration settings, first level only) was stopped
+at 138 us, just after the cycle 1 to 2 boundary of that level. It repeats the
+flip in about 150 s of CPU time. A script counts every crossing of half the
+supply by Q of the twelve pair latches that no acting step explains, that is
+no set step above a quarter of the supply from 3 ns before to 1 ns after the
+crossing with W high, or reset step with W low.
+
+In that run Q of each VI latch rose from 0 to 1.58 V and QB fell to 0.57 V
+within the 1.28 ns step, and in the next step Q reached 2.05 V and reset_n
+3.52 V. Once Q is high with W and RESET low, reset_n has no path to either
+rail and keeps that value until the next S3. No stack node moved before the
+flip (set_n within 7 mV of ground, set_p within 15 mV of the supply). The TI
+latch of pair A had the same W, the same steps and the same state and did
+not move. It drives an inverter pair, while the VI latch drives the gates of
+the VIN switches directly.
+
+The same deck at reltol 2e-3 and 4e-3 takes longer steps and shows a second
+failure of the former cell. A latch on which a step has just acted loses
+its state in the simulator step in which that step ends (TI and SO at
+the end of S5, AMP at the end of S7), in steps of 1.5 to 4 ns.
+
+The attempts are listed in the following table. Each change was made in all
+fifteen latches of the scratch deck. The columns give the count of the
+script at the CI settings, with 1 fF more on each summing node (5 fF), with
+1 fF more on each output (13 fF), and at reltol 2e-3 and 4e-3. CPU is the
+user time of the run at the CI settings, taken beside one other simulation.
+
+.. list-table::
+   :header-rows: 1
+
+   * - No.
+     - Change
+     - CI
+     - 5 fF
+     - 13 fF
+     - 2e-3
+     - 4e-3
+     - CPU (s)
+   * - 0
+     - none
+     - 2
+     - -
+     - -
+     - 2
+     - 5
+     - 151
+   * - 1
+     - keepers L 4
+     - 0
+     - 0
+     - 0
+     - 1
+     - 46
+     - 146
+   * - 2
+     - keepers L 0.15
+     - 5
+     - -
+     - -
+     - -
+     - -
+     - 141
+   * - 3
+     - MOS capacitors on Q and QB, nMOS to VSSA and pMOS to VDDA, each
+       W 1, L 1
+     - 0
+     - -
+     - -
+     - 0
+     - 7
+     - 169
+   * - 4
+     - no. 1 and no. 3
+     - 0
+     - -
+     - -
+     - -
+     - 35
+     - 144
+   * - 5
+     - pull-ups W 0.42, L 4 on set_p and reset_p
+     - 0
+     - -
+     - -
+     - 0
+     - 17
+     - 146
+   * - 6
+     - no. 5, keepers L 4
+     - -
+     - -
+     - -
+     - 1
+     - -
+     - -
+
+The keepers set the balance between the two failures. At minimum length
+they let the pair regenerate within one step, and five latches flipped at
+the CI settings, among them AMP latches with W low at S7. At L = 4 they no
+longer hold a forced node through the end of its step. The AMP latch then
+lost its state at the end of S7 at reltol 2e-3, with or without the
+pull-ups, and at 4e-3 most of the 46 crossings came at the ends of S3 and
+S7. The capacitors of no. 3 met the CI settings and reltol 2e-3, gave 7
+crossings against 5 at 4e-3 and cost 12 % of CPU time. The pull-ups of
+no. 5 with the 1 um keepers were kept. At reltol 4e-3 every form fails,
+no. 5 included (one AMP latch toggled at nine successive 10 ns steps), so
+that setting serves only to compare forms.
+
+With the kept cell, conv_slow at ff_hot converts every level of the bench
+within 0 LSB (-93 LSB to 35, r2 82.15 mV against 77.97 mV on the gear rule
+at reltol 1e-4, `signoff sim signoff/aticyc.toml conv_slow --corner ff_hot
+--samples 0`, branch latch, OTA, CMFB and array extracted, 361 s of CPU).
+The VI flip of no. 0 is not seen in the scratch deck or in that run, but
+each change of the cell also changes the step sequence, so these runs show
+no more than that the flip was not met again.
+
+The failure is listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Failure and cause
+     - Fix
+   * - VI latches of both pairs flip with W low at the end of S5 in a
+       1.28 ns step (conv_slow, ff_hot, larger OTA). At longer steps,
+       latches just set or cleared lose their state when their step ends.
+       The keepers either let the pair regenerate within one step or fail
+       to hold a forced node against the end of its step.
+     - Weak pull-ups on set_p and reset_p, keepers kept at L = 1. No flip
+       at the CI settings and at reltol 2e-3 in the scratch deck, and
+       conv_slow at ff_hot within 0 LSB.
