@@ -1354,3 +1354,52 @@ No.  Failure and cause                            Fix
      a 1.28 ns step and the VI latches of both    sizes of section 11 are built again.
      pairs flip, although their role is low.
 ===  ===========================================  ===========================================
+
+12.5 Step latch mended
+----------------------
+
+The pMOS stack nodes of the step latch now have weak pull-ups, so the end of
+a step no longer moves them (step latch notes, section 5). With that cell
+the sizes of section 11 are built again. The converter figures with the
+larger OTA and the new latch are listed in the following table. Each comes
+from `signoff sim signoff/aticyc.toml BENCH --corner C --samples 0` on
+branch latch, with the OTA, the CMFB and the array extracted and the other
+blocks from their schematics. CPU is the user time of the whole command,
+taken beside one other simulation of this branch while other work shared
+the machine, so it is not the time of the bench alone.
+
+==================  =======  =======  =======  ==================
+Figure              tt       ss_cold  ff_hot   Limit
+==================  =======  =======  =======  ==================
+conv_fast, code     0        0        1        <= 1 at tt,
+error (LSB)                                    <= 2
+conv_fast,          93.3     78.6     114.9    <= 170
+idd_ua
+conv_fast,          0.60     0.70     0.91
+hold_err_mv
+conv_fast, CPU (s)  360      403      478
+conv_slow, code     0        0        0        <= 2
+error (LSB)
+conv_slow,          11.26    9.34     16.61    <= 20
+idd_ua
+conv_slow,          0.47     0.36     0.73
+hold_err_mv
+conv_slow, CPU (s)  357      364      361
+settle, error_mv    0.0039   0.0143   0.0026   <= 1.5
+==================  =======  =======  =======  ==================
+
+conv_slow at ff_hot converts -93 LSB to 35, with r2 at 82.15 mV against
+77.97 mV on the gear rule at reltol 1e-4, and its other levels (61, -37 and
+45 LSB) to 189, 91 and 173. conv_fast at ff_hot converts -120 LSB to 9 and
+127 LSB to 254, one code off each. ota_loop gives the figures of section
+11.4 at the three corners to the last digit shown there, and the offset row
+gives 3 sigma of 1.59 mV over its ten samples (sigma 0.44 mV).
+
+At the crossing ff_hot_rc_high (`signoff sim crossings/crossings.toml
+ota_loop --corner ff_hot_rc_high`, same branch) fcl_fast_mhz is 5.50 MHz
+against 5.3 MHz, pm_fast_deg 72.7 degrees and loop_gain_fast_db 67.9 dB,
+as in section 11.4. `signoff run signoff/ota.toml` passes, with DRC and LVS
+of the drawn OTA (31 devices) clean and a least ota_alone gain of 76.7 dB
+(ss_cold, slow mode). cmp_threshold at ss_cold gives an error of 33.3 mV
+against 50 mV, and conv_edges at ff_hot 1 LSB in part 0 (1095 s of CPU) and
+1 LSB in part 1 (962 s), against 1 LSB.

@@ -112,14 +112,17 @@ The devices are sized as in the following table.
 ==============
 
 Each figure below was made with the command
-``signoff sim signoff/aticyc.toml BENCH --corner CORNER --samples 0``, with
-swlatch added to the library cells. The phasegen testbench drives two pairsw
-cells from the phase generator, and its latch margin is the least difference
-between Q and QB of the six latches of the exercised pair, from 40 ns after
-each rising clock edge to the next, relative to the supply. The switch
-resistance rows come from the pairsw and otareset testbenches, the loop rows
-from ota_loop (run at tt only), and the conversion rows from conv_fast with
-the sequencer co-simulated. The results are given in the following table.
+``signoff sim signoff/aticyc.toml BENCH --corner CORNER --samples 0`` on
+branch latch, with the pull-ups of section 1 and the larger OTA of the
+residue amplifier notes (section 11). The OTA, the CMFB and the array are
+extracted, and the latch and its parents come from their schematics. The
+phasegen testbench drives two pairsw cells from the phase generator, and its
+latch margin is the least difference between Q and QB of the six latches of
+the exercised pair, from 40 ns after each rising clock edge to the next,
+relative to the supply. The switch resistance rows come from the pairsw and
+otareset testbenches, the loop rows from ota_loop, and the conversion rows
+from conv_fast and conv_slow with the sequencer co-simulated. The results are
+given in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -132,32 +135,44 @@ the sequencer co-simulated. The results are given in the following table.
      - Limit
    * - gap_min_ns
      - phasegen_steps
-     - 1.00
-     - 1.22
-     - 0.90
+     - 0.87
+     - 1.02
+     - 0.81
      - at least 0.3
    * - t_s7_ns
      - phasegen_steps
-     - 20.6
-     - 28.3
+     - 20.7
+     - 28.4
      - 17.0
      - at most 40
+   * - width_min_ns
+     - phasegen_steps
+     - 3.65
+     - 5.14
+     - 2.90
+     - at least 2
    * - latch_sep_min_frac
      - phasegen_steps
-     - 0.944
-     - 0.960
-     - 0.909
+     - 0.946
+     - 0.962
+     - 0.911
      - at least 0.8
+   * - latch_errors
+     - phasegen_steps
+     - 0
+     - 0
+     - 0
+     - at most 0
    * - t_tc_off_ns
      - phasegen_steps
-     - 0.57
-     - 0.83
-     - 0.46
+     - 0.58
+     - 0.84
+     - 0.47
      -
    * - bbm_min_ns
      - phasegen_steps
-     - 2.17
-     - 3.02
+     - 2.09
+     - 3.06
      - 1.74
      -
    * - ron_loop_kohm
@@ -181,26 +196,26 @@ the sequencer co-simulated. The results are given in the following table.
    * - close_delay_ns
      - reset_ron
      - 0.24
-     - 0.30
-     - 0.16
+     - 0.31
+     - 0.17
      -
    * - open_delay_ns
      - reset_ron
-     - 0.37
+     - 0.39
      - 0.55
      - 0.24
      -
    * - pm_fast_deg
      - ota_loop
-     - 71.5
-     - not run
-     - not run
+     - 69.5
+     - 65.6
+     - 70.1
      - at least 60
    * - loop_gain_fast_db
      - ota_loop
-     - 65.1
-     - not run
-     - not run
+     - 65.9
+     - 65.5
+     - 66.7
      - at least 58
    * - code_error_lsb
      - conv_fast
@@ -210,16 +225,30 @@ the sequencer co-simulated. The results are given in the following table.
      - at most 1 (tt), 2
    * - hold_err_mv
      - conv_fast
-     - 0.73
-     - 0.38
+     - 0.60
+     - 0.70
      - 0.91
      -
    * - idd_ua
      - conv_fast
-     - 83.1
-     - 70.0
-     - 102.6
+     - 93.3
+     - 78.6
+     - 114.9
      - at most 170 (tt)
+   * - code_error_lsb
+     - conv_slow
+     - 0
+     - 0
+     - 0
+     - at most 2
+   * - idd_ua
+     - conv_slow
+     - 11.3
+     - 9.3
+     - 16.6
+     - at most 20 (tt)
+
+conv_edges at ff_hot gives 1 LSB in each of its two parts, against 1 LSB.
 
 4 Size and simulation time
 ==========================
@@ -314,7 +343,7 @@ crossing with W high, or reset step with W low.
 In that run Q of each VI latch rose from 0 to 1.58 V and QB fell to 0.57 V
 within the 1.28 ns step, and in the next step Q reached 2.05 V and reset_n
 3.52 V. Once Q is high with W and RESET low, reset_n has no path to either
-rail and keeps that value until the next S3. No stack node moved before the
+rail, and it was still at 3.45 V at the end of the run. No stack node moved before the
 flip (set_n within 7 mV of ground, set_p within 15 mV of the supply). The TI
 latch of pair A had the same W, the same steps and the same state and did
 not move. It drives an inverter pair, while the VI latch drives the gates of
@@ -345,8 +374,8 @@ user time of the run at the CI settings, taken beside one other simulation.
    * - 0
      - none
      - 2
-     - -
-     - -
+     - 0
+     - 0
      - 2
      - 5
      - 151
@@ -386,8 +415,8 @@ user time of the run at the CI settings, taken beside one other simulation.
    * - 5
      - pull-ups W 0.42, L 4 on set_p and reset_p
      - 0
-     - -
-     - -
+     - 0
+     - 0
      - 0
      - 17
      - 146
@@ -413,7 +442,7 @@ no. 5 included (one AMP latch toggled at nine successive 10 ns steps), so
 that setting serves only to compare forms.
 
 With the kept cell, conv_slow at ff_hot converts every level of the bench
-within 0 LSB (-93 LSB to 35, r2 82.15 mV against 77.97 mV on the gear rule
+with no code error (-93 LSB to 35, r2 82.15 mV against 77.97 mV on the gear rule
 at reltol 1e-4, `signoff sim signoff/aticyc.toml conv_slow --corner ff_hot
 --samples 0`, branch latch, OTA, CMFB and array extracted, 361 s of CPU).
 The VI flip of no. 0 is not seen in the scratch deck or in that run, but
@@ -433,5 +462,6 @@ The failure is listed in the following table.
        The keepers either let the pair regenerate within one step or fail
        to hold a forced node against the end of its step.
      - Weak pull-ups on set_p and reset_p, keepers kept at L = 1. No flip
-       at the CI settings and at reltol 2e-3 in the scratch deck, and
-       conv_slow at ff_hot within 0 LSB.
+       in the scratch deck at the CI settings, with 1 fF more on the
+       summing nodes or on the outputs, or at reltol 2e-3. conv_slow at
+       ff_hot converts every level exactly.
