@@ -993,13 +993,14 @@ No.  Failure and cause                            Fix
 11 Offset and bandwidth at 85 C
 ===============================
 
-The design of this section is not the one built. It met every row of the
+The design of this section is the one built. It met every row of the
 OTA benches, but in the CI run of commit a2eeb2a (fresh clone, 48 min) conv_slow
 converted -93 LSB, the first level after the warm-ups, to code 32 in place of
 35 at ff_hot, against the locked limit of 2 LSB, while every other row of the
-converter was met. The schematic and the layout were returned to the sizes
-of section 10. Section 12 traces the slow-mode error to the step latches
-of the pair switches. The section is kept as the record of the attempt.
+converter was met. The schematic and the layout were then returned to the
+sizes of section 10. Section 12 traces the slow-mode error to the step
+latches of the pair switches. With the step latch mended (section 12.5) the
+sizes of this section are used again.
 
 11.1 Cause
 ----------
@@ -1336,8 +1337,8 @@ changes the step sequence, not the circuit, so these runs show how close
 the latch flip is rather than a fix. A change of the OTA sizes could only
 move the step sequence in the same way, because the cause lies in the step
 latch across a long step, which is not part of this block. The schematic
-and the layout keep the sizes of section 10, and the offset row and
-fcl_fast at ff_hot_rc_high stay open.
+and the layout were therefore kept at the sizes of section 10 until the step
+latch was mended (section 12.5).
 
 12.4 Design failures
 --------------------
@@ -1347,9 +1348,58 @@ The failure is listed in the following table.
 ===  ===========================================  ===========================================
 No.  Failure and cause                            Fix
 ===  ===========================================  ===========================================
-20   conv_slow at ff_hot converts -93 LSB to 32   Not fixed in this block. Sizes of section
-     with the sizes of section 11. The            10 kept. The gear rule at reltol 1e-4
-     trapezoidal rule crosses the end of S5 in    converts the level to 35 with the larger
-     a 1.28 ns step and the VI latches of both    OTA.
+20   conv_slow at ff_hot converts -93 LSB to 32   Weak pull-ups on the pMOS stack nodes of
+     with the sizes of section 11. The            the step latch (step latch notes, section
+     trapezoidal rule crosses the end of S5 in    5). The level converts to 35, and the
+     a 1.28 ns step and the VI latches of both    sizes of section 11 are built again.
      pairs flip, although their role is low.
 ===  ===========================================  ===========================================
+
+12.5 Step latch mended
+----------------------
+
+The pMOS stack nodes of the step latch now have weak pull-ups, so the end of
+a step no longer moves them (step latch notes, section 5). With that cell
+the sizes of section 11 are built again. The converter figures with the
+larger OTA and the new latch are listed in the following table. Each comes
+from `signoff sim signoff/aticyc.toml BENCH --corner C --samples 0` on
+branch latch, with the OTA, the CMFB and the array extracted and the other
+blocks from their schematics. CPU is the user time of the whole command,
+taken beside one other simulation of this branch while other work shared
+the machine, so it is not the time of the bench alone.
+
+==================  =======  =======  =======  ==================
+Figure              tt       ss_cold  ff_hot   Limit
+==================  =======  =======  =======  ==================
+conv_fast, code     0        0        1        <= 1 at tt,
+error (LSB)                                    <= 2
+conv_fast,          93.3     78.6     114.9    <= 170
+idd_ua
+conv_fast,          0.60     0.70     0.91
+hold_err_mv
+conv_fast, CPU (s)  360      403      478
+conv_slow, code     0        0        0        <= 2
+error (LSB)
+conv_slow,          11.26    9.34     16.61    <= 20
+idd_ua
+conv_slow,          0.47     0.36     0.73
+hold_err_mv
+conv_slow, CPU (s)  357      364      361
+settle, error_mv    0.0039   0.0143   0.0026   <= 1.5
+==================  =======  =======  =======  ==================
+
+conv_slow at ff_hot converts -93 LSB to 35, with r2 at 82.15 mV against
+77.97 mV on the gear rule at reltol 1e-4, and its other levels (61, -37 and
+45 LSB) to 189, 91 and 173. conv_fast at ff_hot converts -120 LSB to 9 and
+127 LSB to 254, one code off each. ota_loop gives the figures of section
+11.4 at the three corners to the last digit shown there, and the offset row
+gives 3 sigma of 1.59 mV over its ten samples (sigma 0.44 mV).
+
+At the crossing ff_hot_rc_high (`signoff sim crossings/crossings.toml
+ota_loop --corner ff_hot_rc_high`, same branch) fcl_fast_mhz is 5.50 MHz
+against 5.3 MHz, pm_fast_deg 72.7 degrees and loop_gain_fast_db 67.9 dB,
+as in section 11.4. `signoff run signoff/ota.toml` passes, with DRC and LVS
+of the drawn OTA (31 devices) clean and a least ota_alone gain of 76.7 dB
+(ss_cold, slow mode). cmp_threshold at ss_cold gives an error of 33.3 mV
+against 50 mV, and conv_edges at ff_hot 1 LSB in part 0 (1095 s of CPU) and
+1 LSB in part 1 (962 s), against 1 LSB.
