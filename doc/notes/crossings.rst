@@ -363,3 +363,13 @@ crossings (comparator notes, section 6), and fcl_fast misses at
 ff_hot_rc_high, where the bias cell gives 8.74 uA at 85 C with the high
 resistors (residue amplifier notes, section 10.4). Both are listed in
 signoff/pending. The whole crossing set was not run again.
+
+7 Bandwidth with the larger input pair
+======================================
+
+With the OTA input pair of 144/1 and the tail at 10/3 of IBIAS (residue
+amplifier notes, section 11) and the step latch with pull-ups on its pMOS
+stack nodes (step latch notes, section 5), `signoff sim
+crossings/crossings.toml ota_loop --corner ff_hot_rc_high --samples 0`
+(drawn blocks extracted) gives fcl_fast of 5.50 MHz against 5.3 MHz, so the
+miss of section 6 is closed. The other crossings were not run again.
