@@ -671,3 +671,20 @@ model's by up to 1.6 mV, and with digit 0 each multiplies by 1.9907 to
 The stage terms are not traced to devices. The model takes no hold offset,
 no reference step other than Cs/Cf x 0.8 V, and its thresholds and its
 other typed-in parameters as listed in the pending item model_block_figures.
+
+10.4 Stage terms tried and not kept
+-----------------------------------
+
+Single transfers of the agreement tables at tt showed four errors that the
+model lacks: a hold offset of +0.24 mV falling by 0.23 mV per volt of input,
+which the reset of cycle 7 before the hold leaves, a hold output 0.5 mV/V
+above the charge that pair A then amplifies, a loss of 1.2 to 1.4 mV/V of
+the residue that a sampling pair takes, and a reference step about 1 mV
+short of Cs/Cf x 0.8 V for either digit. Six parameters for them, measured
+by core.sp and fitted in blocks.py, gave residue_agree_mv of 0.96 mV at tt
+and 1.39 mV at ss_cold, but 14.4 mV at ff_hot (`signoff sim
+signoff/aticyc.toml agree --corner C --samples 0`, branch resterm, commit
+29d1192, OTA of 797dd18). At ff_hot the fitted terms were three to four
+times those at tt and were not shown converged, and the model's
+sndr_slow_db fell to 47.80 dB against the locked 48 dB, so the terms were not
+kept. The terms are not traced to single devices.
