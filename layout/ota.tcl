@@ -83,40 +83,40 @@ set inputUnits {A {INP FN} B {INN/b FP}}
 set sinkUnits  {A {VBCM SP} B {VBCM SN}}
 set tailUnits  {T {IBIAS TAIL} M {IBIAS NB1} R {IBIAS NB4} X {IBIAS VBPC}}
 
-set sourceA {A A A A A A A B B B B B B B}
-set sourceB {B B B B B B B A A A A A A A}
-set tailHalf {T M T T T R T T M T T T M T}
+set sourceA {A A A A A A B B B B B B}
+set sourceB {B B B B B B A A A A A A}
+set tailHalf {T M T T T R T M T T M T}
 set tailPattern [concat $tailHalf X [lreverse $tailHalf]]
 
 # two spare dummy fingers at each end keep the row length of a 64 um MB1
 set tailRow [concat {VSSA = VSSA =} [units VSSA $tailPattern $tailUnits 1] {= VSSA = VSSA}]
 
 set biasP [concat [repeatFingers VDDA VBP NP1 6] \
-                  [lrange [repeatFingers VDDA VBP RF 15] 1 end]]
+                  [lrange [repeatFingers VDDA VBP RF 13] 1 end]]
 
 # folding sources, dummies on VDDA
 set rows {}
 lappend rows [list tap VDDA]
 lappend rows [list p all {FP VDDA FN} \
-    [list [list xmpA 4 5 [units VDDA $sourceA $xmpUnits 1]]]]
+    [list [list xmpA 4 6 [units VDDA $sourceA $xmpUnits 1]]]]
 lappend rows [list p all {FN VDDA FP} \
-    [list [list xmpB 4 5 [units VDDA $sourceB $xmpUnits 1]]]]
+    [list [list xmpB 4 6 [units VDDA $sourceB $xmpUnits 1]]]]
 lappend rows [list tap VDDA]
 lappend rows [list p all {FP VDDA FN} \
-    [list [list xmpB 4 5 [units VDDA $sourceB $xmpUnits 1]]]]
+    [list [list xmpB 4 6 [units VDDA $sourceB $xmpUnits 1]]]]
 lappend rows [list p all {FN VDDA FP} \
-    [list [list xmpA 4 5 [units VDDA $sourceA $xmpUnits 1]]]]
+    [list [list xmpA 4 6 [units VDDA $sourceA $xmpUnits 1]]]]
 # bias sources and cascodes
 lappend rows [list p all {VDDA NP1 RF VBNC} [list \
-    [list mb5mr1 4 5 $biasP] \
-    [list mb7    4 5 [repeatFingers VDDA VBP VBNC 3]]]]
+    [list mb5mr1 4 6 $biasP] \
+    [list mb7    4 6 [repeatFingers VDDA VBP VBNC 3]]]]
 lappend rows [list p {gap 2} {VDDA FP|FN OUTP|OUTN NP1 VBP PB12 RF VBCM VBPC} [list \
     [list mb6   2 0.75 [repeatFingers NP1 VBPC VBP 8]] \
-    [list mr4   2 0.5  [repeatFingers RF VBPC VBCM 4]] \
-    [list mpc1  2 0.5  [repeatFingers FP VBPC OUTP 16]] \
-    [list mpc2  2 0.5  [repeatFingers FN VBPC OUTN 16]] \
+    [list mr4   2 0.5  [repeatFingers RF VBPC VBCM 2]] \
+    [list mpc1  2 0.5  [repeatFingers FP VBPC OUTP 8]] \
+    [list mpc2  2 0.5  [repeatFingers FN VBPC OUTN 8]] \
     [list mb13  2 0.75 [repeatFingers PB12 VBPC VBPC 4]] \
-    [list mb12  2 6 [repeatFingers VDDA VBPC PB12 1]]]]
+    [list mb12  1.75 6 [repeatFingers VDDA VBPC PB12 1]]]]
 lappend rows [list tap VDDA]
 lappend rows [list tap VSSA]
 # nMOS cascodes and bias
@@ -131,7 +131,7 @@ lappend rows [list n {gap 2} {NB1 SP|SN OUTP|OUTN IBIAS RS RF VSSA NB8 VBNC VBCM
     [list mb4   2 0.75 [repeatFingers NB4 VDDA VBP 4]]]]
 # input pair, dummies on TAIL
 lappend rows [list n all {FN TAIL FP} \
-    [list [list pair 12 1 [units TAIL {A B B A A B B A A B B A} $inputUnits 1]]]]
+    [list [list pair 12 1.25 [units TAIL {A B B A A B B A} $inputUnits 1]]]]
 lappend rows [list tap VSSA]
 # sinks, dummies on VSSA, and on SP and SN beside MN3 and MN4
 lappend rows [list n {seg 1} {SP VSSA SN} [list \
@@ -140,11 +140,11 @@ lappend rows [list n {seg 1} {SP VSSA SN} [list \
     [list sinkR 4 9 [units VSSA {A B B A} $sinkUnits 1]]]]
 # tail and IBIAS mirror, dummies on VSSA
 lappend rows [list n {seg 1} {VSSA TAIL NB1 NB4 VBPC RS RN} [list \
-    [list mr2a  2.6 3 [repeatFingers VSSA IBIAS RS 4]] \
+    [list mr2a  2.125 3 [repeatFingers VSSA IBIAS RS 4]] \
     [list tail1 2 3 $tailRow] \
     [list mr6   4 9 [repeatFingers VSSA VBCM RN 3]]]]
 lappend rows [list n {seg 1} {VSSA TAIL NB1 NB4 VBPC RS} [list \
-    [list mr2b  2.6 3 [repeatFingers VSSA IBIAS RS 4]] \
+    [list mr2b  2.125 3 [repeatFingers VSSA IBIAS RS 4]] \
     [list tail2 2 3 $tailRow]]]
 lappend rows [list tap VSSA]
 

@@ -56,12 +56,6 @@ C {lab_pin.sym} 2380 0 0 0 {name=l34 lab=w_b}
 C {lab_pin.sym} 2420 30 0 1 {name=l35 lab=VSSA}
 C {lab_pin.sym} 2420 0 0 1 {name=l36 lab=VSSA}
 T {holds the idle set node at ground} 2360 45 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2700 0 0 0 {name=M17 L=4 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2720 -30 0 1 {name=l65 lab=VDDA}
-C {lab_pin.sym} 2680 0 0 0 {name=l66 lab=VSSA}
-C {lab_pin.sym} 2720 30 0 1 {name=l67 lab=set_p}
-C {lab_pin.sym} 2720 0 0 1 {name=l68 lab=VDDA}
-T {weak pull-up, set_p is at VDDA before SET ends} 2660 45 0 0 0.2 0.2 {}
 T {reset side, pulls Q low on W low and RESET} -80 150 0 0 0.35 0.35 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 220 0 0 {name=M10 L=0.15 W=1.26 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 190 0 1 {name=l37 lab=Q}
@@ -102,12 +96,6 @@ C {lab_pin.sym} 1780 220 0 0 {name=l62 lab=W}
 C {lab_pin.sym} 1820 250 0 1 {name=l63 lab=VSSA}
 C {lab_pin.sym} 1820 220 0 1 {name=l64 lab=VSSA}
 T {holds the idle reset node at ground} 1760 265 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2100 220 0 0 {name=M18 L=4 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2120 190 0 1 {name=l69 lab=VDDA}
-C {lab_pin.sym} 2080 220 0 0 {name=l70 lab=VSSA}
-C {lab_pin.sym} 2120 250 0 1 {name=l71 lab=reset_p}
-C {lab_pin.sym} 2120 220 0 1 {name=l72 lab=VDDA}
-T {weak pull-up, as M17} 2060 265 0 0 0.2 0.2 {}
 C {iopin.sym} -400 -640 0 0 {name=p1 lab=VDDA}
 C {iopin.sym} -400 -600 0 0 {name=p2 lab=VSSA}
 C {ipin.sym} -400 -560 0 0 {name=p3 lab=W}
