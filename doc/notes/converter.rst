@@ -627,12 +627,15 @@ keeps them clear. The conv_slow result on the CI settings therefore depends
 on the step sequence at the S5 edge, not only on the circuit, and the step
 latch still flips across a step of about 1.3 ns at ff_hot.
 
-The step latch now has weak pull-ups on its pMOS stack nodes (step latch
-notes, section 5). With them and the larger OTA, conv_slow at ff_hot converts
+Weak pull-ups on the pMOS stack nodes of the step latch (step latch notes,
+section 5) were then tried. With them and the larger OTA, conv_slow at ff_hot converts
 every level of the bench with no code error, and the scratch copy of the
 deck shows no unexpected latch change up to 138 us at the CI settings or at
 reltol 2e-3. The held r2 is 82.15 mV against 77.97 mV on the gear rule at
-reltol 1e-4, close to the 3.6 mV that the attempts with 1 fF more left.
+reltol 1e-4, close to the 3.6 mV that the attempts with 1 fF more left. In the CI run
+of commit 1204e4c, conv_fast in mismatch sample 2 at tt then converted
+-69 LSB to 139 in place of 59, with the input not sampled in that
+conversion, so the pull-ups and the larger OTA were not kept.
 
 16 Damped trapezoidal rule
 ==========================

@@ -371,5 +371,7 @@ With the OTA input pair of 144/1 and the tail at 10/3 of IBIAS (residue
 amplifier notes, section 11) and the step latch with pull-ups on its pMOS
 stack nodes (step latch notes, section 5), `signoff sim
 crossings/crossings.toml ota_loop --corner ff_hot_rc_high --samples 0`
-(drawn blocks extracted) gives fcl_fast of 5.50 MHz against 5.3 MHz, so the
-miss of section 6 is closed. The other crossings were not run again.
+(drawn blocks extracted) gives fcl_fast of 5.50 MHz against 5.3 MHz. That
+design failed a mismatch sample of conv_fast in CI and was not kept (step
+latch notes, section 5), so the miss of section 6 stands. The other
+crossings were not run again.

@@ -1350,17 +1350,21 @@ No.  Failure and cause                            Fix
 ===  ===========================================  ===========================================
 20   conv_slow at ff_hot converts -93 LSB to 32   Weak pull-ups on the pMOS stack nodes of
      with the sizes of section 11. The            the step latch (step latch notes, section
-     trapezoidal rule crosses the end of S5 in    5). The level converts to 35, and the
-     a 1.28 ns step and the VI latches of both    sizes of section 11 are built again.
-     pairs flip, although their role is low.
+     trapezoidal rule crosses the end of S5 in    5) convert the level to 35, but failed
+     a 1.28 ns step and the VI latches of both    a mismatch sample in CI (section 12.6).
+     pairs flip, although their role is low.      Not fixed; the signed-off OTA is kept.
+21   conv_fast in mismatch sample 2 at tt         Not traced. The OTA and the step latch
+     converts -69 LSB to 139 with the sizes of    are returned to the signed-off design.
+     section 11 and the latch pull-ups. The
+     input is not sampled in that conversion.
 ===  ===========================================  ===========================================
 
-12.5 Step latch mended
-----------------------
+12.5 Step latch with pull-ups
+-----------------------------
 
-The pMOS stack nodes of the step latch now have weak pull-ups, so the end of
-a step no longer moves them (step latch notes, section 5). With that cell
-the sizes of section 11 are built again. The converter figures with the
+Weak pull-ups were placed on the pMOS stack nodes of the step latch, so that
+the end of a step no longer moves them (step latch notes, section 5). With
+that cell the sizes of section 11 were built again. The converter figures with the
 larger OTA and the new latch are listed in the following table. Each comes
 from `signoff sim signoff/aticyc.toml BENCH --corner C --samples 0` on
 branch latch, with the OTA, the CMFB and the array extracted and the other
@@ -1403,3 +1407,20 @@ of the drawn OTA (31 devices) clean and a least ota_alone gain of 76.7 dB
 (ss_cold, slow mode). cmp_threshold at ss_cold gives an error of 33.3 mV
 against 50 mV, and conv_edges at ff_hot 1 LSB in part 0 (1095 s of CPU) and
 1 LSB in part 1 (962 s), against 1 LSB.
+Besides these, conv_edges at tt and ss_cold gave at most 1 LSB in both
+parts, and cmp_threshold 6.0 mV at tt and 6.2 mV at ff_hot (same command,
+same branch). No mismatch sample of a conversion bench was run.
+
+12.6 Mismatch sample in CI
+--------------------------
+
+The CI run of commit 1204e4c, which held the pull-ups and the sizes of
+section 11, converted -69 LSB to 139 in place of 59 in conv_fast in mismatch
+sample 2 at tt. The held input of that conversion was +67.7 mV in place of
+about -431 mV, so pair A did not take the input. That is 80 LSB against the
+locked row conv_typ (at most 1 LSB), and the run was stopped. It was not
+traced. Every other conv_fast run of that CI run gave at most 1 LSB, and
+conv_slow 0 LSB at the three corners. The OTA and the step latch were
+returned to the signed-off design, and ota_offset and fcl_fast at
+ff_hot_rc_high stay missed.
+

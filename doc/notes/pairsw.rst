@@ -325,9 +325,9 @@ stacks removed the failure at every corner.
 With the larger OTA input pair of the residue amplifier notes (section 11),
 the VI latches of both pairs flipped with W low at the end of S5, in one
 1.28 ns step of conv_slow at ff_hot, while the clamp held the set-stack node
-within 7 mV of ground. The step latch now has weak pull-ups on its pMOS stack
-nodes, and the step latch notes (section 5) list that attempt and five
-others.
+within 7 mV of ground. Weak pull-ups on the pMOS stack nodes of the step
+latch removed that flip but failed a mismatch sample in CI, and were not
+kept (step latch notes, section 5, with five other attempts).
 
 Slower gate drivers for the VIN switches (about 1 ns edges) were tried
 against the charge kick at S3. The sampled value still moved by 8.1 mV, so

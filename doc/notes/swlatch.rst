@@ -49,17 +49,6 @@ left for the time after it. The two pull-down keepers have a 1 um channel,
 which keeps the loop gain of the cross-coupled pair low over a simulator step
 of about 1 ns.
 
-Each pMOS stack node (set_p, reset_p) has a weak pull-up to VDDA whose gate
-is at VSSA. While a step sets or clears the latch, both parallel pMOS of
-that node are off, and once the follower node has risen the feedback pMOS
-is off as well. Without the pull-up the node is then left floating below the
-supply, and the step pMOS pulls it to VDDA in the simulator step in which the
-step falls, beside a forced node that only its keeper holds. The pull-up
-returns the node to VDDA while the step is still high, so the end of the step
-finds it at the supply. Until the follower node rises, the pull-up adds a
-small current through the feedback pMOS into the forced node, against a
-stack many times stronger.
-
 The W device of each stack is at the latch node and the step device at
 ground. The middle node of an idle stack (the set stack while W is low, the
 reset stack while W is high) is held at ground by a small nMOS gated by the W
@@ -100,10 +89,6 @@ The devices are sized as in the following table.
    * - idle stack clamps
      - W 0.42, L 0.15
      - hold the middle node of the idle stack at ground
-   * - stack pull-ups
-     - W 0.42, L 4
-     - hold set_p and reset_p at VDDA while the step is high, weak against
-       the stacks
    * - W inverter
      - W 0.42 and 0.84
      - drives three gates of the cell only
@@ -112,17 +97,14 @@ The devices are sized as in the following table.
 ==============
 
 Each figure below was made with the command
-``signoff sim signoff/aticyc.toml BENCH --corner CORNER --samples 0`` on
-branch latch, with the pull-ups of section 1 and the larger OTA of the
-residue amplifier notes (section 11). The OTA, the CMFB and the array are
-extracted, and the latch and its parents come from their schematics. The
-phasegen testbench drives two pairsw cells from the phase generator, and its
-latch margin is the least difference between Q and QB of the six latches of
-the exercised pair, from 40 ns after each rising clock edge to the next,
-relative to the supply. The switch resistance rows come from the pairsw and
-otareset testbenches, the loop rows from ota_loop, and the conversion rows
-from conv_fast and conv_slow with the sequencer co-simulated. The results are
-given in the following table.
+``signoff sim signoff/aticyc.toml BENCH --corner CORNER --samples 0``, with
+swlatch added to the library cells. The phasegen testbench drives two pairsw
+cells from the phase generator, and its latch margin is the least difference
+between Q and QB of the six latches of the exercised pair, from 40 ns after
+each rising clock edge to the next, relative to the supply. The switch
+resistance rows come from the pairsw and otareset testbenches, the loop rows
+from ota_loop (run at tt only), and the conversion rows from conv_fast with
+the sequencer co-simulated. The results are given in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -135,44 +117,32 @@ given in the following table.
      - Limit
    * - gap_min_ns
      - phasegen_steps
-     - 0.87
-     - 1.02
-     - 0.81
+     - 1.00
+     - 1.22
+     - 0.90
      - at least 0.3
    * - t_s7_ns
      - phasegen_steps
-     - 20.7
-     - 28.4
+     - 20.6
+     - 28.3
      - 17.0
      - at most 40
-   * - width_min_ns
-     - phasegen_steps
-     - 3.65
-     - 5.14
-     - 2.90
-     - at least 2
    * - latch_sep_min_frac
      - phasegen_steps
-     - 0.946
-     - 0.962
-     - 0.911
+     - 0.944
+     - 0.960
+     - 0.909
      - at least 0.8
-   * - latch_errors
-     - phasegen_steps
-     - 0
-     - 0
-     - 0
-     - at most 0
    * - t_tc_off_ns
      - phasegen_steps
-     - 0.58
-     - 0.84
-     - 0.47
+     - 0.57
+     - 0.83
+     - 0.46
      -
    * - bbm_min_ns
      - phasegen_steps
-     - 2.09
-     - 3.06
+     - 2.17
+     - 3.02
      - 1.74
      -
    * - ron_loop_kohm
@@ -196,26 +166,26 @@ given in the following table.
    * - close_delay_ns
      - reset_ron
      - 0.24
-     - 0.31
-     - 0.17
+     - 0.30
+     - 0.16
      -
    * - open_delay_ns
      - reset_ron
-     - 0.39
+     - 0.37
      - 0.55
      - 0.24
      -
    * - pm_fast_deg
      - ota_loop
-     - 69.5
-     - 65.6
-     - 70.1
+     - 71.5
+     - not run
+     - not run
      - at least 60
    * - loop_gain_fast_db
      - ota_loop
-     - 65.9
-     - 65.5
-     - 66.7
+     - 65.1
+     - not run
+     - not run
      - at least 58
    * - code_error_lsb
      - conv_fast
@@ -225,42 +195,25 @@ given in the following table.
      - at most 1 (tt), 2
    * - hold_err_mv
      - conv_fast
-     - 0.60
-     - 0.70
+     - 0.73
+     - 0.38
      - 0.91
      -
    * - idd_ua
      - conv_fast
-     - 93.3
-     - 78.6
-     - 114.9
+     - 83.1
+     - 70.0
+     - 102.6
      - at most 170 (tt)
-   * - code_error_lsb
-     - conv_slow
-     - 0
-     - 0
-     - 0
-     - at most 2
-   * - idd_ua
-     - conv_slow
-     - 11.3
-     - 9.3
-     - 16.6
-     - at most 20 (tt)
-
-conv_edges at ff_hot gives 1 LSB in each of its two parts, against 1 LSB.
 
 4 Size and simulation time
 ==========================
 
-Each latch had 16 MOS devices, so the latches held 96 of the 176 devices of
-each pairsw and 192 of the 352 in the two pairs. The converter core had 655
-MOS devices, the same as with the copies drawn in each cell. The pull-ups of
-section 1 add two devices to each latch, so each latch now has 18, the
-latches hold 108 of the 188 devices of each pairsw, and the core has 30
-devices more. The CPU time of one conv_fast run at tt before the pull-ups is
-given in the following table for the shared cell and for the two simpler
-forms of section 5. Each figure is the user time of
+Each latch has 16 MOS devices, so the latches hold 96 of the 176 devices of
+each pairsw and 192 of the 352 in the two pairs. The converter core has 655
+MOS devices, the same as with the copies drawn in each cell. The CPU time of
+one conv_fast run at tt is given in the following table for the shared cell
+and for the two simpler forms of section 5. Each figure is the user time of
 the whole ``signoff sim`` command, taken with ``/usr/bin/time -v`` while six
 to eight other simulations shared the eight cores, so differences below
 about 5 % are not significant. The budget is 5 minutes.
@@ -437,11 +390,12 @@ lost its state at the end of S7 at reltol 2e-3, with or without the
 pull-ups, and at 4e-3 most of the 46 crossings came at the ends of S3 and
 S7. The capacitors of no. 3 met the CI settings and reltol 2e-3, gave 7
 crossings against 5 at 4e-3 and cost 12 % of CPU time. The pull-ups of
-no. 5 with the 1 um keepers were kept. At reltol 4e-3 every form fails,
+no. 5 with the 1 um keepers were tried with the larger OTA.
+At reltol 4e-3 every form fails,
 no. 5 included (one AMP latch toggled at nine successive 10 ns steps), so
 that setting serves only to compare forms.
 
-With the kept cell, conv_slow at ff_hot converts every level of the bench
+With that cell, conv_slow at ff_hot converts every level of the bench
 with no code error (-93 LSB to 35, r2 82.15 mV against 77.97 mV on the gear rule
 at reltol 1e-4, `signoff sim signoff/aticyc.toml conv_slow --corner ff_hot
 --samples 0`, branch latch, OTA, CMFB and array extracted, 361 s of CPU).
@@ -449,19 +403,10 @@ The VI flip of no. 0 is not seen in the scratch deck or in that run, but
 each change of the cell also changes the step sequence, so these runs show
 no more than that the flip was not met again.
 
-The failure is listed in the following table.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Failure and cause
-     - Fix
-   * - VI latches of both pairs flip with W low at the end of S5 in a
-       1.28 ns step (conv_slow, ff_hot, larger OTA). At longer steps,
-       latches just set or cleared lose their state when their step ends.
-       The keepers either let the pair regenerate within one step or fail
-       to hold a forced node against the end of its step.
-     - Weak pull-ups on set_p and reset_p, keepers kept at L = 1. No flip
-       in the scratch deck at the CI settings, with 1 fF more on the
-       summing nodes or on the outputs, or at reltol 2e-3. conv_slow at
-       ff_hot converts every level exactly.
+That cell and the larger OTA then failed the CI run of commit 1204e4c. In
+mismatch sample 2 at tt, conv_fast converted -69 LSB to 139 in place of 59,
+with the held input at +67.7 mV in place of about -431 mV, so the input was
+not sampled in that conversion (locked row conv_typ, at most 1 LSB). That
+run was not traced. The nominal-corner runs above had not met it, because
+they have no mismatch. The cell therefore keeps the former latch without
+pull-ups, and the OTA its signed-off sizes.

@@ -44,9 +44,10 @@ signoff/aticyc.toml`, at tt, ss_cold and ff_hot). Every figure in it comes
 from that run. The OTA, the CMFB and the capacitor array are simulated from
 their extracted layouts (the OTA with its fingers folded), and every other
 block from its schematic. Every block testbench of the OTA carries the
-comparators, the ladder and the bias cell as the core does. SNDR comes from
-the real-number model with block figures simulated at the same corner, and
-the flow rows from the routed sequencer. The worst figure and the corner or
+comparators, the ladder and the bias cell as the core does. SNDR, DNL and INL
+come from the real-number model with every block figure simulated at the
+same corner and mismatch sample, and the flow rows from the routed
+sequencer. The worst figure and the corner or
 sample that gave it are shown. Rows marked "own" belong to the project's
 sizing plan; the others are the specification's. Rows that are not met, and
 parts that are not built yet, are listed in signoff/pending, which CI prints.
