@@ -320,13 +320,12 @@ def power_table(folder, figures, vdd, corner="tt"):
     for mode, bench, rate, row in POWER_MODES:
         log = os.path.join(folder, "spec", bench, corner, "run.log")
         found = log_figures(log, ["idd_ua", "pref_uw"])
-        sndr = figures.get((row, ""), {}).get(corner)
-        if sndr is None or isinstance(sndr[0], tuple):
-            raise TableError(f"{folder}: no {row} at {corner}")
+        model_log = os.path.join(folder, "spec", "model", corner, "command.log")
+        sndr = log_figures(model_log, [f"{row}_db"])[f"{row}_db"]
         analog = vdd * found["idd_ua"]
         total = analog + found["pref_uw"]
-        _, walden, schreier = figures_of_merit(total * 1e-6, sndr[0], rate)
-        body.append([mode, f"{analog:.1f}", f"{found['pref_uw']:.1f}", f"{total:.1f}", f"{sndr[0]:.2f}",
+        _, walden, schreier = figures_of_merit(total * 1e-6, sndr, rate)
+        body.append([mode, f"{analog:.1f}", f"{found['pref_uw']:.1f}", f"{total:.1f}", f"{sndr:.2f}",
                      f"{walden:.0f}", f"{schreier:.1f}"])
     return header, body
 

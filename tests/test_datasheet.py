@@ -210,6 +210,9 @@ def write_power_run(root, fast_lines, slow_lines):
         folder = root / "spec" / bench / "tt"
         folder.mkdir(parents=True)
         (folder / "run.log").write_text("\n".join(lines) + "\n")
+    model = root / "spec" / "model" / "tt"
+    model.mkdir(parents=True, exist_ok=True)
+    (model / "command.log").write_text("sndr_fast_db = 49.92\nsndr_slow_db = 48.0\n")
 
 
 SNDR = {("sndr_fast", ""): {"tt": (49.92, "model")}, ("sndr_slow", ""): {"tt": (48.0, "model")}}
@@ -234,8 +237,9 @@ def test_power_table_with_missing_or_garbled_log_fails(tmp_path, fast_lines):
 
 def test_power_table_without_sndr_fails(tmp_path):
     write_power_run(tmp_path, ["idd_ua = 50", "pref_uw = 10"], ["idd_ua = 5", "pref_uw = 2"])
+    (tmp_path / "spec" / "model" / "tt" / "command.log").write_text("sndr_fast_db = 49.92\n")
     with pytest.raises(datasheet_tables.TableError):
-        datasheet_tables.power_table(str(tmp_path), {("sndr_fast", ""): {"tt": (49.92, "model")}}, 1.8)
+        datasheet_tables.power_table(str(tmp_path), SNDR, 1.8)
 
 
 # ----------------------------------------------------------------------------

@@ -38,7 +38,7 @@ forms the code with redundant-digit correction.
 ## 2 Results
 
 The table below gives every row of the converter configuration as the last
-CI run judged it (`.ci/run` on a fresh clone of commit 931ee15 with an empty
+CI run judged it (`.ci/run` on a fresh clone of commit cd33130 with an empty
 HOME and nothing else running on the machine, `signoff run
 signoff/aticyc.toml`, at tt, ss_cold and ff_hot). Every figure in it comes
 from that run. The OTA, the CMFB and the capacitor array are simulated from
@@ -68,9 +68,16 @@ parts that are not built yet, are listed in signoff/pending, which CI prints.
 | settling (mV) | at most 1.5 | 0.017 | tt | extracted drawn blocks, schematic rest |
 | startup_fast, from a 100 ns supply step (us) | at most 20 | 1.99 | ss_cold | bias schematic, OTA load extracted |
 | startup_slow, from a 100 ns supply step (us) | at most 200 | 3.49 | ss_cold | bias schematic, OTA load extracted |
-| sndr_fast, model (dB) | at least 46 | 48.8 | ss_cold | model |
-| sndr_slow, model, stretch (dB) | at least 48 | 48.6 | ff_hot | model |
+| sndr_fast, model (dB) | at least 46 | 48.7 | ss_cold | model |
+| sndr_slow, model, stretch (dB) | at least 48 | 48.56 | ff_hot | model |
 | model_agree (LSB) | at most 1 | 1 | ff_hot | model and extracted/schematic core |
+| sndr_fast_mismatch, model, 5 samples (dB), own | at least 46 | 48.5 | ss_cold sample 1 | model |
+| sndr_slow_mismatch, model, 5 samples, stretch (dB), own | at least 48 | 48.6 | ss_cold sample 1 | model |
+| dnl_fast, model, code density, 5 samples (LSB), own | within 0.5 | 0.25 | ss_cold sample 1 | model |
+| inl_fast, model, end point, 5 samples (LSB), own | within 1 | 0.19 | ss_cold sample 1 | model |
+| missing_codes_fast, model, 5 samples, own | 0 | 0 | every sample | model |
+| dnl_slow, inl_slow, missing_codes_slow, model, 5 samples, stretch, own | within 0.5, 1, 0 | -0.28, 0.28, 0 | ss_cold sample 1 | model |
+| residue_agree, held output of cycles 0 to 3 (mV), own | at most 3 | 26.2, not met | ff_hot (5.61 tt, 3.80 ss_cold) | model and extracted/schematic core |
 | logic_failures, logic_checks, logic_reset | 0, at least 16, 0 | 0, 75, 0 | no corner | RTL |
 | flow setup and hold slack, slow and fast (ns) | at least 0 | 0.135 (hold, fast) | routed | routed layout |
 | flow_violations | 0 | 0 | routed | routed layout |
@@ -115,8 +122,8 @@ netlists in the same CI run, as listed below (figures extracted).
 | cmfb | cm_pm, both modes (deg) | at least 60 | 74.3 (ss_cold, fast) | DRC clean, LVS match, 1,183 um2 |
 | caparray | settling (mV) | at most 1.5 | 0.023 (ss_cold) | DRC clean, LVS match, 8,396 um2 |
 
-signoff/aticyc.toml ended in SIGNOFF OPEN, with ota_offset as its only
-failure, which signoff/pending lists. The three block configurations ended in
+signoff/aticyc.toml ended in SIGNOFF OPEN, with ota_offset and
+residue_agree as its only failures, which signoff/pending lists. The three block configurations ended in
 SIGNOFF PASS. Four planted faults are caught: a standard-threshold TI switch
 (switch_loop), a DVALID blanked for one conversion in place of two
 (logic_failures), a Cf unit left unconnected in the array (sndr_fast, through
@@ -181,33 +188,29 @@ The repository is arranged by kind of source, as listed below.
 
 ## 5 CPU time of the benches
 
-The latest CI run, of commit 931ee15, took 47 min of wall time on 8 cores on
-a fresh clone with nothing else running on the machine, and ended SIGNOFF
-OPEN on the converter (ota_offset alone, as listed in signoff/pending) and
-SIGNOFF PASS on the three drawn blocks. Its threshold rows gave 32.7 mV
-(ss_cold, worst of the cases after digit 0, +1 and -1) and 27.9 mV (tt
-sample 1). Its CPU time was not measured. The times below are those of the
-earlier CI run of commit 752e062, before conv_edges was split in two parts
-and cmp_threshold was rewritten.
+The latest CI run, of commit cd33130, took 54 min of wall time and 386
+CPU-minutes on 8 cores (user and system time of `.ci/run`, measured with
+`/usr/bin/time`), on a fresh clone with nothing else running on the machine.
+It ended SIGNOFF OPEN on the converter (ota_offset and residue_agree, as
+listed in signoff/pending) and SIGNOFF PASS on the three drawn blocks. Each
+ngspice run uses one thread. The converter's configuration ran eight jobs at
+once, beside the drawn blocks on a ninth, and its planted faults took 4.3 min
+after its benches. The time of one run of each bench in that CI run is listed
+in the following table, read from the times of its files while nine jobs
+shared eight cores, so the figures are approximate.
 
-The CI run of commit 752e062 took 59 min of wall time and 334 CPU-minutes on
-8 cores, on a fresh clone with nothing else running on the machine. Each
-ngspice run uses one thread, and up to eight ran at once. The time of one run
-of each bench in that CI run is listed in the following table, read from the
-times of its files, so the figures are approximate.
+| Bench | Runs | Time of one run |
+|-------|------|-----------------|
+| conv_edges | 6 | 18.7 to 22.0 min |
+| agree | 3 | 11.5 to 12.4 min (a conv_fast run and the model bench's decks) |
+| conv_slow | 3 | 8.9 to 9.8 min |
+| cmp_threshold | 8 | 6.6 to 8.6 min |
+| conv_fast | 8 | 6.9 to 7.8 min |
+| settle | 3 | about 6.2 min |
+| model | 8 | about 5.2 min (its core deck takes most) |
+| flow | 1 | about 2.3 min |
+| phasegen_steps, ota_loop | 3 each | about 1 min |
+| bias_start, cm_settle, comparator, logic, ota_offset, pairsw_ron, reset_ron | | under 1 min each |
 
-| Bench | Time of one run |
-|-------|-----------------|
-| conv_edges | 38 to 41 min |
-| cmp_threshold | 9 to 12 min |
-| agree | about 7 min (a conv_fast run and the model) |
-| conv_fast | about 6 min |
-| conv_slow | 5 to 6 min |
-| settle | about 3.5 min (reltol 1e-4) |
-| flow | about 2 min (two threads) |
-| ota_loop | under 1 min |
-| bias_start, cm_settle, comparator, model, ota_offset, pairsw_ron, phasegen_steps, reset_ron, logic | under 1 min each |
-
-conv_edges, on gear at reltol 1e-4, sets the length of the CI run, which is
-over the 45 minutes aimed at. conv_fast is over its budget of 5 minutes.
-Both are listed in signoff/pending with the attempts made.
+The run is over the 45 minutes aimed at, and conv_fast over its budget of
+5 minutes. Both are listed in signoff/pending with the attempts made.
