@@ -104,7 +104,7 @@ parts that are not built yet, are listed in signoff/pending, which CI prints.
 | bias_toggle_fast, bias_toggle_slow (us), own | at most 8, 80 | 0.72, 0.10 | ss_cold, ff_hot | bias schematic, OTA load extracted |
 | bias_level_fast (uA), own | 7.5 to 12.5 | 8.49 to 11.65 | ss_cold, ff_hot | bias schematic, OTA load extracted |
 | bias_level_slow (uA), own | 0.75 to 1.25 | 0.84 to 1.17 | ss_cold, ff_hot | bias schematic, OTA load extracted |
-| cm_settle_fast, cm_settle_slow (us), own | at most 8, 80 | 6.56, 41.1 | ss_cold | extracted drawn blocks, schematic rest |
+| cm_settle_fast, cm_settle_slow (us), own | at most 8, 80 | 6.56, 41.1 | ss_cold, tt | extracted drawn blocks, schematic rest |
 
 conv_fast, conv_slow, settle and agree run on the trapezoidal rule at their
 own reltol with a 10 ns largest step. On levels off the code centres these
