@@ -231,13 +231,13 @@ step 5. The length of this float, the time from step 3 to step 5 in the
 phasegen_steps testbench (schematic, loaded as in the core), is given in the
 following table.
 
-=========  ==========  ==========  ==========
-Corner     Step 3 (ns) Step 5 (ns) Float (ns)
-=========  ==========  ==========  ==========
-tt         2.60        7.05        4.4
-ss_cold    3.42        9.66        6.2
-ff_hot     2.17        5.75        3.6
-=========  ==========  ==========  ==========
+=========  ===========  ===========  ==========
+Corner     Step 3 (ns)  Step 5 (ns)  Float (ns)
+=========  ===========  ===========  ==========
+tt         2.60         7.05         4.4
+ss_cold    3.42         9.66         6.2
+ff_hot     2.17         5.75         3.6
+=========  ===========  ===========  ==========
 
 The least gap between successive steps (step_order, at least 0.3 ns), the
 time of step 7 (step_end, at most 40 ns) and the comparator delay
@@ -248,13 +248,26 @@ and their figures are in section 5.
 =============
 
 SLOW is read through two flip-flops on the falling edge of CLK and is taken
-into the registered mode (SLOW_Q) only at a conversion boundary. CLK must
-change frequency together with SLOW. The conversion that ends at the
-boundary where the mode changes is never flagged valid, because its last
-cycles ran at the new clock with the old bias. DVALID then stays low for the
-next two conversions as well (8 us fast, 80 us slow), while the bias and the
-CMFB settle. After reset DVALID stays low for the first two whole
-conversions in the same way.
+into the registered mode (SLOW_Q) only at a conversion boundary, the falling
+edge in cycle 7, as it stood at the falling edge in cycle 5. SLOW and CLK
+must change together, before the falling edge in cycle 5 of a conversion.
+The conversion that ends at the boundary where the mode changes is then
+never flagged valid, because its last cycles ran at the new clock with the
+old bias. A later change is taken one conversion later, and the conversion
+in which it came is then flagged valid although its last cycles (the amplify
+of cycle 6, which gives the last digit) ran at the new clock with the old
+bias. From slow to fast that code is not guaranteed, because an amplify at
+the fast clock on the slow bias does not settle: in the logic run of the
+model (Real-number model and logic testbench, section 7), a conversion run
+wholly at the fast clock on the slow bias holds r1 at -0.236 V against
+-0.250 V. After the boundary where the mode changes, DVALID stays low for
+the next two conversions as well (8 us fast, 80 us slow), while the bias and
+the CMFB settle.
+
+After reset DVALID stays low for the first two whole conversions. Reset
+clears SLOW_Q, so with SLOW high the first boundary is a mode change, the
+first whole conversion runs on the fast bias, and DVALID stays low for the
+first three (120 us at the 200 kHz clock).
 
 The blanking is covered as listed in the following table.
 
@@ -312,22 +325,22 @@ OTA, CMFB and array. The
 worst figure over the three corners and the figure at tt are listed in the
 following table.
 
-=====================  ================  ========  =======  ========  =========
-Figure                 Limit             Worst     Corner   tt        Source
-=====================  ================  ========  =======  ========  =========
-DC gain, fast          at least 66 dB    80.0 dB   ss_cold  81.6 dB   extracted
-DC gain, slow          at least 66 dB    75.1 dB   ss_cold  75.7 dB   extracted
-Phase margin, fast     at least 60 deg   67.5 deg  ss_cold  71.3 deg  extracted
-Phase margin, slow     at least 60 deg   68.3 deg  ss_cold  72.2 deg  extracted
-CM phase margin, fast  at least 60 deg   73.2 deg  ss_cold  86.5 deg  extracted
-CM phase margin, slow  at least 60 deg   78.1 deg  ss_cold  83.6 deg  extracted
-Loop gain, fast        at least 58 dB    64.9 dB   ss_cold  65.7 dB   extracted
-Loop gain, slow        at least 58 dB    60.3 dB   ff_hot   60.8 dB   extracted
-f_cl, fast             at least 5.3 MHz  6.05 MHz  tt       6.05 MHz  extracted
-f_cl, slow             at least 0.53 MHz 0.781 MHz tt       0.781 MHz extracted
-Gain at +-0.7 V        at least 59 dB    68.8 dB   ff_hot   77.1 dB   extracted
-Offset, 3 sigma        within +-1.8 mV   2.14 mV   tt       ..        extracted
-=====================  ================  ========  =======  ========  =========
+=====================  =================  =========  =======  =========  =========
+Figure                 Limit              Worst      Corner   tt         Source
+=====================  =================  =========  =======  =========  =========
+DC gain, fast          at least 66 dB     80.0 dB    ss_cold  81.6 dB    extracted
+DC gain, slow          at least 66 dB     75.1 dB    ss_cold  75.7 dB    extracted
+Phase margin, fast     at least 60 deg    67.5 deg   ss_cold  71.3 deg   extracted
+Phase margin, slow     at least 60 deg    68.3 deg   ss_cold  72.2 deg   extracted
+CM phase margin, fast  at least 60 deg    73.2 deg   ss_cold  86.5 deg   extracted
+CM phase margin, slow  at least 60 deg    78.1 deg   ss_cold  83.6 deg   extracted
+Loop gain, fast        at least 58 dB     64.9 dB    ss_cold  65.7 dB    extracted
+Loop gain, slow        at least 58 dB     60.3 dB    ff_hot   60.8 dB    extracted
+f_cl, fast             at least 5.3 MHz   6.05 MHz   tt       6.05 MHz   extracted
+f_cl, slow             at least 0.53 MHz  0.781 MHz  tt       0.781 MHz  extracted
+Gain at +-0.7 V        at least 59 dB     68.8 dB    ff_hot   77.1 dB    extracted
+Offset, 3 sigma        within +-1.8 mV    2.14 mV    tt       ..         extracted
+=====================  =================  =========  =======  =========  =========
 
 The worst figures and the tt figures come from the CI run of commit 752e062,
 where ota_loop took under a minute on one thread at each corner. The offset

@@ -510,6 +510,12 @@ named in the design notes; the CI figures are in the README.
        model-bench notes carry the figures of the loaded stage deck, and the
        README gives the CPU times of one fresh-clone CI run.
      - reading
+   * - 34
+     - The datasheet missed that a change of SLOW after the falling edge in
+       cycle 5 is taken one conversion late, and that reset with SLOW high
+       blanks three conversions.
+     - The datasheet's mode-change section states both.
+     - reading of aticyc_seq
 
 The reading of section 3 found testbench gaps that are now closed as well.
 reset_ron pulses S3 while WR holds the switches on and S4 while WR holds them

@@ -202,9 +202,10 @@ pair, averaged over both sides, about 0.047 %.
 
 The model converts 4096 samples of a sine of 409 cycles, 0.713 V peak
 (-1 dBFS of the 0.8 V differential full scale), with the noise seed fixed at
-1. Four conversions of 0 V come first, because DVALID stays low for three
-conversions after reset and after the change to slow mode. The clock is
-2 MHz in fast mode and 200 kHz in slow mode.
+1. Four conversions of 0 V come first, because DVALID stays low for up to
+three whole conversions after reset (datasheet, section 7, Mode change); in
+slow mode SLOW is high through reset. The clock is 2 MHz in fast mode and
+200 kHz in slow mode.
 
 The codes are taken as they come, without a window. The mean is removed,
 the signal is the power of bins 409 and 4096 - 409 of the two-sided
@@ -521,15 +522,15 @@ model --corner ss_cold --samples 5 -j 2`, branch modelpar) the rows
 sndr_fast_mismatch and sndr_slow_mismatch are met in every sample. The
 figures of each sample are listed in the following table.
 
-======  =======  =========  =========  =========  =========  ===========  ===========
-Sample  vos_mv   c_ratio_a  c_ratio_b  thr_hi_mv  thr_lo_mv  sndr_fast_db sndr_slow_db
-======  =======  =========  =========  =========  =========  ===========  ===========
-1       -0.651   1.00009    1.00052    184.0      -165.2     48.55        48.57
-2       0.578    1.00049    1.00125    210.8      -196.1     48.72        48.77
-3       -0.143   0.99987    0.99966    186.3      -161.0     48.56        48.59
-4       0.698    0.99997    0.99965    197.7      -199.4     48.72        48.74
-5       -0.389   0.99999    0.99987    217.4      -201.6     48.76        48.79
-======  =======  =========  =========  =========  =========  ===========  ===========
+======  =======  =========  =========  =========  =========  ============  ============
+Sample  vos_mv   c_ratio_a  c_ratio_b  thr_hi_mv  thr_lo_mv  sndr_fast_db  sndr_slow_db
+======  =======  =========  =========  =========  =========  ============  ============
+1       -0.651   1.00009    1.00052    184.0      -165.2     48.55         48.57
+2       0.578    1.00049    1.00125    210.8      -196.1     48.72         48.77
+3       -0.143   0.99987    0.99966    186.3      -161.0     48.56         48.59
+4       0.698    0.99997    0.99965    197.7      -199.4     48.72         48.74
+5       -0.389   0.99999    0.99987    217.4      -201.6     48.76         48.79
+======  =======  =========  =========  =========  =========  ============  ============
 
 The OTA offset, the ratios of both pairs and both thresholds move from
 sample to sample. The sigma of the ratios over the five samples is 0.024 %
@@ -584,7 +585,7 @@ edge. The model holds the differential output in volts, so the only scaling
 is to mV. Sample k of conv_fast is conversion nwarm + k of the model, and the
 warm-up conversions are not compared.
 
-residue_agree_mv is the largest |transistor - model| over the 16 levels and
+residue_agree_mv is the largest ``|transistor - model|`` over the 16 levels and
 cycles 0 to 3. The bench prints both values and their difference for every
 level and cycle, and names the level and cycle of the largest. Where a strobe
 gives a different digit, the residues that follow differ by about 800 mV
