@@ -257,12 +257,10 @@ old bias. A later change is taken one conversion later, and the conversion
 in which it came is then flagged valid although its last cycles (the amplify
 of cycle 6, which gives the last digit) ran at the new clock with the old
 bias. From slow to fast that code is not guaranteed, because an amplify at
-the fast clock on the slow bias does not settle: in the logic run of the
-model (Real-number model and logic testbench, section 7), a conversion run
-wholly at the fast clock on the slow bias holds r1 at -0.236 V against
--0.250 V. After the boundary where the mode changes, DVALID stays low for
-the next two conversions as well (8 us fast, 80 us slow), while the bias and
-the CMFB settle.
+the fast clock on the slow bias does not settle (Real-number model and logic
+testbench, sections 1 and 7). After the boundary where the mode changes,
+DVALID stays low for the next two conversions as well (8 us fast, 80 us
+slow), while the bias and the CMFB settle.
 
 After reset DVALID stays low for the first two whole conversions. Reset
 clears SLOW_Q, so with SLOW high the first boundary is a mode change, the
